@@ -1,0 +1,100 @@
+* Newpeak shaper loops: reference buffer and both Sallen-Key sections
+.include netlist/np_shaper.spice
+.include bench/loop_probe.spice
+
+* supply
+VSUP VDDS 0 {vdd}
+RSUP VDDS VDD 0.5
+
+* channel front end with its detector at rest
+CDET IN 0 10p
+ILEAK 0 IN 1n
+VSTEP STEPS 0 0.05
+RSTEP STEPS TEST_STEP 50
+XBIAS VDD 0 VBP VBPC VBN VBNC VREF np_bias
+XCSA VDD 0 IN CSAO TEST_STEP 0 0 0 0 VBP VBPC VBN VBNC np_csa
+
+* the shaper as np_shaper builds it, with a probe at each amplifier output
+XBUF VDD 0 VREF VREFB BUFO VBN np_ota
+XA1 VDD 0 P1 N1 A1O VBN np_ota
+XA2 VDD 0 P2 N2 A2O VBN np_ota
+XNET CSAO O1 OUT VREFB 0 P1 N1 P2 N2 np_shaper_net
+XPBUF BUFO VREFB np_loop_probe
+XP1 A1O O1 np_loop_probe
+XP2 A2O OUT np_loop_probe
+
+* on-chip next stage at OUT; the pad and probe case adds 20 pF
+COUT OUT 0 0.5p
+CPAD OUT PAD 20p
+RPAD PAD 0 1e12
+
+* start the CSA away from its latched false operating point
+.nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=0.35 v(xcsa.casg)=0.95 v(xcsa.hz)=1.0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* buffer
+alter @v.xpbuf.vinj[acmag] = 1
+ac dec 40 10 1g
+let tv = -v(xpbuf.a)/v(xpbuf.b)
+alter @v.xpbuf.vinj[acmag] = 0
+alter @i.xpbuf.iinj[acmag] = 1
+ac dec 40 10 1g
+alter @i.xpbuf.iinj[acmag] = 0
+let ti = i(v.xpbuf.vinj)/(1 - i(v.xpbuf.vinj))
+let tv_re = real(ac1.tv)
+let tv_im = imag(ac1.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_buffer.dat tv_re tv_im ti_re ti_im
+
+* sk1
+alter @v.xp1.vinj[acmag] = 1
+ac dec 40 10 1g
+let tv = -v(xp1.a)/v(xp1.b)
+alter @v.xp1.vinj[acmag] = 0
+alter @i.xp1.iinj[acmag] = 1
+ac dec 40 10 1g
+alter @i.xp1.iinj[acmag] = 0
+let ti = i(v.xp1.vinj)/(1 - i(v.xp1.vinj))
+let tv_re = real(ac3.tv)
+let tv_im = imag(ac3.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_sk1.dat tv_re tv_im ti_re ti_im
+
+* sk2
+alter @v.xp2.vinj[acmag] = 1
+ac dec 40 10 1g
+let tv = -v(xp2.a)/v(xp2.b)
+alter @v.xp2.vinj[acmag] = 0
+alter @i.xp2.iinj[acmag] = 1
+ac dec 40 10 1g
+alter @i.xp2.iinj[acmag] = 0
+let ti = i(v.xp2.vinj)/(1 - i(v.xp2.vinj))
+let tv_re = real(ac5.tv)
+let tv_im = imag(ac5.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_sk2.dat tv_re tv_im ti_re ti_im
+
+* connect the pad and probe
+alter rpad = 1e-3
+* sk2_pad
+alter @v.xp2.vinj[acmag] = 1
+ac dec 40 10 1g
+let tv = -v(xp2.a)/v(xp2.b)
+alter @v.xp2.vinj[acmag] = 0
+alter @i.xp2.iinj[acmag] = 1
+ac dec 40 10 1g
+alter @i.xp2.iinj[acmag] = 0
+let ti = i(v.xp2.vinj)/(1 - i(v.xp2.vinj))
+let tv_re = real(ac7.tv)
+let tv_im = imag(ac7.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_sk2_pad.dat tv_re tv_im ti_re ti_im
+.endc
+.end

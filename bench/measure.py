@@ -1,0 +1,166 @@
+"""Newpeak bench measurements: figures from the waveforms that decks write."""
+
+import math
+
+import numpy as np
+
+ELECTRON_FC = 1.602176634e-4
+
+
+class MeasureError(RuntimeError):
+    """A waveform or table that cannot give the figure asked for."""
+
+
+def read_table(path, columns=None):
+    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into arrays."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"no table {path}: {error}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"table {path} has no data rows")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"table {path} holds a non-finite value")
+    table = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    for column in columns or []:
+        if column.lower() not in table:
+            raise MeasureError(f"table {path} lacks column {column}")
+    return table
+
+
+def span(time, start, stop):
+    """Index mask of start <= t <= stop; fails if the window holds too few points."""
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 3:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds fewer than 3 points")
+    return mask
+
+
+def average(time, value, start, stop):
+    """Time average of value over a window (trapezoid, for uneven steps)."""
+    mask = span(time, start, stop)
+    t, v = time[mask], value[mask]
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def negative_peak(time, value, start, stop):
+    """Time and value of the lowest point in a window, refined by a parabola."""
+    mask = span(time, start, stop)
+    t, v = time[mask], value[mask]
+    index = int(np.argmin(v))
+    if index in (0, len(v) - 1):
+        raise MeasureError(f"lowest point at the window's edge ({t[index]:g} s): no peak inside")
+    t0, t1, t2 = t[index - 1:index + 2]
+    v0, v1, v2 = v[index - 1:index + 2]
+    denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+    a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
+    b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
+    if a <= 0:
+        return float(t1), float(v1)
+    vertex = -b / (2 * a)
+    if not t0 <= vertex <= t2:
+        return float(t1), float(v1)
+    c = v1 - a * t1 * t1 - b * t1
+    return float(vertex), float(a * vertex * vertex + b * vertex + c)
+
+
+def pulse_response(time, value, arrival, settle=0.5e-6, window=5e-6):
+    """Baseline, amplitude (baseline minus the negative peak) and peaking time."""
+    base = average(time, value, arrival - settle, arrival)
+    peak_time, peak_value = negative_peak(time, value, arrival, arrival + window)
+    amplitude = base - peak_value
+    if amplitude <= 0:
+        raise MeasureError(f"no negative pulse after {arrival:g} s")
+    return base, amplitude, peak_time - arrival
+
+
+def undershoot_pct(time, value, base, amplitude, start, stop):
+    """Largest rise above the baseline after a negative pulse, in % of its amplitude.
+
+    An output that stays below its baseline has no undershoot: the figure is 0.
+    """
+    mask = span(time, start, stop)
+    excursion = float(np.max(value[mask])) - base
+    return max(excursion, 0.0) / amplitude * 100
+
+
+def fit_line(x, y):
+    """Least-squares slope and intercept; needs two distinct x values or more."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size != y.size or x.size < 2 or np.ptp(x) == 0:
+        raise MeasureError("a line needs two or more points at distinct x")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def inl_pct(charges, amplitudes):
+    """Integral nonlinearity: largest deviation from the fitted line, in % of full scale.
+
+    Full scale is the fitted amplitude at the largest charge.
+    """
+    slope, intercept = fit_line(charges, amplitudes)
+    charges = np.asarray(charges, dtype=float)
+    fitted = slope * charges + intercept
+    full_scale = slope * np.max(charges) + intercept
+    if full_scale <= 0:
+        raise MeasureError("full scale is not positive")
+    return float(np.max(np.abs(np.asarray(amplitudes) - fitted)) / full_scale * 100)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to choose the worst of")
+    return max(values, key=abs)
+
+
+def rising_edges(time, value, threshold):
+    """Times where value crosses threshold upwards, interpolated."""
+    above = value > threshold
+    indices = np.nonzero(~above[:-1] & above[1:])[0]
+    return [float(time[i] + (threshold - value[i]) * (time[i + 1] - time[i])
+                  / (value[i + 1] - value[i])) for i in indices]
+
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's voltage and current injection ratios."""
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first fall of |T| through 1.
+
+    Returns the margin and the crossing frequency. A loop whose gain never
+    falls through 1 in the band has no margin to give, and fails.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    magnitude = np.abs(loop_gain)
+    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if crossings.size == 0:
+        raise MeasureError("loop gain never falls through 1 in the band")
+    i = int(crossings[0])
+    weight = math.log(magnitude[i]) / (math.log(magnitude[i]) - math.log(magnitude[i + 1]))
+    log_f = math.log(frequency[i]) + weight * (math.log(frequency[i + 1]) - math.log(frequency[i]))
+    phase = np.unwrap(np.angle(loop_gain))
+    phase_at = phase[i] + weight * (phase[i + 1] - phase[i])
+    # A negative-feedback loop gain starts near 0 deg; the margin is 180 deg
+    # less the phase lag accumulated at the crossing.
+    lag = -(phase_at - round(phase[0] / (2 * math.pi)) * 2 * math.pi)
+    return float(180 - math.degrees(lag)), float(math.exp(log_f))

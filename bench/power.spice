@@ -1,0 +1,29 @@
+* Newpeak supply power at rest
+.include netlist/np_shaper.spice
+.include netlist/np_channel.spice
+
+* supply
+VSUP VDDS 0 {vdd}
+RSUP VDDS VDD 0.5
+
+* detector at rest
+CDET IN 0 10p
+ILEAK 0 IN 1n
+
+* tester's test level and idle codes
+VSTEP STEPS 0 0.05
+RSTEP STEPS TEST_STEP 50
+XDUT VDD 0 IN OUT TEST_STEP 0 0 0 0 np_channel
+COUT OUT 0 20p
+
+* start the CSA away from its latched false operating point
+.nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=0.35 v(xdut.xcsa.casg)=0.95 v(xdut.xcsa.hz)=1.0
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 10u
+wrdata power.dat i(VSUP)
+echo "vdd_v = $&v(VDDS)[0]" > supply.txt
+.endc
+.end

@@ -1,0 +1,32 @@
+* Newpeak pulse response: gain, peaking time and undershoot
+.include netlist/np_shaper.spice
+.include netlist/np_channel.spice
+
+* supply
+VSUP VDDS 0 {vdd}
+RSUP VDDS VDD 0.5
+
+* detector: 10 pF, 1 nA leakage, 5 ns current pulses of 10 fC and 50 fC
+CDET IN 0 10p
+ILEAK 0 IN 1n
+IQ10 0 IN pulse(0 2u 2u 0.5n 0.5n 4.5n 1)
+IQ50 0 IN pulse(0 10u 30u 0.5n 0.5n 4.5n 1)
+
+* tester's test level and idle codes
+VSTEP STEPS 0 0.05
+RSTEP STEPS TEST_STEP 50
+XDUT VDD 0 IN OUT TEST_STEP 0 0 0 0 np_channel
+
+* pad and probe at OUT
+COUT OUT 0 20p
+
+* start the CSA away from its latched false operating point
+.nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=0.35 v(xdut.xcsa.casg)=0.95 v(xdut.xcsa.hz)=1.0
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 60u
+wrdata pulse.dat v(OUT) v(xdut.csao)
+.endc
+.end
