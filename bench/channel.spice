@@ -8,9 +8,10 @@ VSUP VDDS 0 {vdd}
 RSUP VDDS VDD 0.5
 VDIG VDDD 0 {vdd}
 
-* replica unit capacitor, measured at this corner
+* replica unit capacitor, measured at this corner by a 1 V/us ramp
+* The sequencer's Verilog runs once, so Cu comes from the transient: I = Cu dV/dt.
 XCU RREP 0 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386
-VREP RREP 0 dc 0 ac 1
+VREP RREP 0 pwl(0 0 0.1u 0 1.1u 1)
 
 * detector at rest
 CDET IN 0 10p
@@ -50,11 +51,8 @@ COUT OUT 0 20p
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 1 1meg 1meg
-let cu_ff = abs(i(VREP)) / (2 * pi * 1meg) * 1e15
-echo "cu_ff = $&cu_ff" > replica.txt
-echo "test_step_v = 0.05" >> replica.txt
+echo "test_step_v = 0.05" > replica.txt
 tran 5n 60u
-wrdata channel.dat v(OUT) v(SEL0) v(SEL1) v(SEL2) v(SEL3)
+wrdata channel.dat v(OUT) v(SEL0) v(SEL1) v(SEL2) v(SEL3) i(VREP)
 .endc
 .end

@@ -38,7 +38,7 @@ set wr_vecnames
 * buffer
 alter @v.xpbuf.vinj[acmag] = 1
 ac dec 40 10 1g
-let tv = -v(xpbuf.a)/v(xpbuf.b)
+let tv = -v(BUFO)/v(VREFB)
 alter @v.xpbuf.vinj[acmag] = 0
 alter @i.xpbuf.iinj[acmag] = 1
 ac dec 40 10 1g
@@ -53,7 +53,7 @@ wrdata loop_buffer.dat tv_re tv_im ti_re ti_im
 * sk1
 alter @v.xp1.vinj[acmag] = 1
 ac dec 40 10 1g
-let tv = -v(xp1.a)/v(xp1.b)
+let tv = -v(A1O)/v(O1)
 alter @v.xp1.vinj[acmag] = 0
 alter @i.xp1.iinj[acmag] = 1
 ac dec 40 10 1g
@@ -68,7 +68,7 @@ wrdata loop_sk1.dat tv_re tv_im ti_re ti_im
 * sk2
 alter @v.xp2.vinj[acmag] = 1
 ac dec 40 10 1g
-let tv = -v(xp2.a)/v(xp2.b)
+let tv = -v(A2O)/v(OUT)
 alter @v.xp2.vinj[acmag] = 0
 alter @i.xp2.iinj[acmag] = 1
 ac dec 40 10 1g
@@ -85,7 +85,7 @@ alter rpad = 1e-3
 * sk2_pad
 alter @v.xp2.vinj[acmag] = 1
 ac dec 40 10 1g
-let tv = -v(xp2.a)/v(xp2.b)
+let tv = -v(A2O)/v(OUT)
 alter @v.xp2.vinj[acmag] = 0
 alter @i.xp2.iinj[acmag] = 1
 ac dec 40 10 1g

@@ -85,11 +85,21 @@ def linearity(folder):
     emit("inl_pct", measure.inl_pct(LINEARITY_CHARGES, amplitudes))
 
 
-def unit_charges(folder):
-    """Unit injection charge (fC) from the deck's replica capacitor and test level."""
+REPLICA_RAMP = (0.3e-6, 1.0e-6, 1e6)
+
+
+def ramp_capacitance_ff(time, current, start=REPLICA_RAMP[0], stop=REPLICA_RAMP[1],
+                        slope=REPLICA_RAMP[2]):
+    """Capacitance of a replica driven by a voltage ramp: C = -I / (dV/dt), in fF."""
+    return -measure.average(time, current, start, stop) / slope * 1e15
+
+
+def unit_charges(folder, unit_ff=None):
+    """Unit injection capacitance (fF) and test level (V) of the deck's replica."""
     path = os.path.join(folder, "replica.txt")
     values = scalars(path)
-    unit_ff = need(values, "cu_ff", path)
+    if unit_ff is None:
+        unit_ff = need(values, "cu_ff", path)
     step_v = need(values, "test_step_v", path)
     if not 5 < unit_ff < 100 or not 0.01 < step_v < 0.2:
         raise MeasureError(f"{path}: replica Cu {unit_ff} fF or test level {step_v} V out of range")
@@ -128,15 +138,16 @@ def inject(folder):
 
 
 def channel(folder):
-    unit_ff, step_v = unit_charges(folder)
-    table = measure.read_table(os.path.join(folder, "channel.dat"), ["time", "v(out)"])
+    table = measure.read_table(os.path.join(folder, "channel.dat"), ["time", "v(out)", "i(vrep)"])
     time, out = table["time"], table["v(out)"]
+    unit_ff, step_v = unit_charges(folder, ramp_capacitance_ff(time, table["i(vrep)"]))
     strobes = strobe_times(time, table, len(INJECT_UNITS))
     charges = [units * unit_ff * step_v for units in INJECT_UNITS]
     amplitudes = [measure.pulse_response(time, out, edge)[1] * 1e3 for edge in strobes]
     for units, amplitude in zip(INJECT_UNITS, amplitudes):
         emit(f"burst_code{units}_mv", amplitude)
     slope, intercept = measure.fit_line(charges, amplitudes)
+    emit("unit_ff", unit_ff)
     emit("burst_offset_mv", intercept)
     emit("burst_gain_mv_fc", slope)
 

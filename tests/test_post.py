@@ -104,3 +104,13 @@ def test_csa_return_ratio_of_an_ideal_integrator():
     loop = post.csa_return_ratio(v_out, yf)
     expected = gain * yf / (yf + s * cdet)
     assert np.allclose(loop, expected, rtol=1e-9)
+
+
+def test_ramp_capacitance_of_a_known_replica():
+    import numpy as np
+    time = np.linspace(0, 2e-6, 2001)
+    voltage = np.clip((time - 0.1e-6) * 1e6, 0, 1)
+    current = -25e-15 * np.gradient(voltage, time)
+    assert post.ramp_capacitance_ff(time, current) == pytest.approx(25.0, rel=1e-3)
+    with pytest.raises(MeasureError):
+        post.ramp_capacitance_ff(time[:2], current[:2])
