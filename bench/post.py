@@ -56,21 +56,34 @@ def need(values, name, path):
     return values[name]
 
 
-def pulse(folder):
-    table = measure.read_table(os.path.join(folder, "pulse.dat"), ["time", "v(out)", "v(xdut.csao)"])
+def pulse_gain(table):
+    """Gain (mV/fC), peaking time (us) and CSAO step (mV/fC) of the 10 fC pulse."""
     time, out, csao = table["time"], table["v(out)"], table["v(xdut.csao)"]
-    base10, amp10, peaking10 = measure.pulse_response(time, out, PULSE_ARRIVALS[10])
-    csao_base = measure.average(time, csao, PULSE_ARRIVALS[10] - 0.5e-6, PULSE_ARRIVALS[10])
-    csao_step = csao_base - float(np.interp(PULSE_ARRIVALS[10] + 0.1e-6, time, csao))
-    gain = amp10 * 1e3 / 10
+    arrival = PULSE_ARRIVALS[10]
+    amplitude, peaking = measure.pulse_response(time, out, arrival)[1:]
+    csao_base = measure.average(time, csao, arrival - 0.5e-6, arrival)
+    csao_step = csao_base - float(np.interp(arrival + 0.1e-6, time, csao))
+    return amplitude * 1e3 / 10, peaking * 1e6, csao_step * 1e3 / 10
+
+
+def pulse(folder):
+    columns = ["time", "v(out)", "v(xdut.csao)"]
+    table = measure.read_table(os.path.join(folder, "pulse.dat"), columns)
+    gain, peaking, csao_step = pulse_gain(table)
     emit("gain_mv_fc", gain)
-    emit("peaking_us", peaking10 * 1e6)
-    emit("csao_mv_fc", csao_step * 1e3 / 10)
-    emit("peak_factor", gain / (csao_step * 1e3 / 10) / SHAPER_GAIN)
+    emit("peaking_us", peaking)
+    emit("csao_mv_fc", csao_step)
+    emit("peak_factor", gain / csao_step / SHAPER_GAIN)
+    time, out = table["time"], table["v(out)"]
     base50, amp50, peaking50 = measure.pulse_response(time, out, PULSE_ARRIVALS[50])
     emit("gain50_mv_fc", amp50 * 1e3 / 50)
     emit("undershoot_pct", measure.undershoot_pct(
         time, out, base50, amp50, PULSE_ARRIVALS[50] + peaking50, time[-1]))
+    # the light end of the load range: gain and peaking judged again
+    light = measure.read_table(os.path.join(folder, "pulse_light.dat"), columns)
+    gain, peaking, _ = pulse_gain(light)
+    emit("gain_mv_fc", gain)
+    emit("peaking_us", peaking)
 
 
 def linearity(folder):

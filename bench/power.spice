@@ -24,6 +24,7 @@ set wr_singlescale
 set wr_vecnames
 tran 10n 10u
 wrdata power.dat i(VSUP)
-echo "vdd_v = $&v(VDDS)[0]" > supply.txt
+let vdd_v = v(VDDS)[0]
+echo "vdd_v = $&vdd_v" > supply.txt
 .endc
 .end

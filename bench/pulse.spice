@@ -17,7 +17,7 @@ VSTEP STEPS 0 0.05
 RSTEP STEPS TEST_STEP 50
 XDUT VDD 0 IN OUT TEST_STEP 0 0 0 0 np_channel
 
-* pad and probe at OUT
+* pad and probe at OUT; the second run leaves the on-chip next stage alone
 COUT OUT 0 20p
 
 * start the CSA away from its latched false operating point
@@ -28,5 +28,10 @@ set wr_singlescale
 set wr_vecnames
 tran 5n 60u
 wrdata pulse.dat v(OUT) v(xdut.csao)
+
+* the on-chip next stage alone at OUT, 10 fC only
+alter COUT = 0.5p
+tran 5n 8u
+wrdata pulse_light.dat v(OUT) v(xdut.csao)
 .endc
 .end

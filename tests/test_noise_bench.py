@@ -46,6 +46,9 @@ def test_added_sources_make_4kt_over_r_and_2qi(tmp_path, celsius):
     resistance = rkit * (1 + (-1.47e-3 - 5e-7 * rs) * delta + 2.7e-6 * delta ** 2)
     assert values["twin"] == pytest.approx(math.sqrt(4 * BOLTZMANN * kelvin / resistance), rel=0.02)
     assert values["shot"] == pytest.approx(math.sqrt(2 * CHARGE * 1e-9), rel=0.02)
+    # res_high_po needs no added source: the kit's own noise is 4kT/R at its DC value
+    rhigh = 1 / abs(values["rhigh_dc"])
+    assert values["high"] == pytest.approx(math.sqrt(4 * BOLTZMANN * kelvin / rhigh), rel=0.02)
 
 
 IDEAL_CSA = """* Ideal charge amplifier with a kit Rf, for the added sources

@@ -12,6 +12,13 @@ IPROBE 0 A dc 0 ac 1
 RSENSE A 0 1 noisy=0
 XTWIN A 0 np_noise_xhigh w=0.35 l=339
 
+* kit res_high_po, which makes its own noise: DC value and noise current
+XRHKIT H 0 0 sky130_fd_pr__res_high_po w=1 l=40
+VHKIT H 0 1
+IPROBE3 0 C dc 0 ac 1
+RSENSE3 C 0 1 noisy=0
+XRHIGH C 0 0 sky130_fd_pr__res_high_po w=1 l=40
+
 * shot noise of 1 nA
 IPROBE2 0 B dc 0 ac 1
 RSENSE2 B 0 1 noisy=0
@@ -21,11 +28,15 @@ XSHOT B 0 np_noise_shot current=1n
 set num_threads=1
 op
 echo "rkit = $&i(VKIT)"
+echo "rhigh_dc = $&i(VHKIT)"
 noise v(A) IPROBE lin 1 10k 10k
 setplot noise1
 echo "twin = $&inoise_spectrum"
 noise v(B) IPROBE2 lin 1 10k 10k
 setplot noise2
 echo "shot = $&inoise_spectrum"
+noise v(C) IPROBE3 lin 1 10k 10k
+setplot noise3
+echo "high = $&inoise_spectrum"
 .endc
 .end

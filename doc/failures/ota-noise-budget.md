@@ -1,0 +1,13 @@
+# np_ota: 8 nV/rtHz not reached within 60 uA
+
+The kit's nfet_01v8_lvt model gives about 7.4 nV/rtHz at 100 kHz for one
+device at 15 uA in weak inversion (gm/Id near 25), which is an excess noise
+factor near 1.2. The pair alone then gives 10.4 nV/rtHz at 30 uA of tail
+current, and 8 nV/rtHz needs about 0.8 mS a side, or more than 60 uA of
+tail current alone.
+
+Partial fix: the tail was raised from 30 to 40 uA and the output stage
+quiescent current cut to 6 to 8 uA with a class AB sink, keeping the supply
+current at 57 uA (tt). The input noise is 10.9 nV/rtHz at tt and 13 nV/rtHz
+at 85 C. Still open: meeting 8 nV/rtHz needs a larger current share for
+the last Sallen-Key section's amplifier.
