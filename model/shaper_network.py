@@ -118,16 +118,17 @@ def high_po_length(resistance):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tau", type=float, default=250e-9)
+    parser.add_argument("--tau", type=float, default=210e-9)
     parser.add_argument("--tau-f", type=float, default=5e-6, help="Rf*Cf")
-    parser.add_argument("--gain", type=float, default=2.26, help="K of each section")
+    parser.add_argument("--gain", type=float, default=3.0, help="K of the first section")
+    parser.add_argument("--gain2", type=float, default=1.68, help="K of the second section")
     parser.add_argument("--cd", type=float, default=20e-12)
-    parser.add_argument("--c2", type=float, default=20e-12)
-    parser.add_argument("--c4", type=float, default=20e-12)
+    parser.add_argument("--c2", type=float, default=30e-12)
+    parser.add_argument("--c4", type=float, default=30e-12)
     parser.add_argument("--gbw", type=float, default=None, help="OTA gain-bandwidth (Hz)")
     args = parser.parse_args()
     first = solve_first(args.cd, args.c2, args.tau, args.tau_f, args.gain, args.gbw)
-    second = solve_second(args.c4, args.tau, args.gain, args.gbw)
+    second = solve_second(args.c4, args.tau, args.gain2, args.gbw)
     print(f"first section (worst relative error of the fit {first['worst_error']:.1e})")
     print(f"  rpz  {first['rpz'] / 1e3:8.3f} kohm   res_xhigh_po w=0.35 l={xhigh_po_length(first['rpz']):.2f}")
     for name in ("rd", "r1", "r2"):

@@ -15,28 +15,31 @@ XNET CSAO O1 OUT VREFB VSS P1 N1 P2 N2 np_shaper_net
 * differentiator with pole-zero cancellation
 * Rpz*Cd = 5 us matches Rf*Cf, and both are res_xhigh_po over MIM so the
 * cancellation tracks over corners.
-XCD CSAO X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11      ; 20 pF, keeps Rd and SK1 noise small
+XCD CSAO X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11      ; 20 pF, keeps Rd's noise small
 XRPZ CSAO X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=33.95 ; 250 kohm, Rpz*Cd = Rf*Cf
-XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=39.35     ; 13.16 kohm, solved with SK1 for coincident poles
+XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=32.57     ; 10.96 kohm, solved with SK1 for coincident poles
 
-* first Sallen-Key section, gain 2.26
+* first Sallen-Key section, gain 3.0
 * X is no stiff source: Rd, R1, R2, C1 and C2 were solved as one
-* third-order network whose poles coincide at 1/(250 ns).
-XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=111.12       ; 36.47 kohm
-XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=24.14       ; 8.22 kohm
-XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=29.33 l=29.33 m=6  ; 10.43 pF feedback
-XC2 P1 VREFB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11    ; 20 pF
-XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=76.42      ; 25.2 kohm, K = 1 + Ra/Rb
-XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=60.41   ; 20 kohm
+* third-order network whose poles coincide at 1/(210 ns), by
+* model/shaper_network.py. 4 tau = 0.84 us leaves room for the amplifiers'
+* delay inside the peaking-time window at the slow, cold corner.
+XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=88.00        ; 28.96 kohm
+XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=12.57       ; 4.46 kohm
+XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35 m=7  ; 11.37 pF feedback
+XC2 P1 VREFB sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF, halves SK1's resistor noise
+XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=29.62      ; 10 kohm, K = 1 + Ra/Rb
+XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=14.22   ; 5 kohm, low for its noise at the OTA input
 
-* second Sallen-Key section, gain 2.26
-* Equal resistors, C3/C4 = 0.4835 gives Q = 0.5 at K = 2.26.
-XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=54.17       ; 17.98 kohm
-XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=54.17       ; 17.98 kohm
-XC3 M2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24 m=6 ; 9.67 pF feedback
-XC4 P2 VREFB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11    ; 20 pF
-XRA2 OUT N2 VSS sky130_fd_pr__res_high_po w=1 l=76.42     ; 25.2 kohm
-XRB2 N2 VREFB VSS sky130_fd_pr__res_high_po w=1 l=60.41   ; 20 kohm
+* second Sallen-Key section, gain 1.68
+* Most gain sits in the first section, so this section's noise counts less.
+* Equal resistors, C3/C4 = 0.622 gives Q = 0.5 at K = 1.68.
+XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=26.16       ; 8.88 kohm
+XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=26.16       ; 8.88 kohm
+XC3 M2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11 ; 18.66 pF feedback
+XC4 P2 VREFB sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF
+XRA2 OUT N2 VSS sky130_fd_pr__res_high_po w=1 l=11.39     ; 4.08 kohm
+XRB2 N2 VREFB VSS sky130_fd_pr__res_high_po w=1 l=17.30   ; 6 kohm
 
 * estimated wire loads
 CWX X VSS 50f
