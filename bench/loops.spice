@@ -39,46 +39,49 @@ set wr_vecnames
 alter @v.xpbuf.vinj[acmag] = 1
 ac dec 40 10 1g
 let tv = -v(BUFO)/v(VREFB)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata loop_buffer_v.dat tv_re tv_im
 alter @v.xpbuf.vinj[acmag] = 0
 alter @i.xpbuf.iinj[acmag] = 1
 ac dec 40 10 1g
 alter @i.xpbuf.iinj[acmag] = 0
 let ti = i(v.xpbuf.vinj)/(1 - i(v.xpbuf.vinj))
-let tv_re = real(ac1.tv)
-let tv_im = imag(ac1.tv)
 let ti_re = real(ti)
 let ti_im = imag(ti)
-wrdata loop_buffer.dat tv_re tv_im ti_re ti_im
+wrdata loop_buffer_i.dat ti_re ti_im
 
 * sk1
 alter @v.xp1.vinj[acmag] = 1
 ac dec 40 10 1g
 let tv = -v(A1O)/v(O1)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata loop_sk1_v.dat tv_re tv_im
 alter @v.xp1.vinj[acmag] = 0
 alter @i.xp1.iinj[acmag] = 1
 ac dec 40 10 1g
 alter @i.xp1.iinj[acmag] = 0
 let ti = i(v.xp1.vinj)/(1 - i(v.xp1.vinj))
-let tv_re = real(ac3.tv)
-let tv_im = imag(ac3.tv)
 let ti_re = real(ti)
 let ti_im = imag(ti)
-wrdata loop_sk1.dat tv_re tv_im ti_re ti_im
+wrdata loop_sk1_i.dat ti_re ti_im
 
 * sk2
 alter @v.xp2.vinj[acmag] = 1
 ac dec 40 10 1g
 let tv = -v(A2O)/v(OUT)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata loop_sk2_v.dat tv_re tv_im
 alter @v.xp2.vinj[acmag] = 0
 alter @i.xp2.iinj[acmag] = 1
 ac dec 40 10 1g
 alter @i.xp2.iinj[acmag] = 0
 let ti = i(v.xp2.vinj)/(1 - i(v.xp2.vinj))
-let tv_re = real(ac5.tv)
-let tv_im = imag(ac5.tv)
 let ti_re = real(ti)
 let ti_im = imag(ti)
-wrdata loop_sk2.dat tv_re tv_im ti_re ti_im
+wrdata loop_sk2_i.dat ti_re ti_im
 
 * connect the pad and probe
 alter rpad = 1e-3
@@ -86,15 +89,16 @@ alter rpad = 1e-3
 alter @v.xp2.vinj[acmag] = 1
 ac dec 40 10 1g
 let tv = -v(A2O)/v(OUT)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata loop_sk2_pad_v.dat tv_re tv_im
 alter @v.xp2.vinj[acmag] = 0
 alter @i.xp2.iinj[acmag] = 1
 ac dec 40 10 1g
 alter @i.xp2.iinj[acmag] = 0
 let ti = i(v.xp2.vinj)/(1 - i(v.xp2.vinj))
-let tv_re = real(ac7.tv)
-let tv_im = imag(ac7.tv)
 let ti_re = real(ti)
 let ti_im = imag(ti)
-wrdata loop_sk2_pad.dat tv_re tv_im ti_re ti_im
+wrdata loop_sk2_pad_i.dat ti_re ti_im
 .endc
 .end

@@ -177,14 +177,25 @@ def power(folder):
     emit("power_mw", current * vdd * 1e3)
 
 
+def loop_gain(folder, name):
+    """Middlebrook's loop gain from the voltage and the current injection runs."""
+    voltage = measure.read_table(os.path.join(folder, f"loop_{name}_v.dat"),
+                                 ["frequency", "tv_re", "tv_im"])
+    current = measure.read_table(os.path.join(folder, f"loop_{name}_i.dat"),
+                                 ["frequency", "ti_re", "ti_im"])
+    frequency = voltage["frequency"]
+    if frequency.shape != current["frequency"].shape or not np.allclose(
+            frequency, current["frequency"]):
+        raise MeasureError(f"loop {name}: the two injection runs have different frequencies")
+    tv = voltage["tv_re"] + 1j * voltage["tv_im"]
+    ti = current["ti_re"] + 1j * current["ti_im"]
+    return frequency, measure.middlebrook(tv, ti)
+
+
 def loops(folder):
     margins = []
     for name in ("buffer", "sk1", "sk2", "sk2_pad"):
-        table = measure.read_table(os.path.join(folder, f"loop_{name}.dat"),
-                                   ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
-        tv = table["tv_re"] + 1j * table["tv_im"]
-        ti = table["ti_re"] + 1j * table["ti_im"]
-        margin, crossing = measure.phase_margin(table["frequency"], measure.middlebrook(tv, ti))
+        margin, crossing = measure.phase_margin(*loop_gain(folder, name))
         emit(f"pm_{name}_deg", margin)
         emit(f"ugf_{name}_mhz", crossing / 1e6)
         margins.append(margin)

@@ -27,7 +27,7 @@ XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=32.57     ; 10.96 kohm, solved w
 XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=88.00        ; 28.96 kohm
 XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=12.57       ; 4.46 kohm
 XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35 m=7  ; 11.37 pF feedback
-XC2 P1 VREFB sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF, halves SK1's resistor noise
+XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF, halves SK1's resistor noise
 XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=29.62      ; 10 kohm, K = 1 + Ra/Rb
 XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=14.22   ; 5 kohm, low for its noise at the OTA input
 
@@ -37,7 +37,7 @@ XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=14.22   ; 5 kohm, low for its 
 XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=26.16       ; 8.88 kohm
 XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=26.16       ; 8.88 kohm
 XC3 M2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11 ; 18.66 pF feedback
-XC4 P2 VREFB sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF
+XC4 P2 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF
 XRA2 OUT N2 VSS sky130_fd_pr__res_high_po w=1 l=11.39     ; 4.08 kohm
 XRB2 N2 VREFB VSS sky130_fd_pr__res_high_po w=1 l=17.30   ; 6 kohm
 
