@@ -5,9 +5,17 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test channel signoff sweep clean
+.PHONY: all setup rtl test channel signoff sweep clean
 
 all: rtl
+
+# Python packages that the model, the tests and the bench scripts import
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # sequencer for ngspice's d_cosim
 rtl: build/rtl/np_seq.vvp
@@ -17,23 +25,23 @@ build/rtl/np_seq.vvp: rtl/np_seq.sv tb/np_seq_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # unit tests of the project's own measurement and model code
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the channel at the typical corner: gain, peaking time and ENC
-channel: rtl
+channel: setup rtl
 	$(SIGNOFF) sim signoff/newpeak.toml pulse --corner tt --samples 0
 	$(SIGNOFF) sim signoff/newpeak.toml enc --corner tt --samples 0
 
 # every check of every configuration
-signoff: rtl
+signoff: setup rtl
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # input device sizing: series ENC against width and length at 400 uA
-sweep:
+sweep: setup
 	$(PYTHON) model/input_sweep.py --fingers 300,400,500,600,800,1000
 
 clean:

@@ -1,0 +1,62 @@
+# Newpeak
+
+Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector ASIC. A charge-sensitive amplifier (CSA) integrates the detector's charge on a 100 fF feedback capacitor, a CR-(RC)^4 semi-Gaussian shaper forms a pulse whose height is the charge, and a test sequencer fires a charge-injection array so that a production tester can check each die's gain in one burst. Every circuit is hand-written SPICE on the sky130A kit; the sequencer is SystemVerilog.
+
+```
+ detector (bench)         np_csa                           np_shaper
+ 10 pF || 1 nA    IN  +--------------------------+ CSAO +----------------------------+ OUT
+ current pulse ---+---| pfet input, folded       |------| Cd || Rpz -> SK1 -> SK2    |---->
+                  |   | cascode, 2nd stage       |      | (pole-zero)  K=3.0  K=1.68 |
+                  |   | Cf 100 fF || Rf 50 Mohm  |      +----------------------------+
+ TEST_STEP -------+---| 15 x 25 fF units + TGs   |               ^ VREF, VBN
+                      +--------------------------+
+ np_bias: beta multiplier + start-up -> VBP VBPC VBN VBNC VREF
+ np_seq (SystemVerilog): clk 2 MHz, rst_n, test_en -> SEL[3:0], one strobe per code
+```
+
+Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so OUT falls from its baseline (near VREF) by 10 mV/fC at the peak.
+
+## Blocks
+
+| file | block | ports |
+|---|---|---|
+| netlist/np_bias.spice | bias generator | VDD VSS VBP VBPC VBN VBNC VREF |
+| netlist/np_ota.spice | two-stage Miller OTA | VDD VSS INP INN OUT VBN |
+| netlist/np_csa.spice | CSA, Cf, Rf, injection array | VDD VSS IN CSAO TEST_STEP SEL0 SEL1 SEL2 SEL3 VBP VBPC VBN VBNC |
+| netlist/np_shaper.spice | CR-(RC)^4 shaper | VDD VSS CSAO OUT VREF VBN |
+| netlist/np_channel.spice | the IP's top | VDD VSS IN OUT TEST_STEP SEL0 SEL1 SEL2 SEL3 |
+| rtl/np_seq.sv | test sequencer | clk rst_n test_en sel[3:0] busy |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+You need the machine's sky130A kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+On a fresh machine, two commands do all of the set-up, each installing the Python packages it needs first:
+
+```
+make channel      # the channel at the typical corner: gain, peaking time and ENC
+make test         # the unit tests of the project's own measurement and model code
+```
+
+`bash .ci/run` is what CI runs: it installs the packages, builds everything, runs `make test` and then the whole sign-off, and prints `signoff/pending`. `make signoff` runs `signoff run` on each configuration in `signoff/`. `make sweep` repeats the input-device sweep (doc/input_sweep.csv and .png).
+
+## Benches
+
+Each bench is a plain ngspice deck in `bench/` that instantiates the whole channel with the detector model (10 pF, 1 nA, 5 ns current pulses), the tester's test level of 50 mV through 50 ohm, and a load at OUT. OUT's load range is from the on-chip next stage (0.5 pF) to the tester's pad and probe (20 pF). The decks write waveforms; `bench/post.py` turns them into figures.
+
+| bench | figures |
+|---|---|
+| enc | ENC from .noise over the peak response to 1 fC, split by block; adds the noise that the kit leaves out (each res_xhigh_po body's 4kT/R with the kit's temperature coefficient, and the leakage's 2qI) |
+| pulse | gain and peaking time at both ends of OUT's load range, CSAO step, peak factor, undershoot after 50 fC |
+| linearity | eight charges from 1 to 50 fC, INL in % of full scale |
+| inject | each single-bit code against an equal external charge n Cu V(TEST_STEP), Cu from a replica at the corner |
+| power | supply current and power at rest from a transient |
+| channel | the sequencer in Icarus (d_cosim) fires its burst through kit buffers; slope of the four-point gain line against replica charges |
+| csa_loop | CSA phase margin with a 1 pF and a 10 pF detector |
+| loops | phase margin of the reference buffer and both Sallen-Key sections (Middlebrook's double injection), OUT at 0.5 pF and 20 pF |
+| startup | bias reference current after fast and slow supply ramps |
+| ota | the OTA alone: gain over its input and output range, bandwidth, noise |
