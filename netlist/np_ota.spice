@@ -13,20 +13,24 @@ XM2 DC INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=32 ad=1.45 as=1.45 pd=
 XM1C X CG XC VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lifts the pair's output resistance
 XM2C D CG DC VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XM1C
 XMCD CG CG TAIL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak device, its Vgs sets the pair's Vds
-XMPC CG D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ below 1 uA, gate on the mirror
+
+* cascode gate current
+XMNB PB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of a bias unit, about 1 uA from VBN alone
+XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the copy below
+XMPC CG PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds XMCD, so CG cannot rest on TAIL
 
 * mirror load
 XM3 D D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=4 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W/L 20 at 20 uA, strong inversion keeps its noise low
 XM4 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=4 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XM3
 
 * output source
-XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ current density near XM4, so XM4 stays saturated
+XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.5 L=1 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ W/L 7, XM4's current density at 7 uA, so X rests near D and XM4 stays saturated
 
 * output sink
 XM7 OUT SG VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 m=10 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ ten times XM9, sinks up to 100 uA; small for a fast gate
 
 * sink drive
-XM8 P X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one and a half XM6, sets 6 to 8 uA at rest
+XM8 P X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.5 L=1 m=3 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ one and a half XM6, sets 6 to 8 uA at rest
 XMB P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit, 10 uA
 XM12 P P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes 10 uA less the XM8 copy
 XM13 SG P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies XM12
@@ -34,5 +38,5 @@ XM9 SG SG VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 p
 
 * compensation
 XRZ X CZ VSS sky130_fd_pr__res_high_po w=1 l=15 $ about 5 kOhm, zero near the output pole
-XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF
+XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7 pF, for the second section's 20 pF pad at ff_hot
 .ends np_ota
