@@ -58,7 +58,7 @@ xrfrep19 r18 r19 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 xrfrep20 r19 repo 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 vrepo repo 0 dc 0
 
-.nodeset v(in)=1.05 v(csao)=1.0 v(xdut.fold)=0.35 v(xdut.casg)=1.0 v(xdut.hz)=1.15
+.nodeset v(in)=0.95 v(csao)=0.9 v(xdut.fold)=0.35 v(xdut.casg)=0.95 v(xdut.hz)=1.0
 .control
 set num_threads=1
 op

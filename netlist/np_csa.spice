@@ -29,7 +29,7 @@ xcboost casg VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF keeps the booste
 xmboostl casg VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 
 * pfet cascode load
-xmpcas hz VBPC pcas VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for a small Vsg, leaves the load saturated
+xmpcas hz VBPC pcas VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.5 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hvt lifts the ceiling of hz, width keeps the load saturated
 xmpload pcas VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, three bias units
 
 * output buffer

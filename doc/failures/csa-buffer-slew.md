@@ -1,0 +1,12 @@
+# CSA: buffer slew at 50 fC
+
+A 50 fC pulse moves CSAO down by 0.5 V, and the 13 kOhm and 20 pF of the
+shaper's input network then draws about 38 uA from CSAO. With a 30 uA pull-down
+the native follower cut off and the 10 to 90% rise time at 50 fC was 99 ns
+(10 fC: 31 ns). The cascode also left saturation while the high-impedance node
+ran down.
+
+Fix: a 40 uA pull-down (tt rise 35 ns at 50 fC, 32 ns at 10 fC; supply 472 uA).
+Still open: 64 ns (ss_cold), 127 ns (ss_hot) and 56 ns (ff_hot) at 50 fC. A
+class-AB pull-down is the next step, since the supply budget leaves no room
+for more static current.

@@ -1,0 +1,12 @@
+# CSA: false operating point
+
+With only IN and CSAO given as .nodeset, the operating point at tt (and later
+at ss_cold) came out with IN at -1.27 V, the fold node at VDD, the booster
+output at 0 V and the input device off. The res_xhigh_po segments of Rf allow
+such solutions, and the regulated cascode has a stable latched state with the
+cascode off.
+
+Fix: every bench sets .nodeset on IN, CSAO, the fold node, the cascode gate
+and the high-impedance node, at values inside the window at every corner
+(0.95, 0.9, 0.35, 0.95 and 1.0 V). The pulse bench prints csao_rest_v so that a
+false state shows.

@@ -1,0 +1,14 @@
+# CSA: open-loop gain short with a plain cascode
+
+The 0.2 um input device has an output resistance of only 4 kOhm at 400 uA
+(gm/gds about 25). A plain nfet cascode of 0.5 um gives about 140 times that,
+so the high-impedance node reached about 0.6 MOhm and the open-loop gain about
+3.6e3 against the 5e4 required.
+
+Fix: a regulated cascode. A narrow native nfet senses the fold node and drives
+the cascode gate through its own cascode (gate on VBNC), for a booster gain of
+about 60. A 0.46 pF MIM on the cascode gate keeps the booster loop below the
+fold-node pole. The pfet load side then limited the gain, so the pfet cascode
+was widened to keep the load saturated. csa_loop now reads 7.0e4 at tt and
+6.2e4 at ss_cold, but 3.1e4 (ss_hot) and 2.5e4 (ff_hot), where the pfet load
+sits near the edge of saturation (see csa-dc-window.md).
