@@ -6,9 +6,9 @@
 xmin fold IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 m=480 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.4 mm for thermal noise at 400 uA, L from the ENC sweep
 
 * local sink reference
-xmref ref VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the bias diode, about 5 uA
+xmref ref VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the bias diode, about 4 uA
 xmrefc refp VBNC ref VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode holds the mirror against VDD
-xmrefp refp refp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, 5 uA
+xmrefp refp refp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, about 4 uA
 xmrefm sinkd refp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy into the sink diode
 xmsinkd sinkd sinkd sinkr VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of the sink
 xrsinkd sinkr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6 $ 24.5 kOhm, 105 times the sink's degeneration
