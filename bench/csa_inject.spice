@@ -1,18 +1,12 @@
 * np_csa injection against external charge
+.include netlist/np_shaper.spice
 
 * supply
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 
-* bias stand-in
-ibn vdd vbn 10u
-xdbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibnc vdd vbnc 10u
-xdbnc vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ibp vbp 0 10u
-xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibpc vbpc 0 10u
-xdbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* bias
+xbias vdd 0 vbp vbpc vbn vbnc vref np_bias
 
 * detector
 .param cdet = 10p
@@ -45,14 +39,12 @@ rsel2 sel2s sel2 1k
 rsel3 sel3s sel3 1k
 
 * next stage
-xcd csao x sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
-xrpz csao x 0 sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrd x ref 0 sky130_fd_pr__res_high_po w=1.41 l=55.2
-vref ref 0 1.1
+xshaper vdd 0 csao out vref vbn np_shaper
+cout out 0 20p
 
 xdut vdda 0 in csao ts sel0 sel1 sel2 sel3 vbp vbpc vbn vbnc np_csa
 
-.nodeset v(in)=0.95 v(csao)=0.9 v(xdut.fold)=0.35 v(xdut.casg)=0.95 v(xdut.hz)=1.0
+.nodeset v(in)=0.95 v(csao)=0.9 v(xdut.fold)=1.0 v(xdut.hz)=0.75
 .control
 set num_threads=1
 save v(csao) i(vcu) v(tsrc)

@@ -1,18 +1,12 @@
 * np_csa pulse response
+.include netlist/np_shaper.spice
 
 * supply
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 
-* bias stand-in
-ibn vdd vbn 10u
-xdbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibnc vdd vbnc 10u
-xdbnc vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ibp vbp 0 10u
-xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibpc vbpc 0 10u
-xdbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* bias
+xbias vdd 0 vbp vbpc vbn vbnc vref np_bias
 
 * detector
 .param cdet = 10p
@@ -25,10 +19,8 @@ isig 0 in pwl(0 0 20u 0 20.001u 0.2u 20.005u 0.2u 20.006u 0
 + 80u 0 80.001u 10u 80.005u 10u 80.006u 0)
 
 * next stage
-xcd csao x sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
-xrpz csao x 0 sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrd x ref 0 sky130_fd_pr__res_high_po w=1.41 l=55.2
-vref ref 0 1.1
+xshaper vdd 0 csao out vref vbn np_shaper
+cout out 0 20p
 
 * test step through 50 Ohm
 vts tsrc 0 0.05
@@ -43,19 +35,25 @@ vsel2 sel2 0 0
 
 xdut vdda 0 in csao ts sel0 sel1 sel2 sel3 vbp vbpc vbn vbnc np_csa
 
-.nodeset v(in)=0.95 v(csao)=0.9 v(xdut.fold)=0.35 v(xdut.casg)=0.95 v(xdut.hz)=1.0
+.nodeset v(in)=0.95 v(csao)=0.9 v(xdut.fold)=1.0 v(xdut.hz)=0.75
 .control
 set num_threads=1
 save v(in) v(csao) i(vdda) v(xdut.hz)
-+ @m.xdut.xmncas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmncas.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmpcas.msky130_fd_pr__pfet_01v8_hvt[vds] @m.xdut.xmpcas.msky130_fd_pr__pfet_01v8_hvt[vdsat]
-+ @m.xdut.xmpload.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpload.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmin.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmmo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmmo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xmhz.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmhz.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xm2p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm2p.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2n 150u 0 20n
-let mn = @m.xdut.xmncas.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmncas.msky130_fd_pr__nfet_01v8[vdsat]
-let mp = @m.xdut.xmpcas.msky130_fd_pr__pfet_01v8_hvt[vds] - @m.xdut.xmpcas.msky130_fd_pr__pfet_01v8_hvt[vdsat]
-let ml = @m.xdut.xmpload.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmpload.msky130_fd_pr__pfet_01v8[vdsat]
-let ms = @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+let mn = abs(@m.xdut.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+let ms = abs(@m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat])
+let mi = abs(@m.xdut.xmin.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmin.msky130_fd_pr__pfet_01v8[vdsat])
+let mo = abs(@m.xdut.xmmo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmmo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mh = abs(@m.xdut.xmhz.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmhz.msky130_fd_pr__nfet_01v8[vdsat])
+let ma = abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let mu = abs(@m.xdut.xm2p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm2p.msky130_fd_pr__pfet_01v8[vdsat])
 
 * supply current at rest
 meas tran idd_avg avg i(vdda) from=17u to=19.9u
@@ -89,25 +87,33 @@ let rise50_ns = (t90b - t10b)*1e9
 let rise_ns = max(rise10_ns, rise50_ns)
 
 * saturation margins: rest, 50 fC, strobe return
-meas tran tlow50 when v(csao)=$&low50 from=80u to=80.5u
-meas tran rn find mn at=19.9u
-meas tran rp find mp at=19.9u
-meas tran rl find ml at=19.9u
-meas tran rs find ms at=19.9u
-meas tran pn min mn from=80u to=80.5u
-meas tran pp min mp from=80u to=80.5u
-meas tran pl min ml from=80u to=80.5u
-meas tran ps min ms from=80u to=80.5u
-meas tran sn min mn from=140u to=141u
-meas tran sp min mp from=140u to=141u
-meas tran sl min ml from=140u to=141u
-meas tran ss min ms from=140u to=141u
+meas tran rest_n find mn at=19.9u
+meas tran rest_s find ms at=19.9u
+meas tran rest_i find mi at=19.9u
+meas tran rest_o find mo at=19.9u
+meas tran rest_h find mh at=19.9u
+meas tran rest_a find ma at=19.9u
+meas tran rest_u find mu at=19.9u
+meas tran big_n min mn from=80u to=80.5u
+meas tran big_s min ms from=80u to=80.5u
+meas tran big_i min mi from=80u to=80.5u
+meas tran big_o min mo from=80u to=80.5u
+meas tran big_h min mh from=80u to=80.5u
+meas tran big_a min ma from=80u to=80.5u
+meas tran big_u min mu from=80u to=80.5u
+meas tran str_n min mn from=140u to=141u
+meas tran str_s min ms from=140u to=141u
+meas tran str_i min mi from=140u to=141u
+meas tran str_o min mo from=140u to=141u
+meas tran str_h min mh from=140u to=141u
+meas tran str_a min ma from=140u to=141u
+meas tran str_u min mu from=140u to=141u
 meas tran strobe_high max v(csao) from=140u to=141u
 meas tran base_s avg v(csao) from=109u to=109.99u
 let strobe_up_mv = (strobe_high - base_s)*1e3
-let margin_rest_mv = 1e3*min(min(rn, rp), min(rl, rs))
-let margin_50fc_mv = 1e3*min(min(pn, pp), min(pl, ps))
-let margin_strobe_mv = 1e3*min(min(sn, sp), min(sl, ss))
+let margin_rest_mv = 1e3*min(min(min(min(min(min(rest_n, rest_s), rest_i), rest_o), rest_h), rest_a), rest_u)
+let margin_50fc_mv = 1e3*min(min(min(min(min(min(big_n, big_s), big_i), big_o), big_h), big_a), big_u)
+let margin_strobe_mv = 1e3*min(min(min(min(min(min(str_n, str_s), str_i), str_o), str_h), str_a), str_u)
 let csao_rest = base1
 echo "csao_rest_v = $&csao_rest"
 echo "idd_ua = $&idd_ua"
@@ -121,5 +127,47 @@ echo "strobe_up_mv = $&strobe_up_mv"
 echo "margin_rest_mv = $&margin_rest_mv"
 echo "margin_50fc_mv = $&margin_50fc_mv"
 echo "margin_strobe_mv = $&margin_strobe_mv"
+let mv_rest_n = 1e3*rest_n
+echo "margin_rest_cascode_mv = $&mv_rest_n"
+let mv_rest_s = 1e3*rest_s
+echo "margin_rest_sink_mv = $&mv_rest_s"
+let mv_rest_i = 1e3*rest_i
+echo "margin_rest_input_mv = $&mv_rest_i"
+let mv_rest_o = 1e3*rest_o
+echo "margin_rest_mirror_mv = $&mv_rest_o"
+let mv_rest_h = 1e3*rest_h
+echo "margin_rest_hzsink_mv = $&mv_rest_h"
+let mv_rest_a = 1e3*rest_a
+echo "margin_rest_stage2_mv = $&mv_rest_a"
+let mv_rest_u = 1e3*rest_u
+echo "margin_rest_pullup_mv = $&mv_rest_u"
+let mv_big_n = 1e3*big_n
+echo "margin_50fc_cascode_mv = $&mv_big_n"
+let mv_big_s = 1e3*big_s
+echo "margin_50fc_sink_mv = $&mv_big_s"
+let mv_big_i = 1e3*big_i
+echo "margin_50fc_input_mv = $&mv_big_i"
+let mv_big_o = 1e3*big_o
+echo "margin_50fc_mirror_mv = $&mv_big_o"
+let mv_big_h = 1e3*big_h
+echo "margin_50fc_hzsink_mv = $&mv_big_h"
+let mv_big_a = 1e3*big_a
+echo "margin_50fc_stage2_mv = $&mv_big_a"
+let mv_big_u = 1e3*big_u
+echo "margin_50fc_pullup_mv = $&mv_big_u"
+let mv_str_n = 1e3*str_n
+echo "margin_strobe_cascode_mv = $&mv_str_n"
+let mv_str_s = 1e3*str_s
+echo "margin_strobe_sink_mv = $&mv_str_s"
+let mv_str_i = 1e3*str_i
+echo "margin_strobe_input_mv = $&mv_str_i"
+let mv_str_o = 1e3*str_o
+echo "margin_strobe_mirror_mv = $&mv_str_o"
+let mv_str_h = 1e3*str_h
+echo "margin_strobe_hzsink_mv = $&mv_str_h"
+let mv_str_a = 1e3*str_a
+echo "margin_strobe_stage2_mv = $&mv_str_a"
+let mv_str_u = 1e3*str_u
+echo "margin_strobe_pullup_mv = $&mv_str_u"
 .endc
 .end

@@ -29,7 +29,7 @@ CPAD OUT PAD 20p
 RPAD PAD 0 1e12
 
 * start the CSA away from its latched false operating point
-.nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=0.35 v(xcsa.casg)=0.95 v(xcsa.hz)=1.0
+.nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=1.0 v(xcsa.hz)=0.75
 
 .control
 set wr_singlescale

@@ -170,7 +170,7 @@ def loops(folder):
 ENC_GROUPS = [
     ("rf", ("xnrf",)),
     ("leakage", ("xnleak",)),
-    ("csa", ("xdut.xcsa.", "xnsink")),
+    ("csa", ("xdut.xcsa.", "xnsf", "xnpf", "xnhf")),
     ("differentiator", ("xdut.xshaper.xnet.xrd.", "xdut.xshaper.xnet.xrpz.", "xnrpz")),
     ("sk1", ("xdut.xshaper.xnet.xr1.", "xdut.xshaper.xnet.xr2.", "xdut.xshaper.xnet.xra1.",
              "xdut.xshaper.xnet.xrb1.", "xdut.xshaper.xa1.")),

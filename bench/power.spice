@@ -17,7 +17,7 @@ XDUT VDD 0 IN OUT TEST_STEP 0 0 0 0 np_channel
 COUT OUT 0 20p
 
 * start the CSA away from its latched false operating point
-.nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=0.35 v(xdut.xcsa.casg)=0.95 v(xdut.xcsa.hz)=1.0
+.nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=1.0 v(xdut.xcsa.hz)=0.75
 
 .control
 set wr_singlescale

@@ -2,42 +2,117 @@
 
 .subckt np_csa VDD VSS IN CSAO TEST_STEP SEL0 SEL1 SEL2 SEL3 VBP VBPC VBN VBNC
 
-* input device
-xmin fold IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 m=480 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.4 mm for thermal noise at 400 uA, L from the ENC sweep
+* input device and its pfet cascode
+xmin ind IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 m=500 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 mm at 395 uA, between the thermal and 1/f optima
+xmpc fold pcg ind VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode hides the input's 2.5 kOhm from the fold node; 100 um2 for low 1/f
 
-* local sink reference
-xmref ref VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the bias diode, about 4 uA
-xmrefc refp VBNC ref VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode holds the mirror against VDD
-xmrefp refp refp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, about 4 uA
-xmrefm sinkd refp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy into the sink diode
-xmsinkd sinkd sinkd sinkr VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of the sink
-xrsinkd sinkr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6 $ 24.5 kOhm, 105 times the sink's degeneration
+* pfet cascode reference
+xmprn pcr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA from VBN
+xmpr pcr pcr prs VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ cascode replica at its current density
+xrpr VDD prs VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kOhm, holds the input device at 0.3 V
+
+* pfet cascode gate filter
+xrpf1 pcr pf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf2 pf1 pf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf3 pf2 pf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf4 pf3 pf4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf5 pf4 pf5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf6 pf5 pf6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf7 pf6 pf7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf8 pf7 pf8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf9 pf8 pf9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf10 pf9 pf10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf11 pf10 pf11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf12 pf11 pf12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf13 pf12 pf13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf14 pf13 pf14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf15 pf14 pf15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrpf16 pf15 pcg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xcpf pcg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 $ 20 pF, corner near 200 Hz
+
+* sink reference
+xmsrp sinkr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, half the VBP diode
+xmsr sinkr sinkr sinks1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one sink finger as diode
+xrsr sinks1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=161 $ 76 kOhm, 0.4 V like the sink
 
 * sink gate filter
-xrsinkf sinkd sinkg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271 $ 2 MOhm
-xcsinkf sinkg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF plus the sink's 3.5 pF gate, corner near 15 kHz
+xrsf1 sinkr sf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf2 sf1 sf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf3 sf2 sf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf4 sf3 sf4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf5 sf4 sf5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf6 sf5 sf6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf7 sf6 sf7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf8 sf7 sf8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf9 sf8 sf9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf10 sf9 sf10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf11 sf10 sf11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf12 sf11 sf12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf13 sf12 sf13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf14 sf13 sf14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf15 sf14 sf15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf16 sf15 sf16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf17 sf16 sf17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf18 sf17 sf18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf19 sf18 sf19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf20 sf19 sf20 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf21 sf20 sf21 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf22 sf21 sf22 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf23 sf22 sf23 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf24 sf23 sf24 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf25 sf24 sf25 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf26 sf25 sf26 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf27 sf26 sf27 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf28 sf27 sf28 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf29 sf28 sf29 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf30 sf29 sf30 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf31 sf30 sf31 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xrsf32 sf31 sinkg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
+xcsf sinkg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22 $ 40 pF, corner near 50 Hz
 
 * fold-node sink
-xmsink fold sinkg sinks VSS sky130_fd_pr__nfet_01v8 w=5 l=1 m=105 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 420 uA, long for low gm per current
-xrsink sinks VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.82 $ 233 Ohm, 0.1 V degeneration
+xmsink fold sinkg sinks VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 420 uA, long for low gm per current
+xrsink sinks VSS VSS sky130_fd_pr__res_high_po w=5.73 l=17.2 $ 1.05 kOhm, 0.4 V degeneration cuts its noise
 
-* nfet cascode and its booster
-xmncas hz casg fold VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak inversion at 30 uA, moderate at 400 uA
-xmboost boostd fold VSS VSS sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ native, narrow: holds the fold node near 0.3 V
-xmboostc casg VBNC boostd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode lifts the booster's gain from 20
-xcboost casg VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF keeps the booster loop below the fold pole
-xmboostl casg VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
+* pfet mirror at the fold node
+xmmd fold fold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode at the fold node; lvt leaves the sink 0.75 V or more
+xmmo hz fold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 to 1 copy, the inversion the two-stage loop needs
 
-* pfet cascode load
-xmpcas hz VBPC pcas VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.5 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hvt lifts the ceiling of hz, width keeps the load saturated
-xmpload pcas VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, three bias units
+* high-impedance node sink reference
+xmhrp hzr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, half the VBP diode
+xmhr hzr hzr hrs VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the sink below as diode
+xrhr hrs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ 31 kOhm, 0.15 V degeneration
 
-* output buffer
-xmbuf VDD hz CSAO VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.58 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native, L sets a level shift near +0.1 V
-xmbufpd CSAO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA pull-down, above the load current of a 0.5 V step
+* high-impedance node sink gate filter
+xrhf1 hzr hf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf2 hf1 hf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf3 hf2 hf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf4 hf3 hf4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf5 hf4 hf5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf6 hf5 hf6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf7 hf6 hf7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf8 hf7 hf8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf9 hf8 hf9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf10 hf9 hf10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf11 hf10 hf11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf12 hf11 hf12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf13 hf12 hf13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf14 hf13 hf14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf15 hf14 hf15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xrhf16 hf15 hzg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
+xchf hzg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 11 pF, corner near 400 Hz
 
-* compensation
-xccomp hz VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF dominant pole
+* high-impedance node sink
+xmhz hz hzg hzs VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 22 uA; 128 um2 for low 1/f
+xrhz hzs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=16 $ 8 kOhm, 0.17 V degeneration
+
+* second stage
+xm2 CSAO hz VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ common source, strong pull-down; gm near 0.25 mS
+xm2p CSAO VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 19 uA pull-up, L=2 for gain
+
+* Miller compensation
+xrz hz cz VSS sky130_fd_pr__res_high_po w=0.69 l=30 $ 15 kOhm, zero near the fold pole
+xcc cz CSAO sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF sets the loop crossing
 
 * feedback capacitor
 xcf IN CSAO sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF, one square
@@ -115,7 +190,8 @@ xmg3p far3 SEL3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * estimated wire loads
 cwin IN VSS 100f $ estimated wire load
-cwhz hz VSS 20f $ estimated wire load
+cwhz hz VSS 20f
+cwfold fold VSS 50f $ estimated wire load $ estimated wire load
 cwout CSAO VSS 100f $ estimated wire load
 
 .ends np_csa
