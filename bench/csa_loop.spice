@@ -45,7 +45,7 @@ xrfrep20 r19 repo 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 vrepo repo 0 dc 0
 
 * start the CSA away from its latched false operating point
-.nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=1.0 v(xcsa.hz)=0.75
+.nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=1.0 v(xcsa.hz)=0.75 v(xshaper.xnet.x)=1.1
 
 .control
 set wr_singlescale

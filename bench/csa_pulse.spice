@@ -35,7 +35,7 @@ vsel2 sel2 0 0
 
 xdut vdda 0 in csao ts sel0 sel1 sel2 sel3 vbp vbpc vbn vbnc np_csa
 
-.nodeset v(in)=0.95 v(csao)=0.9 v(xdut.fold)=1.0 v(xdut.hz)=0.75
+.nodeset v(in)=0.95 v(csao)=0.9 v(xdut.fold)=1.0 v(xdut.hz)=0.75 v(xshaper.xnet.x)=1.1
 .control
 set num_threads=1
 save v(in) v(csao) i(vdda) v(xdut.hz)

@@ -107,7 +107,7 @@ XNHF16 xdut.xcsa.hf15 xdut.xcsa.hzg np_noise_xhigh w=0.35 l=339
 XNRPZ xdut.csao xdut.xshaper.xnet.x np_noise_xhigh w=0.35 l=33.95
 
 * start the CSA away from its latched false operating point
-.nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=1.0 v(xdut.xcsa.hz)=0.75
+.nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=1.0 v(xdut.xcsa.hz)=0.75 v(xdut.xshaper.xnet.x)=1.1
 
 .control
 set wr_singlescale

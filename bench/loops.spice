@@ -29,7 +29,7 @@ CPAD OUT PAD 20p
 RPAD PAD 0 1e12
 
 * start the CSA away from its latched false operating point
-.nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=1.0 v(xcsa.hz)=0.75
+.nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=1.0 v(xcsa.hz)=0.75 v(xnet.x)=1.1
 
 .control
 set wr_singlescale

@@ -17,13 +17,14 @@ XDUT VDD 0 IN OUT TEST_STEP 0 0 0 0 np_channel
 COUT OUT 0 20p
 
 * start the CSA away from its latched false operating point
-.nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=1.0 v(xdut.xcsa.hz)=0.75
+.nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=1.0 v(xdut.xcsa.hz)=0.75 v(xdut.xshaper.xnet.x)=1.1
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10n 10u
 wrdata power.dat i(VSUP)
-echo "vdd_v = $&v(VDDS)[0]" > supply.txt
+let vdd_v = v(VDDS)[0]
+echo "vdd_v = $&vdd_v" > supply.txt
 .endc
 .end

@@ -10,3 +10,10 @@ Fix: a 40 uA pull-down (tt rise 35 ns at 50 fC, 32 ns at 10 fC; supply 472 uA).
 Still open: 64 ns (ss_cold), 127 ns (ss_hot) and 56 ns (ff_hot) at 50 fC. A
 class-AB pull-down is the next step, since the supply budget leaves no room
 for more static current.
+
+Second cut: the follower is gone. An nfet common-source stage drives CSAO
+inside the loop (19 uA pfet pull-up, Miller capacitor 0.45 pF with a 15 kOhm
+nulling resistor). Its pull-down is not limited by a bias current, so the
+shaper's 40 to 50 uA at 50 fC no longer slows the edge: csa_pulse gives
+rise times (10 fC / 50 fC) of 35 / 33 ns at tt, 39 / 40 ns at ss_cold,
+31 / 30 ns at ss_hot and 29 / 29 ns at ff_hot.

@@ -16,3 +16,13 @@ pfet cascode raises the ceiling (ff_hot rest margin from 4 to 51 mV).
 Still open: a local low-voltage bias for the pfet load and its cascode (weak
 inversion, instead of VBP and VBPC) to gain about 0.2 V at the top, and a lower
 fold node at ss to gain at the bottom.
+
+Second cut: the high-impedance node is now the gate of the second stage and
+moves only by CSAO/A2, so the window no longer depends on the pulse size.
+The fold node is the diode of a 1:1 lvt pfet mirror and the input device is
+held at 0.3 V by its own pfet cascode, whose gate comes from a replica fed
+by VBN (VBPC is not used). csa_pulse reports the least saturation margin
+over the input device, pfet cascode, fold sink, mirror copy, node sink,
+second stage and pull-up: 151/151/150 mV (rest/50 fC/strobe) at tt,
+83/83/81 at ss_cold, 92/25/91 at ss_hot (fold sink at 50 fC) and 90/90/53
+at ff_hot (node sink at the strobe's return).

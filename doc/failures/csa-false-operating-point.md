@@ -10,3 +10,10 @@ Fix: every bench sets .nodeset on IN, CSAO, the fold node, the cascode gate
 and the high-impedance node, at values inside the window at every corner
 (0.95, 0.9, 0.35, 0.95 and 1.0 V). The pulse bench prints csao_rest_v so that a
 false state shows.
+
+Second cut: the regulated cascode and its latch are gone, and every local
+bias (fold sink, node sink, pfet cascode) is a diode fed by a fixed current
+from VBP or VBN, so each has one solution. The benches set .nodeset on IN,
+CSAO, the fold node (1.0 V) and the high-impedance node (0.75 V). The one
+false state that remained in the mismatch samples was in the shaper, not in
+the CSA: see csa-shaper-false-op.md.

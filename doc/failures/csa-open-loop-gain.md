@@ -12,3 +12,9 @@ fold-node pole. The pfet load side then limited the gain, so the pfet cascode
 was widened to keep the load saturated. csa_loop now reads 7.0e4 at tt and
 6.2e4 at ss_cold, but 3.1e4 (ss_hot) and 2.5e4 (ff_hot), where the pfet load
 sits near the edge of saturation (see csa-dc-window.md).
+
+Second cut: no booster. Two stages, A0 = A1*A2 with the pfet-cascoded input
+(fold node at high impedance), a 1:1 mirror into a high-impedance node whose
+sink is 4 fingers of 4 um by 8 um, and a common-source stage loaded by the
+shaper's 263 kOhm. csa_loop reads A0 = 1.28e5 (tt), 1.37e5 (ss_cold),
+7.7e4 (ss_hot) and 8.1e4 (ff_hot).
