@@ -104,10 +104,20 @@ XNHF13 xdut.xcsa.hf12 xdut.xcsa.hf13 np_noise_xhigh w=0.35 l=339
 XNHF14 xdut.xcsa.hf13 xdut.xcsa.hf14 np_noise_xhigh w=0.35 l=339
 XNHF15 xdut.xcsa.hf14 xdut.xcsa.hf15 np_noise_xhigh w=0.35 l=339
 XNHF16 xdut.xcsa.hf15 xdut.xcsa.hzg np_noise_xhigh w=0.35 l=339
-XNRPZ xdut.csao xdut.xshaper.xnet.x np_noise_xhigh w=0.35 l=33.95
+XNVF1 xdut.vref xdut.xshaper.xnet.vf1 np_noise_xhigh w=0.35 l=339
+XNVF2 xdut.xshaper.xnet.vf1 xdut.xshaper.xnet.vf2 np_noise_xhigh w=0.35 l=339
+XNVF3 xdut.xshaper.xnet.vf2 xdut.xshaper.xnet.vf3 np_noise_xhigh w=0.35 l=339
+XNVF4 xdut.xshaper.xnet.vf3 xdut.xshaper.vreff np_noise_xhigh w=0.35 l=339
+XNBF1 xdut.vbn xdut.xshaper.vbnf np_noise_xhigh w=0.35 l=339
+XNRPZ1 xdut.csao xdut.xshaper.xnet.pz1 np_noise_xhigh w=0.35 l=8.49
+XNRPZ2 xdut.xshaper.xnet.pz1 xdut.xshaper.xnet.pz2 np_noise_xhigh w=0.35 l=8.49
+XNRPZ3 xdut.xshaper.xnet.pz2 xdut.xshaper.xnet.pz3 np_noise_xhigh w=0.35 l=8.49
+XNRPZ4 xdut.xshaper.xnet.pz3 xdut.xshaper.xnet.x np_noise_xhigh w=0.35 l=8.49
 
-* start the CSA away from its latched false operating point
+* start every loop near its operating point: the kit's res_xhigh_po and the
+* shaper's high-gain loops also admit latched solutions far outside the rails
 .nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=1.0 v(xdut.xcsa.hz)=0.75 v(xdut.xshaper.xnet.x)=1.1
++ v(xdut.xshaper.vrefb)=1.1 v(xdut.xshaper.o1)=1.1 v(OUT)=1.1 v(xdut.xshaper.p1)=1.1 v(xdut.xshaper.n1)=1.1 v(xdut.xshaper.p2)=1.1 v(xdut.xshaper.n2)=1.1 v(xdut.xshaper.xnet.m1)=1.1 v(xdut.xshaper.xnet.m2)=1.1
 
 .control
 set wr_singlescale

@@ -15,10 +15,10 @@ XBIAS VDD 0 VBP VBPC VBN VBNC VREF np_bias
 XCSA VDD 0 IN CSAO TEST_STEP 0 0 0 0 VBP VBPC VBN VBNC np_csa
 
 * the shaper as np_shaper builds it, with a probe at each amplifier output
-XBUF VDD 0 VREF VREFB BUFO VBN np_ota
-XA1 VDD 0 P1 N1 A1O VBN np_ota
-XA2 VDD 0 P2 N2 A2O VBN np_ota
-XNET CSAO O1 OUT VREFB 0 P1 N1 P2 N2 np_shaper_net
+XBUF VDD 0 VREFF VREFB BUFO VBNF np_ota
+XA1 VDD 0 P1 N1 A1O VBNF np_ota
+XA2 VDD 0 P2 N2 A2O VBNF np_ota
+XNET CSAO O1 OUT VREFB 0 P1 N1 P2 N2 VREF VBN VREFF VBNF np_shaper_net
 XPBUF BUFO VREFB np_loop_probe
 XP1 A1O O1 np_loop_probe
 XP2 A2O OUT np_loop_probe
@@ -28,8 +28,10 @@ COUT OUT 0 0.5p
 CPAD OUT PAD 20p
 RPAD PAD 0 1e12
 
-* start the CSA away from its latched false operating point
+* start every loop near its operating point: the kit's res_xhigh_po and the
+* shaper's high-gain loops also admit latched solutions far outside the rails
 .nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=1.0 v(xcsa.hz)=0.75 v(xnet.x)=1.1
++ v(VREFB)=1.1 v(BUFO)=1.1 v(O1)=1.1 v(A1O)=1.1 v(OUT)=1.1 v(A2O)=1.1 v(P1)=1.1 v(N1)=1.1 v(P2)=1.1 v(N2)=1.1 v(xnet.m1)=1.1 v(xnet.m2)=1.1
 
 .control
 set wr_singlescale

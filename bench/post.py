@@ -23,9 +23,24 @@ INJECT_UNITS = [1, 2, 4, 8]
 INJECT_EXTERNAL_FIRST = 2.0025e-6
 INJECT_PITCH = 16e-6
 POWER_WINDOW = (8e-6, 10e-6)
-SHAPER_GAIN = 3.0 * 1.68
+SHAPER_GAIN = 3.034 * 1.68
 ENC_ARRIVAL = 2.0025e-6
 ENC_CHARGE_FC = 1.0
+
+
+# OUT rests near VREF (1.0 to 1.2 V) plus the pole-zero network's offset; a
+# baseline outside this range is a false operating point, not a figure.
+BASELINE_RANGE = (0.6, 1.5)
+
+
+def check_baseline(time, out, start=0.5e-6, stop=1.5e-6):
+    """Fail on a run whose OUT does not rest inside BASELINE_RANGE before the first pulse."""
+    base = measure.average(time, out, start, stop)
+    low, high = BASELINE_RANGE
+    if not low <= base <= high:
+        raise MeasureError(f"OUT rests at {base:.3f} V, outside {low} to {high} V: "
+                           "a false operating point")
+    return base
 
 
 def emit(name, value):
@@ -69,6 +84,7 @@ def pulse_gain(table):
 def pulse(folder):
     columns = ["time", "v(out)", "v(xdut.csao)"]
     table = measure.read_table(os.path.join(folder, "pulse.dat"), columns)
+    check_baseline(table["time"], table["v(out)"])
     gain, peaking, csao_step = pulse_gain(table)
     emit("gain_mv_fc", gain)
     emit("peaking_us", peaking)
@@ -89,6 +105,7 @@ def pulse(folder):
 def linearity(folder):
     table = measure.read_table(os.path.join(folder, "linearity.dat"), ["time", "v(out)"])
     time, out = table["time"], table["v(out)"]
+    check_baseline(time, out)
     amplitudes = []
     for index, charge in enumerate(LINEARITY_CHARGES):
         arrival = LINEARITY_FIRST + index * LINEARITY_PITCH
@@ -139,6 +156,7 @@ def inject(folder):
     unit_ff, step_v = unit_charges(folder)
     table = measure.read_table(os.path.join(folder, "inject.dat"), ["time", "v(out)"])
     time, out = table["time"], table["v(out)"]
+    check_baseline(time, out)
     external = [measure.pulse_response(time, out, INJECT_EXTERNAL_FIRST + k * INJECT_PITCH)[1]
                 for k in range(len(INJECT_UNITS))]
     strobes = strobe_times(time, table, len(INJECT_UNITS))
@@ -153,6 +171,7 @@ def inject(folder):
 def channel(folder):
     table = measure.read_table(os.path.join(folder, "channel.dat"), ["time", "v(out)", "i(vrep)"])
     time, out = table["time"], table["v(out)"]
+    check_baseline(time, out)
     unit_ff, step_v = unit_charges(folder, ramp_capacitance_ff(time, table["i(vrep)"]))
     strobes = strobe_times(time, table, len(INJECT_UNITS))
     charges = [units * unit_ff * step_v for units in INJECT_UNITS]
@@ -206,12 +225,12 @@ ENC_GROUPS = [
     ("rf", ("xnrf",)),
     ("leakage", ("xnleak",)),
     ("csa", ("xdut.xcsa.", "xnsf", "xnpf", "xnhf")),
-    ("differentiator", ("xdut.xshaper.xnet.xrd.", "xdut.xshaper.xnet.xrpz.", "xnrpz")),
+    ("differentiator", ("xdut.xshaper.xnet.xrd.", "xdut.xshaper.xnet.xrpz", "xnrpz")),
     ("sk1", ("xdut.xshaper.xnet.xr1.", "xdut.xshaper.xnet.xr2.", "xdut.xshaper.xnet.xra1.",
              "xdut.xshaper.xnet.xrb1.", "xdut.xshaper.xa1.")),
     ("sk2", ("xdut.xshaper.xnet.xr3.", "xdut.xshaper.xnet.xr4.", "xdut.xshaper.xnet.xra2.",
              "xdut.xshaper.xnet.xrb2.", "xdut.xshaper.xa2.", "xdut.xshaper.xrout.")),
-    ("buffer", ("xdut.xshaper.xbuf.",)),
+    ("buffer", ("xdut.xshaper.xbuf.", "xdut.xshaper.xnet.xrvf", "xdut.xshaper.xnet.xrbf", "xnvf", "xnbf")),
     ("bias", ("xdut.xbias.",)),
 ]
 
@@ -249,6 +268,7 @@ def group_of(device):
 
 def enc(folder):
     table = measure.read_table(os.path.join(folder, "enc_pulse.dat"), ["time", "v(out)"])
+    check_baseline(table["time"], table["v(out)"])
     amplitude = measure.pulse_response(table["time"], table["v(out)"], ENC_ARRIVAL)[1]
     per_electron = amplitude / (ENC_CHARGE_FC / measure.ELECTRON_FC)
     total, parts = noise_parts(os.path.join(folder, "enc_parts.txt"))

@@ -118,9 +118,9 @@ def high_po_length(resistance):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tau", type=float, default=210e-9)
+    parser.add_argument("--tau", type=float, default=190e-9)
     parser.add_argument("--tau-f", type=float, default=5e-6, help="Rf*Cf")
-    parser.add_argument("--gain", type=float, default=3.0, help="K of the first section")
+    parser.add_argument("--gain", type=float, default=3.034, help="K of the first section")
     parser.add_argument("--gain2", type=float, default=1.68, help="K of the second section")
     parser.add_argument("--cd", type=float, default=20e-12)
     parser.add_argument("--c2", type=float, default=30e-12)

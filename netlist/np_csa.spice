@@ -118,26 +118,26 @@ xcc cz CSAO sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF sets the loop crossin
 xcf IN CSAO sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF, one square
 
 * feedback resistor
-xrf1 IN rf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf2 rf1 rf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf3 rf2 rf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf4 rf3 rf4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf5 rf4 rf5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf6 rf5 rf6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf7 rf6 rf7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf8 rf7 rf8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf9 rf8 rf9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf10 rf9 rf10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf11 rf10 rf11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf12 rf11 rf12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf13 rf12 rf13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf14 rf13 rf14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf15 rf14 rf15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf16 rf15 rf16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf17 rf16 rf17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf18 rf17 rf18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf19 rf18 rf19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
-xrf20 rf19 CSAO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf1 IN rf1 rfsh1 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf2 rf1 rf2 rfsh2 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf3 rf2 rf3 rfsh3 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf4 rf3 rf4 rfsh4 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf5 rf4 rf5 rfsh5 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf6 rf5 rf6 rfsh6 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf7 rf6 rf7 rfsh7 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf8 rf7 rf8 rfsh8 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf9 rf8 rf9 rfsh9 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf10 rf9 rf10 rfsh10 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf11 rf10 rf11 rfsh11 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf12 rf11 rf12 rfsh12 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf13 rf12 rf13 rfsh13 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf14 rf13 rf14 rfsh14 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf15 rf14 rf15 rfsh15 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf16 rf15 rf16 rfsh16 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf17 rf16 rf17 rfsh17 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf18 rf17 rf18 rfsh18 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf19 rf18 rf19 rfsh19 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
+xrf20 rf19 CSAO rfsh20 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
 
 * injection units
 xcu0_1 IN far0 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
@@ -193,5 +193,57 @@ cwin IN VSS 100f $ estimated wire load
 cwhz hz VSS 20f
 cwfold fold VSS 50f $ estimated wire load $ estimated wire load
 cwout CSAO VSS 100f $ estimated wire load
+
+
+* stepped driven shield under Rf
+* Each Rf segment lies over a well of its own, tapped from a divider on CSAO
+* at the segment's share of the feedback swing. The segments' substrate
+* capacitance then carries almost no signal current, so the 50 Mohm line
+* feeds back like a resistor and the pole-zero network cancels an
+* exponential decay. The divider's noise reaches IN only through the 11 fF
+* of each segment.
+xrsh0 VSS rfsh1 VSS sky130_fd_pr__res_high_po w=1 l=14.22 $ 5 kohm, half step at each end
+xrsh1 rfsh1 rfsh2 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh2 rfsh2 rfsh3 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh3 rfsh3 rfsh4 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh4 rfsh4 rfsh5 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh5 rfsh5 rfsh6 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh6 rfsh6 rfsh7 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh7 rfsh7 rfsh8 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh8 rfsh8 rfsh9 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh9 rfsh9 rfsh10 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh10 rfsh10 rfsh11 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh11 rfsh11 rfsh12 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh12 rfsh12 rfsh13 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh13 rfsh13 rfsh14 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh14 rfsh14 rfsh15 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh15 rfsh15 rfsh16 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh16 rfsh16 rfsh17 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh17 rfsh17 rfsh18 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh18 rfsh18 rfsh19 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh19 rfsh19 rfsh20 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
+xrsh20 rfsh20 CSAO VSS sky130_fd_pr__res_high_po w=1 l=14.22 $ 5 kohm, half step at each end
+
+* estimated well capacitance of each shield
+cwsh1 rfsh1 VSS 60f $ estimated well load
+cwsh2 rfsh2 VSS 60f $ estimated well load
+cwsh3 rfsh3 VSS 60f $ estimated well load
+cwsh4 rfsh4 VSS 60f $ estimated well load
+cwsh5 rfsh5 VSS 60f $ estimated well load
+cwsh6 rfsh6 VSS 60f $ estimated well load
+cwsh7 rfsh7 VSS 60f $ estimated well load
+cwsh8 rfsh8 VSS 60f $ estimated well load
+cwsh9 rfsh9 VSS 60f $ estimated well load
+cwsh10 rfsh10 VSS 60f $ estimated well load
+cwsh11 rfsh11 VSS 60f $ estimated well load
+cwsh12 rfsh12 VSS 60f $ estimated well load
+cwsh13 rfsh13 VSS 60f $ estimated well load
+cwsh14 rfsh14 VSS 60f $ estimated well load
+cwsh15 rfsh15 VSS 60f $ estimated well load
+cwsh16 rfsh16 VSS 60f $ estimated well load
+cwsh17 rfsh17 VSS 60f $ estimated well load
+cwsh18 rfsh18 VSS 60f $ estimated well load
+cwsh19 rfsh19 VSS 60f $ estimated well load
+cwsh20 rfsh20 VSS 60f $ estimated well load
 
 .ends np_csa

@@ -4,42 +4,60 @@
 * its own so that the loop bench can open each amplifier's loop with a
 * probe while every other element stays as in the shaper.
 .subckt np_shaper VDD VSS CSAO OUT VREF VBN
-XBUF VDD VSS VREF VREFB VREFB VBN np_ota
-XA1 VDD VSS P1 N1 O1 VBN np_ota
-XA2 VDD VSS P2 N2 OUT VBN np_ota
-XNET CSAO O1 OUT VREFB VSS P1 N1 P2 N2 np_shaper_net
+XBUF VDD VSS VREFF VREFB VREFB VBNF np_ota
+XA1 VDD VSS P1 N1 O1 VBNF np_ota
+XA2 VDD VSS P2 N2 OUT VBNF np_ota
+
+XNET CSAO O1 OUT VREFB VSS P1 N1 P2 N2 VREF VBN VREFF VBNF np_shaper_net
 .ends np_shaper
 
-.subckt np_shaper_net CSAO O1 OUT VREFB VSS P1 N1 P2 N2
+.subckt np_shaper_net CSAO O1 OUT VREFB VSS P1 N1 P2 N2 VREF VBN VREFF VBNF
+
+* reference and bias filters
+* VREF and VBN carry the bias core's noise, and the amplifiers' output
+* stages and the baseline would pass it on. Both lines draw no DC current,
+* so 10 Mohm in series costs no level.
+XRVF1 VREF VF1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339   ; 2.5 Mohm segment
+XRVF2 VF1 VF2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339    ; 2.5 Mohm segment
+XRVF3 VF2 VF3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339    ; 2.5 Mohm segment
+XRVF4 VF3 VREFF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339  ; 10 Mohm in all
+XCVF VREFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11      ; 20 pF, corner near 800 Hz
+XRBF1 VBN VBNF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339   ; 2.5 Mohm
+XCBF VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22       ; 40 pF, corner near 1.6 kHz; low impedance at the loops' crossover
 
 * differentiator with pole-zero cancellation
 * Rpz*Cd = 5 us matches Rf*Cf, and both are res_xhigh_po over MIM so the
 * cancellation tracks over corners.
 XCD CSAO X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11      ; 20 pF, keeps Rd's noise small
-XRPZ CSAO X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=33.95 ; 250 kohm, Rpz*Cd = Rf*Cf
-XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=32.57     ; 10.96 kohm, solved with SK1 for coincident poles
+* Rpz is four segments: a short res_xhigh_po body can take a false operating
+* point of hundreds of volts in the kit model.
+XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm, Rpz*Cd = Rf*Cf
+XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
+XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
+XRPZ4 PZ3 X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
+XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=29.23     ; 9.88 kohm, solved with SK1 for coincident poles
 
-* first Sallen-Key section, gain 3.0
+* first Sallen-Key section, gain 3.03
 * X is no stiff source: Rd, R1, R2, C1 and C2 were solved as one
-* third-order network whose poles coincide at 1/(210 ns), by
-* model/shaper_network.py. 4 tau = 0.84 us leaves room for the amplifiers'
+* third-order network whose poles coincide at 1/(190 ns), by
+* model/shaper_network.py. 4 tau = 0.76 us leaves room for the amplifiers'
 * delay inside the peaking-time window at the slow, cold corner.
-XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=88.00        ; 28.96 kohm
-XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=12.57       ; 4.46 kohm
-XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35 m=7  ; 11.37 pF feedback
+XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=81.21        ; 26.76 kohm
+XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=11.41       ; 4.09 kohm
+XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=27.89 l=27.89 m=7  ; 11.01 pF feedback
 XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF, halves SK1's resistor noise
-XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=29.62      ; 10 kohm, K = 1 + Ra/Rb
+XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=30.14      ; 10.17 kohm, K = 1 + Ra/Rb; centres the gain between cap high and cap low
 XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=14.22   ; 5 kohm, low for its noise at the OTA input
 
 * second Sallen-Key section, gain 1.68
 * Most gain sits in the first section, so this section's noise counts less.
 * Equal resistors, C3/C4 = 0.622 gives Q = 0.5 at K = 1.68.
-XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=26.16       ; 8.88 kohm
-XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=26.16       ; 8.88 kohm
+XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=23.56       ; 8.03 kohm
+XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=23.56       ; 8.03 kohm
 XC3 M2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11 ; 18.66 pF feedback
 XC4 P2 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF
 XRA2 OUT N2 VSS sky130_fd_pr__res_high_po w=1 l=11.39     ; 4.08 kohm
-XRB2 N2 VREFB VSS sky130_fd_pr__res_high_po w=1 l=17.30   ; 6 kohm
+XRB2 N2 VREFB VSS sky130_fd_pr__res_high_po w=1 l=17.30   ; 6 kohm, its load steadies the reference buffer
 
 * estimated wire loads
 CWX X VSS 50f

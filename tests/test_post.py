@@ -114,3 +114,15 @@ def test_ramp_capacitance_of_a_known_replica():
     assert post.ramp_capacitance_ff(time, current) == pytest.approx(25.0, rel=1e-3)
     with pytest.raises(MeasureError):
         post.ramp_capacitance_ff(time[:2], current[:2])
+
+
+@pytest.mark.parametrize("level, fails", [(1.1, False), (-0.9, True), (2.7, True), (0.3, True)])
+def test_check_baseline_refuses_a_false_operating_point(level, fails):
+    import numpy as np
+    time = np.linspace(0, 2e-6, 401)
+    out = np.full_like(time, level)
+    if fails:
+        with pytest.raises(MeasureError):
+            post.check_baseline(time, out)
+    else:
+        assert post.check_baseline(time, out) == pytest.approx(level)
