@@ -91,7 +91,7 @@ def solve_second(c4, tau, gain, gbw=None):
     frequency = np.logspace(3, 6.5, 60)
     ideal = gain / (1 + 2j * math.pi * frequency * tau) ** 2
     half = (gain - 1) / 2
-    ratio = ((-1 + math.sqrt(1 + 4 * half)) / (2 * half)) ** 2
+    ratio = ((-1 + math.sqrt(1 + 4 * half)) / (2 * half)) ** 2 if half > 0 else 1.0
 
     def residual(x):
         r, c3 = np.exp(x)

@@ -56,8 +56,8 @@ XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=23.56       ; 8.03 kohm
 XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=23.56       ; 8.03 kohm
 XC3 M2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11 ; 18.66 pF feedback
 XC4 P2 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF
-XRA2 OUT N2 VSS sky130_fd_pr__res_high_po w=1 l=11.39     ; 4.08 kohm
-XRB2 N2 VREFB VSS sky130_fd_pr__res_high_po w=1 l=17.30   ; 6 kohm, its load steadies the reference buffer
+XRA2 OUT N2 VSS sky130_fd_pr__res_high_po w=1 l=36.51     ; 12.24 kohm
+XRB2 N2 VREFB VSS sky130_fd_pr__res_high_po w=1 l=54.25   ; 18 kohm, little signal current into VREFB
 
 * estimated wire loads
 CWX X VSS 50f
@@ -68,5 +68,12 @@ CWM2 M2 VSS 20f
 CWP2 P2 VSS 20f
 CWOUT OUT VSS 100f
 CWREF VREFB VSS 100f
+
+
+* reference buffer snubber
+* Damps the buffer's class AB peak near 95 MHz (no crossing left at ss_hot)
+* while staying open across the shaper's band.
+XRSN VREFB SN VSS sky130_fd_pr__res_high_po w=1 l=8.07     ; 3 kohm
+XCSN SN VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47     ; 2 pF
 
 .ends np_shaper_net
