@@ -163,4 +163,8 @@ def phase_margin(frequency, loop_gain):
     # A negative-feedback loop gain starts near 0 deg; the margin is 180 deg
     # less the phase lag accumulated at the crossing.
     lag = -(phase_at - round(phase[0] / (2 * math.pi)) * 2 * math.pi)
-    return float(180 - math.degrees(lag)), float(math.exp(log_f))
+    margin = 180 - math.degrees(lag)
+    if not -180 <= margin <= 180:
+        raise MeasureError(f"phase margin of {margin:.0f} deg: the loop gain's phase is not "
+                           "that of a negative-feedback loop")
+    return float(margin), float(math.exp(log_f))

@@ -140,3 +140,12 @@ def test_middlebrook_recovers_the_loop_gain_under_loading():
     voltage = (loop + 1) * (1 + ratio) - 1
     current = (loop + 1) * (1 + 1 / ratio) - 1
     assert measure.middlebrook(voltage, current) == pytest.approx(loop)
+
+
+def test_phase_margin_refuses_a_phase_that_rose():
+    frequency = np.logspace(0, 9, 2000)
+    s = 2j * np.pi * frequency
+    # a loop whose phase climbs by 270 deg before it crosses: no margin to give
+    loop = 1000 * (1 + s / (2 * np.pi * 10)) ** 3 / (1 + s / (2 * np.pi * 1e3)) ** 4
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, loop)

@@ -1,0 +1,7 @@
+# The amplifiers' bandwidth stretches the pulse and widens the gain spread
+
+With K = 3.03 in the first section on an OTA of about 9 MHz gain-bandwidth, the closed loop reaches only about 3.5 times the sections' pole frequency. The sections' Q rises above 0.5: at tt the pulse peaks 1.08 us after the charge although 4 tau is 0.76 us, and overshoots its baseline by about 10 % after 50 fC. The effect grows as the passives get faster, so the peak factor moves from about 0.192 at ss_cold to 0.200 at ss_hot and adds to the spread that Cf alone gives (x0.873 to x1.154).
+
+Fixes made: tau was cut from 250 to 190 ns so that the peaking time fits at tt, and the first section's gain re-centres the charge gain between ss_cold and the hot corners. A fit of the network to the ideal pulse with a one-pole amplifier model removes the overshoot in the model, but wants R2 near zero, so it was not taken into the netlist without a run at every corner.
+
+Still open: the peaking time at ss_cold is above 1.3 us. The spread of peaking time between ss_cold and ss_hot (about 1.7) is at the row's own ratio, so tau alone cannot fit both ends; faster amplifiers or predistorted sections are needed.
