@@ -6,7 +6,7 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
  detector (bench)         np_csa                           np_shaper
  10 pF || 1 nA    IN  +--------------------------+ CSAO +----------------------------+ OUT
  current pulse ---+---| pfet input, folded       |------| Cd || Rpz -> SK1 -> SK2    |---->
-                  |   | cascode, 2nd stage       |      | (pole-zero)  K=3.0  K=1.68 |
+                  |   | cascode, 2nd stage       |      | (pole-zero)  K=3.03 K=1.68 |
                   |   | Cf 100 fF || Rf 50 Mohm  |      +----------------------------+
  TEST_STEP -------+---| 15 x 25 fF units + TGs   |               ^ VREF, VBN
                       +--------------------------+
@@ -22,14 +22,35 @@ Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so
 |---|---|---|
 | netlist/np_bias.spice | bias generator | VDD VSS VBP VBPC VBN VBNC VREF |
 | netlist/np_ota.spice | two-stage Miller OTA | VDD VSS INP INN OUT VBN |
-| netlist/np_csa.spice | CSA, Cf, Rf, injection array | VDD VSS IN CSAO TEST_STEP SEL0 SEL1 SEL2 SEL3 VBP VBPC VBN VBNC |
+| netlist/np_csa.spice | CSA, Cf, Rf with its shield, injection array | VDD VSS IN CSAO TEST_STEP SEL0 SEL1 SEL2 SEL3 VBP VBPC VBN VBNC |
 | netlist/np_shaper.spice | CR-(RC)^4 shaper | VDD VSS CSAO OUT VREF VBN |
 | netlist/np_channel.spice | the IP's top | VDD VSS IN OUT TEST_STEP SEL0 SEL1 SEL2 SEL3 |
 | rtl/np_seq.sv | test sequencer | clk rst_n test_en sel[3:0] busy |
 
 ## Results
 
-RESULTS_TABLE
+Figures come from `signoff run signoff/newpeak.toml` on 2026-12-22 (schematic netlists with estimated wire loads; no block is drawn yet), except csa_stability, which is from `signoff sim signoff/newpeak.toml csa_loop` after its replica gained the Rf shield. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`.
+
+| row | limit | tt | worst (corner) | status |
+|---|---|---|---|---|
+| enc | at most 250 e rms | 252 | 277 (ss_cold) | open |
+| gain | 8.5 to 11.5 mV/fC | 9.59 to 9.63 | 8.37 (ss_cold), 11.23 (ss_hot) | open |
+| peaking | 0.75 to 1.3 us | 1.08 | 1.40 (ss_cold) | open |
+| inl | at most 1 % of full scale | 0.47 | 0.47 (tt) | met |
+| inject | at most 5 % | 0.01 | 0.19 (ss_cold) | met |
+| power | at most 1.3 mW (tt) | 1.246 | | met |
+| function_tt | 8.5 to 11.5 mV/fC (tt) | 9.62 | | met |
+| function | 8.5 to 11.5 mV/fC | 9.62 | 8.36 (ss_cold) | open |
+| csa_stability | at least 60 deg | 75.8 (1 pF), 84.0 (10 pF) | 63.8 (ss_hot, 1 pF) | met |
+| shaper_stability | at least 60 deg | 81.7 | 39.4 (ss_cold) | open |
+| startup | 5 to 20 uA | 9.92 | 7.30 (ss_cold), 14.70 (ss_hot) | met |
+| gain_mismatch | 8.5 to 11.5 mV/fC, 16 samples | 9.44 to 9.81 in 15 samples | one sample at a false operating point | open |
+| inject_mismatch | at most 5 %, 16 samples | 0.08 to 3.9 in 12 samples | four samples stopped in ngspice | open |
+| enc_stretch | at most 180 e (tt) | 252 | | stretch, missed |
+| undershoot_stretch | at most 3 % | 10.3 | 11.2 (ff_hot) | stretch, missed |
+| model_agreement, seq_* | | | | not built yet |
+
+The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved to 190 ns).
 
 ## Set-up and use
 
