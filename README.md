@@ -29,7 +29,7 @@ Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so
 
 ## Results
 
-Figures come from `signoff run signoff/newpeak.toml` on 2026-12-22 (schematic netlists with estimated wire loads; no block is drawn yet), except csa_stability, which is from `signoff sim signoff/newpeak.toml csa_loop` after its replica gained the Rf shield. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`.
+Figures come from `signoff run signoff/newpeak.toml` as `.ci/run` ran it on a clean clone on 2026-12-22 (schematic netlists with estimated wire loads; no block is drawn yet). Its last line was SIGNOFF OPEN. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
