@@ -97,6 +97,7 @@ def pulse(folder):
         time, out, base50, amp50, PULSE_ARRIVALS[50] + peaking50, time[-1]))
     # the light end of the load range: gain and peaking judged again
     light = measure.read_table(os.path.join(folder, "pulse_light.dat"), columns)
+    check_baseline(light["time"], light["v(out)"])
     gain, peaking, _ = pulse_gain(light)
     emit("gain_mv_fc", gain)
     emit("peaking_us", peaking)
@@ -189,7 +190,7 @@ def power(folder):
     table = measure.read_table(path, ["time", "i(vsup)"])
     current = -measure.average(table["time"], table["i(vsup)"], *POWER_WINDOW)
     values = scalars(os.path.join(folder, "supply.txt"))
-    vdd = need(values, "vdd_v", "supply.txt")
+    vdd = need(values, "vdd_v", os.path.join(folder, "supply.txt"))
     if current <= 0:
         raise MeasureError("supply current is not positive")
     emit("idd_ua", current * 1e6)

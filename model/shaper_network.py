@@ -4,9 +4,10 @@ The differentiator's node X is no stiff source, so Rd, R1, R2, C1 and C2 are
 solved as one third-order network whose poles coincide at 1/tau and whose
 gain is K times that of an ideal CR-RC. The second section has equal
 resistors; its capacitor ratio and resistance are fitted for a double pole
-at 1/tau. Each amplifier is K / (1 + s K / wt), so a finite gain-bandwidth
-is designed in rather than left to lengthen the peaking time. Values print
-in the units of netlist/np_shaper.spice.
+at 1/tau. With --gbw each amplifier is K / (1 + s K / wt); the values in
+netlist/np_shaper.spice were solved without it (ideal amplifiers), because
+the fit with a finite gain-bandwidth drives R2 towards zero. Values print in
+the units of netlist/np_shaper.spice.
 """
 
 import argparse
