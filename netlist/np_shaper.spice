@@ -60,6 +60,7 @@ XRA2 OUT N2 VSS sky130_fd_pr__res_high_po w=1 l=36.51     ; 12.24 kohm
 XRB2 N2 VREFB VSS sky130_fd_pr__res_high_po w=1 l=54.25   ; 18 kohm, little signal current into VREFB
 
 * estimated wire loads
+* plain capacitors until the shaper is drawn
 CWX X VSS 50f
 CWM1 M1 VSS 20f
 CWP1 P1 VSS 20f
