@@ -10,3 +10,5 @@ VBPC is the gate of a W=0.84 L=1 diode, so a W=4 L=1 cascode on it leaves the mi
 The cascodes inside np_bias (xp1c, xp3c) are four W=4 L=1 devices in parallel, which lowers their Vsg and leaves the mirror 0.27 V or more at ss, 1.7 V. The degenerated device went from K=4 to K=8, which makes the current less sensitive to the remaining ratio error. The supply term fell to 3% (9.74 uA to 10.05 uA, tt, 27 C).
 
 Note that the consumers' own W=4 L=1 pfet mirrors under a W=4 L=1 cascode on VBPC meet the same limit. With exactly 10 uA in both diodes the interface leaves them 0.27 V at tt, 1.8 V, 27 C, against a saturation voltage near 0.25 V, and less at 1.7 V.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

@@ -11,3 +11,5 @@ VREF is now the Vsg of a pfet_01v8 W=4 L=1 diode to VSS, with its body tied to i
 
 ## Open
 With low resistors at -20 C (ss, 1.9 V) VREF reaches 1.208 V, and with high resistors at 85 C (ff, 1.7 V) it falls to 1.003 V. The first case is above the 1.2 V limit. A small I*R term under a wider pfet could flatten the slope further.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

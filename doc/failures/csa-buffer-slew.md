@@ -17,3 +17,5 @@ nulling resistor). Its pull-down is not limited by a bias current, so the
 shaper's 40 to 50 uA at 50 fC no longer slows the edge: csa_pulse gives
 rise times (10 fC / 50 fC) of 35 / 33 ns at tt, 39 / 40 ns at ss_cold,
 31 / 30 ns at ss_hot and 29 / 29 ns at ff_hot.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

@@ -11,3 +11,5 @@ gate filtered through 40 MOhm and 20 pF). The fold node then sees only high
 output resistances, the nfet cascode is no longer needed, the signal current
 reaches the mirror undivided, and the pfet cascode adds 14 e (its gate noise
 times the input device's 0.4 mS output conductance).
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

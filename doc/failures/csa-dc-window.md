@@ -26,3 +26,5 @@ over the input device, pfet cascode, fold sink, mirror copy, node sink,
 second stage and pull-up: 151/151/150 mV (rest/50 fC/strobe) at tt,
 83/83/81 at ss_cold, 92/25/91 at ss_hot (fold sink at 50 fC) and 90/90/53
 at ff_hot (node sink at the strobe's return).
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

@@ -17,3 +17,5 @@ from VBP or VBN, so each has one solution. The benches set .nodeset on IN,
 CSAO, the fold node (1.0 V) and the high-impedance node (0.75 V). The one
 false state that remained in the mismatch samples was in the shaper, not in
 the CSA: see csa-shaper-false-op.md.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

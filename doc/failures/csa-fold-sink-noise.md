@@ -19,3 +19,5 @@ to 55 deg at ss_hot with a 4 um wider sink alone).
 Open: meeting 50 e needs a sink that does not carry the input current, for
 example a complementary input pair whose nfet half is itself a signal
 device, or a lower input current than the 400 uA of the sweep.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

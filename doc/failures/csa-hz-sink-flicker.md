@@ -11,3 +11,5 @@ Fix: its own reference (5 uA from VBP into one 4 um by 8 um finger with
 0.15 V of degeneration), filtered through 40 MOhm and 11 pF, and four such
 fingers with 0.17 V of degeneration as the sink: 13 e thermal, 8 e 1/f, and
 0.25 V or more of saturation margin at tt.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

@@ -12,3 +12,5 @@ the nfet common-source stage pulls CSAO down, as the charge loop needs. The
 mirror diode also replaces the nfet cascode, so the fold node rests one
 lvt Vsg below VDD (0.85 to 1.25 V) and the fold sink gets 0.4 V of
 degeneration.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

@@ -18,3 +18,5 @@ Second cut: no booster. Two stages, A0 = A1*A2 with the pfet-cascoded input
 sink is 4 fingers of 4 um by 8 um, and a common-source stage loaded by the
 shaper's 263 kOhm. csa_loop reads A0 = 1.28e5 (tt), 1.37e5 (ss_cold),
 7.7e4 (ss_hot) and 8.1e4 (ff_hot).
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

@@ -13,3 +13,5 @@ the loop around Rf followed CSAO.
 Fix: every bench that holds the shaper also sets .nodeset on X (1.1 V). The
 lasting fix belongs in np_shaper (Rpz in segments, as Rf is, so that no body
 sees the whole voltage).
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

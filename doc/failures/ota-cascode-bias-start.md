@@ -13,3 +13,5 @@ by an nfet on VBN (XMNB, W=2 L=8). Every current in np_ota is now set from VBN
 through mirrors: the tail, the cascode gate current and the class AB reference
 XMB. The class AB sink path (P, SG) has no state without current because XMB
 always sinks its 10 uA through either XM8 or XM12.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

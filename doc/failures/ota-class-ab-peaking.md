@@ -15,3 +15,5 @@ that change was dropped.
 Still open. A fix is to run the P and SG mirrors at 2 to 3 uA (a lower XM8
 copy ratio with a larger XMB) or to return a small capacitor from SG to OUT,
 and to add a gain-margin figure to the loop benches.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

@@ -8,3 +8,5 @@ left saturation and the loaded DC gain fell to 48 dB.
 Partial fix: XM6 and XM8 were narrowed so that XM6's current density is near
 XM4's and XM4 was widened to W/L 20. The loaded gain at ff_hot is now 65 dB
 (70 dB is the target), and 58 dB at an output of 1.4 V. Still open.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

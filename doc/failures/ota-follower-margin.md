@@ -8,3 +8,5 @@ crossover of the follower with 10 pF at its output.
 A 6 pF Miller capacitor with about 5 kOhm in series gives 64 deg at tt but
 57 to 58 deg at ss_cold, ss_hot and ff_hot. A smaller or larger series
 resistor (2.7 and 8 kOhm) made the worst corner lower. Still open.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

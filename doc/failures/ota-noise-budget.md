@@ -19,3 +19,5 @@ mirror load 4.8; the kit's nfet_01v8_lvt keeps gm/Id near 24 at L from 0.35 to
 2 um, so length does not help, and a quieter mirror (lower gm) has no room
 below D at ss_cold with VDD at 1.7 V. 8 nV/rtHz stays out of reach within
 60 uA.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

@@ -19,3 +19,5 @@ example a cascoded pfet mirror load biased from VBN. A larger class AB sink
 ratio (XM7 at twenty XM9) raised the tt gain by 4.5 dB but gained only 0.5 dB
 at ff_hot and gave the follower a second loop-gain crossing near 100 MHz, so it
 was not kept.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

@@ -9,3 +9,5 @@ Fix: each pair device carries an nfet_01v8_lvt cascode whose gate (CG)
 rides on the tail node through a small diode (XMCD) fed below 1 uA from the
 mirror node, so the pair keeps about 0.2 V across it over the input range.
 The loaded DC gain is now 81.8 dB at tt.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.

@@ -5,3 +5,5 @@ With K = 3.03 in the first section on an OTA of about 9 MHz gain-bandwidth, the 
 Fixes made: tau was cut from 250 to 190 ns so that the peaking time fits at tt, and the first section's gain re-centres the charge gain between ss_cold and the hot corners. A fit of the network to the ideal pulse with a one-pole amplifier model removes the overshoot in the model, but wants R2 near zero, so it was not taken into the netlist without a run at every corner.
 
 Still open: the peaking time at ss_cold is above 1.3 us. The spread of peaking time between ss_cold and ss_hot (about 1.7) is at the row's own ratio, so tau alone cannot fit both ends; faster amplifiers or predistorted sections are needed.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
