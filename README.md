@@ -52,6 +52,20 @@ Figures come from `signoff run signoff/newpeak.toml` as `.ci/run` ran it on a cl
 
 The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved to 190 ns).
 
+## Limits of the simulation
+
+The kit's res_xhigh_po body is a behavioural resistor, and ngspice drops its temperature coefficient: one 2.5 Mohm segment (w = 0.35 um, l = 339 um) reads 2.5002 Mohm at -20, 27 and 85 C, where a plain resistor with the kit's coefficients (tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3 /K, tc2 = 2.7e-6 /K^2, from 25 C) reads 2.79, 2.49 and 2.15 Mohm (an operating-point run of both, tt). Rf, Rpz and the bias and reference filters therefore keep their 25 C value at the cold and hot corners in every bench. Worked by hand, this is what the kit's coefficient would change:
+
+| item | in simulation | with the kit's coefficient | effect on the figures |
+|---|---|---|---|
+| Rf's parallel noise | the enc bench's noise twin of each segment follows the coefficient | 4kT/R with R = 55.8 Mohm at -20 C and 43.1 Mohm at 85 C | none: the twins already make this noise, so enc is the kit's |
+| Rf Cf (CSAO's decay) | 5.0 us at every corner | 5.6 us at -20 C, 4.3 us at 85 C | the decay only; the pulse shape and its peak are set by the shaper |
+| pole-zero cancellation | Rpz Cd = Rf Cf at every corner | Rpz and Rf are the same material, so both move by the same factor and the cancellation holds | none |
+| leakage drop across Rf (1 nA) | 50 mV | 56 mV cold, 43 mV hot | CSAO's rest moves by less than 7 mV, inside the CSA's window |
+| bias and reference filters | corner frequencies of their 25 C value | x0.90 at -20 C, x1.16 at 85 C | none on levels (no DC current flows); their noise above the corner is set by the capacitor |
+
+The case stays listed in `signoff/pending` as res_xhigh_po_tempco.
+
 ## Set-up and use
 
 You need the machine's sky130A kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
