@@ -1,4 +1,6 @@
 * np_csa injection against external charge
+.include netlist/np_bias.spice
+.include netlist/np_ota.spice
 .include netlist/np_shaper.spice
 
 * supply
@@ -44,8 +46,6 @@ cout out 0 20p
 
 xdut vdda 0 in csao ts sel0 sel1 sel2 sel3 vbp vbpc vbn vbnc np_csa
 
-.nodeset v(in)=0.95 v(csao)=0.9 v(xdut.fold)=1.0 v(xdut.hz)=0.75 v(xshaper.xnet.x)=1.1
-+ v(xshaper.vrefb)=1.1 v(xshaper.o1)=1.1 v(OUT)=1.1 v(xshaper.p1)=1.1 v(xshaper.n1)=1.1 v(xshaper.p2)=1.1 v(xshaper.n2)=1.1 v(xshaper.xnet.m1)=1.1 v(xshaper.xnet.m2)=1.1
 .control
 set num_threads=1
 save v(csao) i(vcu) v(tsrc)
@@ -68,11 +68,11 @@ foreach k 0 1 2 3
   let ext = base_ext - low_ext
   let code = base_code - low_code
   let err = 100*(code - ext)/ext
-  echo "inject_err_pct_bit$k = $&err"
+  echo "error_pct_bit$k = $&err"
   if abs(err) > worst
     let worst = abs(err)
   end
 end
-echo "inject_err_pct = $&worst"
+echo "error_pct = $&worst"
 .endc
 .end

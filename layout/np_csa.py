@@ -287,19 +287,24 @@ class Placer:
         pins.append(Pin(source, lo - 0.7, ys, "m3"))
         pins.append(Pin(drain, hi + 0.7, yd, "m3"))
 
-        # gate pads joined by a bar above and below
+        # gate pads joined by a bar above, and below where they alternate
+        alternate = len(top_pads) < len(stripes) - 1
         offset = 0.0
-        for pads in (top_pads, bottom_pads):
+        for pads, lift in ((top_pads, 0.45), (bottom_pads, 0.0)):
             if not pads:
                 continue
             pads = [t(b) for b in pads]
             bar = bbox_of(pads)
-            d.box("m1", bar.left, bar.bottom, bar.right, bar.top)
-            gx = cx + offset
-            if gx < bar.left + 0.16 or gx > bar.right - 0.16:
-                d.box("m1", min(gx - 0.16, bar.left), bar.bottom, max(gx + 0.16, bar.right), bar.top)
-            d.stack(gx, bar.center().y, "m1", "m3")
-            pins.append(Pin(gate, gx, bar.center().y, "m3"))
+            # widen a lone pad to the metal's minimum area
+            grow = max(0.0, (0.4 - bar.width()) / 2)
+            d.box("m1", bar.left - grow, bar.bottom, bar.right + grow, bar.top)
+            if lift == 0.0 and not alternate:
+                continue
+            gx, gy = cx + offset, bar.center().y + lift
+            d.box("m1", min(gx - 0.16, bar.left), bar.bottom, max(gx + 0.16, bar.right), bar.top)
+            d.wire("m1", gx, bar.center().y, gx, gy)
+            d.stack(gx, gy, "m1", "m3")
+            pins.append(Pin(gate, gx, gy, "m3"))
             offset += 0.9
 
         # body from the ring's lower side
@@ -337,7 +342,7 @@ class Placer:
         pins = self.pins["upper"] if pins is None else pins
         tp = first * top_plate
         sp = last * strip
-        ybelow = (first * box).bottom - 1.2
+        ybelow = (first * box).bottom - 2.2
         d.wire("m4", tp.center().x, tp.bottom + 0.3, tp.center().x, ybelow)
         d.stack(tp.center().x, ybelow, "m3", "m4")
         pins.append(Pin(top, tp.center().x, ybelow, "m3"))
@@ -609,7 +614,7 @@ def route(placer, ends, ports):
         else:
             assign[net] = len(tracks)
             tracks.append(x2)
-    ytop = -2.6
+    ytop = -3.4
     ytrack = lambda t: ytop - TRACK_PITCH * t
     for x1, x2, net in spans:
         y = ytrack(assign[net])

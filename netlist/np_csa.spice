@@ -188,13 +188,6 @@ xmt3p far3 selb3 TEST_STEP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xmg3n far3 selb3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, nfet half of the VSS gate
 xmg3p far3 SEL3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, pfet half of the VSS gate
 
-* estimated wire loads
-cwin IN VSS 100f $ estimated wire load
-cwhz hz VSS 20f
-cwfold fold VSS 50f $ estimated wire load $ estimated wire load
-cwout CSAO VSS 100f $ estimated wire load
-
-
 * stepped driven shield under Rf
 * Each Rf segment lies over a well of its own, tapped from a divider on CSAO
 * at the segment's share of the feedback swing. The segments' substrate
@@ -223,27 +216,5 @@ xrsh17 rfsh17 rfsh18 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 2
 xrsh18 rfsh18 rfsh19 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
 xrsh19 rfsh19 rfsh20 VSS sky130_fd_pr__res_high_po w=1 l=29.62 $ 10 kohm step, 200 kohm in all
 xrsh20 rfsh20 CSAO VSS sky130_fd_pr__res_high_po w=1 l=14.22 $ 5 kohm, half step at each end
-
-* estimated well capacitance of each shield
-cwsh1 rfsh1 VSS 60f $ estimated well load
-cwsh2 rfsh2 VSS 60f $ estimated well load
-cwsh3 rfsh3 VSS 60f $ estimated well load
-cwsh4 rfsh4 VSS 60f $ estimated well load
-cwsh5 rfsh5 VSS 60f $ estimated well load
-cwsh6 rfsh6 VSS 60f $ estimated well load
-cwsh7 rfsh7 VSS 60f $ estimated well load
-cwsh8 rfsh8 VSS 60f $ estimated well load
-cwsh9 rfsh9 VSS 60f $ estimated well load
-cwsh10 rfsh10 VSS 60f $ estimated well load
-cwsh11 rfsh11 VSS 60f $ estimated well load
-cwsh12 rfsh12 VSS 60f $ estimated well load
-cwsh13 rfsh13 VSS 60f $ estimated well load
-cwsh14 rfsh14 VSS 60f $ estimated well load
-cwsh15 rfsh15 VSS 60f $ estimated well load
-cwsh16 rfsh16 VSS 60f $ estimated well load
-cwsh17 rfsh17 VSS 60f $ estimated well load
-cwsh18 rfsh18 VSS 60f $ estimated well load
-cwsh19 rfsh19 VSS 60f $ estimated well load
-cwsh20 rfsh20 VSS 60f $ estimated well load
 
 .ends np_csa

@@ -1,0 +1,34 @@
+"""np_csa layout plot.
+
+Generated doc/np_csa_layout.png from build/gds/np_csa.gds (make layout-plot).
+"""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def main():
+    gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "np_csa.gds")
+    png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "np_csa_layout.png")
+    if not os.path.exists(gds):
+        sys.exit(f"plot: {gds} is missing; run make layout first")
+    lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+
+    # draw every level with the kit's layer colours on white
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, True)
+    view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 2400, 260)
+    print(f"plot: wrote {png}")
+
+
+if __name__ == "__main__":
+    main()
