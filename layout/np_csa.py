@@ -399,7 +399,7 @@ def build(args):
 
 # ---------------------------------------------------------------- the core
 
-def injection_array(placer, x, y0, units, cf, in_net, out_net):
+def injection_array(placer, x, y0, units, cf, in_net, out_net, ground):
     """Cf at the centre of a 7 x 7 grid, the units on the inner ring in
     common centroid, dummies on the outer ring. Far plates leave on m2
     below the plates to m1 buses; IN joins the top plates on m5."""
@@ -439,6 +439,7 @@ def injection_array(placer, x, y0, units, cf, in_net, out_net):
     xa = x + 0.6 + 1.0 * nbus + 1.0
     center = lambda i, j: (xa + pitch * i + pitch / 2, ya + pitch * j + pitch / 2)
     lines = {net: [] for net in buses}
+    dummies = []
 
     for i in range(7):
         for j in range(7):
@@ -450,8 +451,9 @@ def injection_array(placer, x, y0, units, cf, in_net, out_net):
             top_plate, strip = trans * um4[0], trans * um4[-1]
             net = places.get((i, j))
             if net is None:
-                # dummy: plates shorted
+                # dummy: plates shorted, bottom plates joined around the ring
                 d.box("m4", top_plate.right - 0.3, cy - 0.5, strip.left + 0.3, cy + 0.5)
+                dummies.append((i, j, cx, cy))
                 continue
             xs = strip.center().x
             d.stack(xs, cy, "m2", "m3")
@@ -473,6 +475,17 @@ def injection_array(placer, x, y0, units, cf, in_net, out_net):
     d.stack(xs, bus_y[out_net], "m1", "m2")
     lines[out_net].append(xs)
     d.stack(top_plate.center().x, cy, "m4", "m5")
+
+    # dummies to ground, their bottom plates joined on m3 to each neighbour
+    spots = {(i, j): (cx, cy) for i, j, cx, cy in dummies}
+    for (i, j), (px, py) in spots.items():
+        for di, dj in ((1, 0), (0, 1)):
+            if (i + di, j + dj) in spots:
+                qx, qy = spots[(i + di, j + dj)]
+                d.box("m3", px - 1.0, py - 1.0, qx + 1.0, qy + 1.0)
+    gx, gy = spots[(0, 0)]
+    d.wire("m3", gx, gy, gx, y_in)
+    placer.pins["upper"].append(Pin(ground, gx, y_in, "m3"))
 
     # IN on m5 over the inner ring and to Cf
     x1 = center(1, 1)[0] - 0.73
@@ -551,7 +564,7 @@ def draw(placer, ports, devices, y_lower):
         if switches and dev is switches[-1]:
             x = injection_array(placer, x, 0.0,
                                 [(u["name"], mim_cell(u), u["nodes"][1]) for u in units],
-                                mim_cell(cf), cf["nodes"][0], cf["nodes"][1])
+                                mim_cell(cf), cf["nodes"][0], cf["nodes"][1], ground)
     for dev in caps:
         x = placer.mim(mim_cell(dev), int(dev["params"].get("m", 1)), x, 0.0, dev["nodes"][:2])
     upper_right = x
