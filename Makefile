@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl test channel signoff sweep clean
+.PHONY: all setup rtl test channel signoff sweep clean layout layout-plot
 
 all: rtl
 
@@ -23,6 +24,16 @@ rtl: build/rtl/np_seq.vvp
 build/rtl/np_seq.vvp: rtl/np_seq.sv tb/np_seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# drawn CSA core: Magic writes the device cells, the script places and wires them
+layout: build/gds/np_csa.gds
+
+build/gds/np_csa.gds: layout/np_csa.py layout/devices.tcl netlist/np_csa.spice
+	$(KLAYOUT_PYTHON) layout/np_csa.py
+
+# plot of the drawn core for the datasheet
+layout-plot: build/gds/np_csa.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/np_csa.gds doc/np_csa_layout.png
 
 # unit tests of the project's own measurement and model code
 test: setup
