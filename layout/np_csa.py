@@ -537,7 +537,7 @@ def draw(placer, ports, devices, y_lower):
     byname = {dev["name"]: dev for dev in devices}
     ground = ports[1]
     supply = ports[0]
-    upper, lower = [], []
+    x_array = 0.0
     units = [dev for dev in devices if dev["name"].startswith("xcu")]
     cf = byname.get("xcf")
     switches = [dev for dev in devices if is_mos(dev) and re.match(r"xm[itg]\d", dev["name"])]
@@ -546,7 +546,7 @@ def draw(placer, ports, devices, y_lower):
     res = [dev for dev in devices if "res_" in dev["model"]]
     well_res = [dev for dev in res if dev["nodes"][2] != ground]
     shield = [dev for dev in res if dev["name"].startswith("xrsh")]
-    res = well_res + shield + [dev for dev in res if dev not in well_res and dev not in shield]
+    others = [dev for dev in res if dev not in well_res and dev not in shield]
 
     # upper row: switches, injection array, transistors, capacitors
     x = 0.0
@@ -562,6 +562,7 @@ def draw(placer, ports, devices, y_lower):
             x = placer.mos(mos_cell(dev, 4), x, 0.0, [supply] * 4)
         x += CELL_GAP
         if switches and dev is switches[-1]:
+            x_array = x
             x = injection_array(placer, x, 0.0,
                                 [(u["name"], mim_cell(u), u["nodes"][1]) for u in units],
                                 mim_cell(cf), cf["nodes"][0], cf["nodes"][1], ground)
@@ -569,10 +570,25 @@ def draw(placer, ports, devices, y_lower):
         x = placer.mim(mim_cell(dev), int(dev["params"].get("m", 1)), x, 0.0, dev["nodes"][:2])
     upper_right = x
 
-    # lower row: resistors
+    # lower row: filter chains under the switches, so that Rf and IN start at
+    # the injection array and the select lines never run beside IN
+    groups = []
+    for dev in others:
+        if groups and set(dev["nodes"][:2]) & set(groups[-1][-1]["nodes"][:2]):
+            groups[-1].append(dev)
+        else:
+            groups.append([dev])
     x = 0.0
     ends = []
-    for dev in res:
+    order = []
+    while groups and x < x_array:
+        group = groups.pop(0)
+        order += group
+        for dev in group:
+            pins, x = placer.res(res_cell(dev), x, y_lower, dev["nodes"][:2])
+            ends.append(pins)
+    x = max(x, x_array)
+    for dev in well_res + shield + [dev for group in groups for dev in group]:
         n = dev["nodes"]
         well = n[2] if dev in well_res else None
         pins, x = placer.res(res_cell(dev), x, y_lower, n[:2], well=well)
@@ -587,7 +603,7 @@ def draw(placer, ports, devices, y_lower):
     return ends, upper_right
 
 
-def route(placer, ends, ports):
+def route(placer, ends, ports, alone):
     """Join neighbouring resistor ends directly; everything else through one
     channel of m2 tracks between the rows."""
     d = placer.d
@@ -616,9 +632,11 @@ def route(placer, ends, ports):
 
     # pack nets into tracks, left edge first
     spans = sorted((min(p.x for p in ps), max(p.x for p in ps), net) for net, ps in nets.items())
-    tracks = []
-    assign = {}
+    tracks = [math.inf] * len(alone)
+    assign = {net: k for k, net in enumerate(alone)}
     for x1, x2, net in spans:
+        if net in assign:
+            continue
         for t, last in enumerate(tracks):
             if last + 2.0 < x1:
                 tracks[t] = x2
@@ -664,7 +682,9 @@ def main():
         top.clear()
         placer.pins = {"upper": [], "lower": []}
         ends, right = draw(placer, ports, devices, y_lower)
-        bottom, ntracks = route(placer, ends, ports)
+        # IN on the first track with ground beside it
+        alone = [d["nodes"][0] for d in devices if d["name"] == "xcf"] + [ports[1]]
+        bottom, ntracks = route(placer, ends, ports, alone)
         y_lower = bottom
     out = os.path.join(args.build, "gds", f"{args.cell}.gds")
     layout.write(out)
