@@ -317,27 +317,35 @@ class Placer:
 
     # ---- capacitors
     def mim(self, name, count, x, y0, nets, pins=None):
-        """`count` squares in a row, tops joined on m5 and bottoms on m3."""
+        """`count` squares in two rows, tops joined on m5 and bottoms on m3."""
         cell = self.cell(name)
         box = cell.dbbox()
         m4 = sorted(shapes_of(cell, self.layout, "m4"), key=lambda b: b.left)
         top_plate, strip = m4[0], m4[-1]
         d = self.d
-        left = x
-        placed = []
-        for i in range(count):
-            trans = self.place(name, left, y0)
-            placed.append(trans)
-            left = (trans * box).right + 2.0
-        first, last = placed[0], placed[-1]
-        if count > 1:
-            ym = (first * top_plate).center().y
-            for a, b in zip(placed, placed[1:]):
+        cols = math.ceil(count / 2) if count >= 4 else count
+        rows = []
+        for k in range(count):
+            c, r = k % cols, k // cols
+            if c == 0:
+                rows.append([])
+            rows[-1].append(self.place(name, x + c * (box.width() + 2.0),
+                                       y0 + r * (box.height() + 2.0)))
+        for row in rows:
+            ym = (row[0] * top_plate).center().y
+            for a, b in zip(row, row[1:]):
                 d.box("m3", (a * box).right - 0.5, ym - 2, (b * box).left + 0.5, ym + 2)
-            xs = [(t * top_plate).center().x for t in placed]
+            xs = [(t * top_plate).center().x for t in row]
             for xv in xs:
                 d.stack(xv, ym, "m4", "m5")
             d.box("m5", xs[0] - 1.0, ym - 1.0, xs[-1] + 1.0, ym + 1.0)
+        if len(rows) > 1:
+            low, high = rows[0][0], rows[1][0]
+            xm = (low * box).center().x
+            d.box("m3", xm - 2, (low * box).top - 0.5, xm + 2, (high * box).bottom + 0.5)
+            xt = (low * top_plate).center().x
+            d.box("m5", xt - 1.0, (low * top_plate).center().y, xt + 1.0, (high * top_plate).center().y)
+        first, last = rows[0][0], rows[0][-1]
         top, bottom = nets
         pins = self.pins["upper"] if pins is None else pins
         tp = first * top_plate
