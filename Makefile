@@ -25,8 +25,13 @@ build/rtl/np_seq.vvp: rtl/np_seq.sv tb/np_seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# drawn CSA core: Magic writes the device cells, the script places and wires them
+# drawn CSA core: Magic writes the device cells, the script places and wires
+# them; the extraction's parallel fingers are merged so that benches run fast.
+# A layout that does not match leaves no merged netlist, and sign-off fails.
 layout: build/gds/np_csa.gds
+	rm -f build/extracted/np_csa_merged.spice
+	$(SIGNOFF) extract layout/extract.toml np_csa && $(PYTHON) layout/merge_fingers.py \
+	  || echo "layout: np_csa does not match its schematic; no merged netlist"
 
 build/gds/np_csa.gds: layout/np_csa.py layout/devices.tcl netlist/np_csa.spice
 	$(KLAYOUT_PYTHON) layout/np_csa.py
