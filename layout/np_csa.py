@@ -550,6 +550,10 @@ def draw(placer, ports, devices, y_lower):
     cf = byname.get("xcf")
     switches = [dev for dev in devices if is_mos(dev) and re.match(r"xm[itg]\d", dev["name"])]
     mos = [dev for dev in devices if is_mos(dev) and dev not in switches]
+    # the signal path first and side by side, the bias references after it
+    path = ["xmin", "xmpc", "xmsink", "xmmd", "xmmo", "xmhz", "xm2", "xm2p"]
+    references = [dev for dev in mos if dev["name"] not in path]
+    mos = [byname[n] for n in path if n in byname]
     caps = [dev for dev in devices if "cap_mim" in dev["model"] and dev not in units and dev is not cf]
     res = [dev for dev in devices if "res_" in dev["model"]]
     well_res = [dev for dev in res if dev["nodes"][2] != ground]
@@ -558,7 +562,13 @@ def draw(placer, ports, devices, y_lower):
 
     # upper row: switches, injection array, transistors, capacitors
     x = 0.0
-    for dev in switches + mos:
+    # the compensation capacitor follows the second stage
+    small = [dev for dev in caps if int(dev["params"].get("m", 1)) == 1]
+    caps = [dev for dev in caps if dev not in small]
+    for dev in switches + mos + small + references:
+        if not is_mos(dev):
+            x = placer.mim(mim_cell(dev), 1, x, 0.0, dev["nodes"][:2])
+            continue
         n = dev["nodes"]
         fingers = mos_fingers(dev)
         big = sum(fingers) >= 100

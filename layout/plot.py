@@ -22,11 +22,14 @@ def main():
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     view.load_layer_props(lyp)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 2400, 260)
+    box = view.active_cellview().cell.dbbox()
+    width = 2400
+    view.save_image(png, width, max(120, int(width * box.height() / box.width()) + 40))
     print(f"plot: wrote {png}")
 
 
