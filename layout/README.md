@@ -50,10 +50,32 @@ has no generator for (the shield divider's 1 um) uses the next smaller one
 with its width given. A new size in the netlist needs only `make layout`;
 a new resistor width or leg count needs one extraction to add its offset.
 
+## Extracted netlist
+
+`make layout` also runs Magic's flat extraction (`signoff extract
+layout/extract.toml np_csa`, capacitance only) and `merge_fingers.py`, which
+joins the 668 extracted fingers into 39 transistors with `m` and keeps every
+capacitor and resistor. The sign-off simulates that merged netlist
+(`extracted` on the np_csa cell); it is checked against the schematic like
+Magic's own. An injection run at tt takes 67 s on it, 193 s on the unmerged
+extraction and 48 s on the schematic.
+
+| net | extracted capacitance (fF) | estimate it replaced |
+|---|---|---|
+| IN | 307 | 100 |
+| fold | 163 | 50 |
+| hz | 38 | 20 |
+| CSAO | 182 | 100 |
+
 ## Checks
 
 | check | result | run |
 |---|---|---|
-| DRC, KLayout deck and Magic's rules | 0 errors | `signoff run signoff/np_csa.toml --only drc,lvs,pex` |
-| LVS | match | same run |
-| extraction | capacitance only | same run |
+| DRC, KLayout deck and Magic's rules | 0 errors | `signoff run signoff/np_csa.toml --only drc,lvs,pex` (23 to 28 s) |
+| LVS | match | same run (9 s) |
+| extraction | capacitance only | same run (9 s) |
+| planted fault (one bit-1 unit left as a dummy) | caught by lvs | `signoff run signoff/np_csa.toml --only faults` (29 s) |
+| CSA loop on the extracted core | 79.7 deg at 1 pF, 87.2 deg at 10 pF, A0 47,290 | `signoff sim signoff/newpeak.toml csa_loop --corner tt --samples 0` |
+
+The injection row on the extracted core is missed (7 to 10 %); see
+doc/failures/csa-inject-extracted.md.
