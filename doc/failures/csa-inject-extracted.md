@@ -3,13 +3,14 @@
 The csa_inject row (each single-bit code against an equal external charge,
 at most 5 %) is judged on the extracted core. Each run below is
 `signoff sim signoff/np_csa.toml csa_inject --corner CORNER --samples 0` on
-the merged extraction of build/gds/np_csa.gds.
+the merged extraction of build/gds/np_csa.gds; the figures of try 3 are
+those of `signoff run signoff/np_csa.toml -j 2` on the committed layout.
 
 | try | layout | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | 1 | dummies floating | false operating point, 478 % | | | |
 | 2 | dummies to VSS | 488.9 % (bit 0; bits 1 to 3 at 7.4 to 8.2 %) | | | |
-| 3 | Rf and IN moved away from the switches | 7.90 % | 6.66 % | 9.58 % | 9.68 % |
+| 3 | Rf and IN moved away from the switches | 7.89 % | 6.65 % | 9.61 % | 9.41 % |
 | 4 | as 3, units drawn at w = l = 3.26 um (netlist copy, not committed) | 0.44 % | 1.73 % | 1.76 % | 1.74 % |
 
 Try 2: Rf started at the left end of the lower row, so the IN track ran
@@ -32,5 +33,8 @@ the two. At the hot corners (cap low) the fixed edge capacitance weighs more.
 Try 4: units of 3.26 um bring model plus edge plus wiring back to the
 replica's 25 fF at tt, and every corner lands within 1.8 %. The unit size
 belongs to netlist/np_csa.spice; the layout follows it with `make layout`.
-The same edge capacitance lowers the CSA's gain by about 4.8 % (Cf of
-100 fF plus 4.76 fF), which a Cf of w = l = 6.75 um would restore.
+The same edge capacitance lowers the channel's gain: `signoff sim
+signoff/newpeak.toml pulse --corner tt --samples 0` gives 9.20 to 9.24 mV/fC
+on the extracted core (9.62 on the schematic). With Cf at w = l = 6.75 um as
+well (4.81 fF of edge capacitance on 95.2 fF of model), the same run gives
+9.61 to 9.65 mV/fC and csa_inject at tt 0.93 %.
