@@ -35,6 +35,6 @@ replica's 25 fF at tt, and every corner lands within 1.8 %. The unit size
 belongs to netlist/np_csa.spice; the layout follows it with `make layout`.
 The same edge capacitance lowers the channel's gain: `signoff sim
 signoff/newpeak.toml pulse --corner tt --samples 0` gives 9.20 to 9.24 mV/fC
-on the extracted core (9.62 on the schematic). With Cf at w = l = 6.75 um as
+on the extracted core (the pending list gives 9.62 for the schematic). With Cf at w = l = 6.75 um as
 well (4.81 fF of edge capacitance on 95.2 fF of model), the same run gives
 9.61 to 9.65 mV/fC and csa_inject at tt 0.93 %.
