@@ -32,11 +32,6 @@ WIRE = {"li": 0.17, "m1": 0.26, "m2": 0.30, "m3": 0.40, "m4": 0.40, "m5": 1.60}
 TRACK_PITCH = 0.8
 CELL_GAP = 3.5
 
-KIT = {
-    "sky130_fd_pr__pfet_01v8": "sky130_fd_pr__pfet_01v8",
-    "sky130_fd_pr__pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
-    "sky130_fd_pr__nfet_01v8": "sky130_fd_pr__nfet_01v8",
-}
 HIGH_PO_WIDTHS = [0.35, 0.69, 1.41, 2.85, 5.73]
 
 
@@ -103,7 +98,7 @@ def res_geometry(dev):
     """Generator, width and leg length of a snaked poly resistor."""
     w, l = dev["params"]["w"], dev["params"]["l"]
     kind = "xhigh_po" if "xhigh" in dev["model"] else "high_po"
-    # the generator of the next smaller kit width, stretched where needed
+    # take the generator of the next smaller kit width, stretched where needed
     base = max(x for x in HIGH_PO_WIDTHS if x <= w + 1e-6)
     gen = f"sky130_fd_pr__res_{kind}_{base:.2f}".replace(".", "p")
     legs = 8 if l > 100 else 2
@@ -118,21 +113,18 @@ def device_cells(devices):
         model, p = dev["model"], dev["params"]
         if "fet" in model:
             fingers = mos_fingers(dev)
-            # the input device's array gets dummies at its ends
+            # give the input device's array dummies at its ends
             if sum(fingers) >= 100:
                 fingers.append(4)
             for nf in set(fingers):
-                name = f"np_{model.split('__')[1]}_w{fmt(p['w'])}_l{fmt(p['l'])}_nf{nf}"
-                cells[name] = (model, {"w": p["w"], "l": p["l"], "nf": nf,
-                                       "guard": 1, "viagb": 100})
+                cells[mos_cell(dev, nf)] = (model, {"w": p["w"], "l": p["l"], "nf": nf,
+                                                    "guard": 1, "viagb": 100})
         elif "res_" in model:
             gen, w, leg, legs = res_geometry(dev)
-            name = f"np_{gen.split('__')[1]}_w{fmt(w)}_l{fmt(leg)}_x{legs}"
-            cells[name] = (gen, {"w": w, "wmin": w, "wmax": w, "l": leg, "nx": legs,
-                                 "snake": 1, "guard": 0})
+            cells[res_cell(dev)] = (gen, {"w": w, "wmin": w, "wmax": w, "l": leg, "nx": legs,
+                                          "snake": 1, "guard": 0})
         elif "cap_mim" in model:
-            name = f"np_mim_w{fmt(p['w'])}_l{fmt(p['l'])}"
-            cells[name] = (model, {"w": p["w"], "l": p["l"]})
+            cells[mim_cell(dev)] = (model, {"w": p["w"], "l": p["l"]})
     return cells
 
 
@@ -223,11 +215,10 @@ class Placer:
     """Devices in an upper row (escapes down) and a lower row (escapes up)
     around one channel of horizontal tracks."""
 
-    def __init__(self, layout, top, libs):
+    def __init__(self, layout, top):
         self.d = Drawing(layout, top)
-        self.layout, self.top, self.libs = layout, top, libs
+        self.layout, self.top = layout, top
         self.pins = {"upper": [], "lower": []}
-        self.local = []
 
     def cell(self, name):
         return self.layout.cell(name)
@@ -401,7 +392,7 @@ def build(args):
     for name in cells:
         layout.read(os.path.join(args.build, "gds", "devices", name + ".gds"))
     top = layout.create_cell(args.cell)
-    placer = Placer(layout, top, cells)
+    placer = Placer(layout, top)
     return ports, devices, cells, layout, top, placer
 
 
@@ -586,7 +577,6 @@ def draw(placer, ports, devices, y_lower):
                                 mim_cell(cf), cf["nodes"][0], cf["nodes"][1], ground)
     for dev in caps:
         x = placer.mim(mim_cell(dev), int(dev["params"].get("m", 1)), x, 0.0, dev["nodes"][:2])
-    upper_right = x
 
     # lower row: filter chains under the switches, so that Rf and IN start at
     # the injection array and the select lines never run beside IN
@@ -612,13 +602,12 @@ def draw(placer, ports, devices, y_lower):
         pins, x = placer.res(res_cell(dev), x, y_lower, n[:2], well=well)
         ends.append(pins)
     # orient each resistor so that it shares its left end with its left neighbour
-    flat = []
     for k, pins in enumerate(ends):
         a, b = pins[0], pins[1]
         if k > 0 and b[0] == ends[k - 1][1][0]:
             a, b = (b[0], a[1], a[2]), (a[0], b[1], b[2])
         ends[k] = [a, b] + pins[2:]
-    return ends, upper_right
+    return ends
 
 
 def route(placer, ends, ports, alone):
@@ -699,7 +688,7 @@ def main():
     for attempt in range(2):
         top.clear()
         placer.pins = {"upper": [], "lower": []}
-        ends, right = draw(placer, ports, devices, y_lower)
+        ends = draw(placer, ports, devices, y_lower)
         # IN on the first track with ground beside it
         alone = [d["nodes"][0] for d in devices if d["name"] == "xcf"] + [ports[1]]
         bottom, ntracks = route(placer, ends, ports, alone)
