@@ -12,6 +12,7 @@ those of `signoff run signoff/np_csa.toml -j 2` on the committed layout.
 | 2 | dummies to VSS | 488.9 % (bit 0; bits 1 to 3 at 7.4 to 8.2 %) | | | |
 | 3 | Rf and IN moved away from the switches | 7.89 % | 6.65 % | 9.61 % | 9.41 % |
 | 4 | as 3, units drawn at w = l = 3.26 um (netlist copy, not committed) | 0.44 % | 1.73 % | 1.76 % | 1.74 % |
+| 5 | as 4, Cf drawn at w = l = 6.75 um (same copy, `signoff run signoff/np_csa.toml --only spec -j 2`) | 0.93 % | 1.72 % | 1.82 % | 1.54 % |
 
 Try 2: Rf started at the left end of the lower row, so the IN track ran
 above the switches with SEL0's track 0.8 um below it for 60 um. The
