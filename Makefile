@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl test channel signoff sweep clean
+.PHONY: all setup rtl test channel signoff sweep clean layout layout-plot
 
 all: rtl
 
@@ -23,6 +24,21 @@ rtl: build/rtl/np_seq.vvp
 build/rtl/np_seq.vvp: rtl/np_seq.sv tb/np_seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# drawn CSA core: Magic writes the device cells, the script places and wires
+# them; the extraction's parallel fingers are merged so that benches run fast.
+# A layout that does not match leaves no merged netlist, and sign-off fails.
+layout: build/gds/np_csa.gds
+	rm -f build/extracted/np_csa_merged.spice
+	$(SIGNOFF) extract layout/extract.toml np_csa && $(PYTHON) layout/merge_fingers.py \
+	  || echo "layout: np_csa does not match its schematic; no merged netlist"
+
+build/gds/np_csa.gds: layout/np_csa.py layout/devices.tcl netlist/np_csa.spice
+	$(KLAYOUT_PYTHON) layout/np_csa.py
+
+# plot of the drawn core for the datasheet
+layout-plot: build/gds/np_csa.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/np_csa.gds doc/np_csa_layout.png
 
 # unit tests of the project's own measurement and model code
 test: setup
