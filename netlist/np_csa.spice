@@ -115,7 +115,7 @@ xrz hz cz VSS sky130_fd_pr__res_high_po w=0.69 l=30 $ 15 kOhm, zero near the fol
 xcc cz CSAO sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF sets the loop crossing
 
 * feedback capacitor
-xcf IN CSAO sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF, one square
+xcf IN CSAO sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75 $ 100 fF with its 4.8 fF of drawn plate edges, one square
 
 * feedback resistor
 xrf1 IN rf1 rfsh1 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
@@ -140,21 +140,21 @@ xrf19 rf18 rf19 rfsh19 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segmen
 xrf20 rf19 CSAO rfsh20 sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 50 MOhm
 
 * injection units
-xcu0_1 IN far0 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu1_1 IN far1 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu1_2 IN far1 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu2_1 IN far2 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu2_2 IN far2 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu2_3 IN far2 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu2_4 IN far2 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu3_1 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu3_2 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu3_3 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu3_4 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu3_5 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu3_6 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu3_7 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
-xcu3_8 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386 $ 25 fF unit
+xcu0_1 IN far0 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu1_1 IN far1 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu1_2 IN far1 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu2_1 IN far2 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu2_2 IN far2 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu2_3 IN far2 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu2_4 IN far2 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu3_1 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu3_2 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu3_3 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu3_4 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu3_5 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu3_6 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu3_7 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
+xcu3_8 IN far3 sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 25 fF unit with its 1.3 fF of drawn plate edges
 
 * bit 0 switch
 xmi0p selb0 SEL0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
