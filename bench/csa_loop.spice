@@ -86,10 +86,6 @@ cwshrep18 sh18 0 60f
 cwshrep19 sh19 0 60f
 cwshrep20 sh20 0 60f
 
-* start the CSA away from its latched false operating point
-.nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=1.0 v(xcsa.hz)=0.75 v(xshaper.xnet.x)=1.1
-+ v(xshaper.vrefb)=1.1 v(xshaper.o1)=1.1 v(OUT)=1.1 v(xshaper.p1)=1.1 v(xshaper.n1)=1.1 v(xshaper.p2)=1.1 v(xshaper.n2)=1.1 v(xshaper.xnet.m1)=1.1 v(xshaper.xnet.m2)=1.1
-
 .control
 set wr_singlescale
 set wr_vecnames

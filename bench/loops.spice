@@ -28,11 +28,6 @@ COUT OUT 0 0.5p
 CPAD OUT PAD 20p
 RPAD PAD 0 1e12
 
-* start every loop near its operating point: the kit's res_xhigh_po and the
-* shaper's high-gain loops also admit latched solutions far outside the rails
-.nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=1.0 v(xcsa.hz)=0.75 v(xnet.x)=1.1
-+ v(VREFB)=1.1 v(BUFO)=1.1 v(O1)=1.1 v(A1O)=1.1 v(OUT)=1.1 v(A2O)=1.1 v(P1)=1.1 v(N1)=1.1 v(P2)=1.1 v(N2)=1.1 v(xnet.m1)=1.1 v(xnet.m2)=1.1
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,11 +16,6 @@ RSTEP STEPS TEST_STEP 50
 XDUT VDD 0 IN OUT TEST_STEP 0 0 0 0 np_channel
 COUT OUT 0 20p
 
-* start every loop near its operating point: the kit's res_xhigh_po and the
-* shaper's high-gain loops also admit latched solutions far outside the rails
-.nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=1.0 v(xdut.xcsa.hz)=0.75 v(xdut.xshaper.xnet.x)=1.1
-+ v(xdut.xshaper.vrefb)=1.1 v(xdut.xshaper.o1)=1.1 v(OUT)=1.1 v(xdut.xshaper.p1)=1.1 v(xdut.xshaper.n1)=1.1 v(xdut.xshaper.p2)=1.1 v(xdut.xshaper.n2)=1.1 v(xdut.xshaper.xnet.m1)=1.1 v(xdut.xshaper.xnet.m2)=1.1
-
 .control
 set wr_singlescale
 set wr_vecnames
