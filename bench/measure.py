@@ -143,28 +143,95 @@ def middlebrook(voltage_ratio, current_ratio):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
-def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees at the first fall of |T| through 1.
+def _log_interpolate(frequency, values, index, weight):
+    """Frequency and value a fraction weight of the way from point index to the next."""
+    log_f = math.log(frequency[index]) + weight * (
+        math.log(frequency[index + 1]) - math.log(frequency[index]))
+    return math.exp(log_f), values[index] + weight * (values[index + 1] - values[index])
 
-    Returns the margin and the crossing frequency. A loop whose gain never
-    falls through 1 in the band has no margin to give, and fails.
+
+def phase_lag(loop_gain):
+    """Phase lag in degrees, unwrapped and referred to a start near 0 deg.
+
+    A negative-feedback loop gain starts near 0 deg; the lag is what it loses
+    from there, so 180 deg of lag is the critical point.
     """
+    phase = np.unwrap(np.angle(np.asarray(loop_gain, dtype=complex)))
+    return -np.degrees(phase - round(phase[0] / (2 * math.pi)) * 2 * math.pi)
+
+
+def unity_crossings(frequency, loop_gain):
+    """Every fall of |T| through 1, as (frequency, phase margin in deg), lowest first."""
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     magnitude = np.abs(loop_gain)
-    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if crossings.size == 0:
+    if frequency.size < 2 or frequency.shape != loop_gain.shape:
+        raise MeasureError("a loop gain needs two or more points, one a frequency")
+    if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
+        raise MeasureError("frequencies must be positive and rising")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
+        raise MeasureError("the loop gain holds a zero or a non-finite value")
+    lag = phase_lag(loop_gain)
+    log_magnitude = np.log(magnitude)
+    found = []
+    for index in np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]:
+        index = int(index)
+        weight = log_magnitude[index] / (log_magnitude[index] - log_magnitude[index + 1])
+        crossing, lag_at = _log_interpolate(frequency, lag, index, weight)
+        margin = 180 - lag_at
+        if not found and not -180 <= margin <= 180:
+            raise MeasureError(f"phase margin of {margin:.0f} deg at {crossing:.4g} Hz: the loop "
+                               "gain's phase is not that of a negative-feedback loop")
+        # A later crossing may follow a peak whose own phase swing wrapped the
+        # lag, so its margin is the angle between T and -1, within +-180 deg.
+        margin = (margin + 180) % 360 - 180
+        found.append((float(crossing), float(margin)))
+    return found
+
+
+def phase_margin(frequency, loop_gain):
+    """Least phase margin in degrees over every fall of |T| through 1.
+
+    Returns the margin and the frequency of that crossing. A loop whose gain
+    never falls through 1 in the band has no margin to give, and fails.
+    """
+    crossings = unity_crossings(frequency, loop_gain)
+    if not crossings:
         raise MeasureError("loop gain never falls through 1 in the band")
-    i = int(crossings[0])
-    weight = math.log(magnitude[i]) / (math.log(magnitude[i]) - math.log(magnitude[i + 1]))
-    log_f = math.log(frequency[i]) + weight * (math.log(frequency[i + 1]) - math.log(frequency[i]))
-    phase = np.unwrap(np.angle(loop_gain))
-    phase_at = phase[i] + weight * (phase[i + 1] - phase[i])
-    # A negative-feedback loop gain starts near 0 deg; the margin is 180 deg
-    # less the phase lag accumulated at the crossing.
-    lag = -(phase_at - round(phase[0] / (2 * math.pi)) * 2 * math.pi)
-    margin = 180 - math.degrees(lag)
-    if not -180 <= margin <= 180:
-        raise MeasureError(f"phase margin of {margin:.0f} deg: the loop gain's phase is not "
-                           "that of a negative-feedback loop")
-    return float(margin), float(math.exp(log_f))
+    crossing, margin = min(crossings, key=lambda item: item[1])
+    return margin, crossing
+
+
+def critical_crossings(frequency, loop_gain):
+    """Every crossing of 180 deg of lag (or 540, ...) where |T| is below 1, as
+    (frequency, gain margin in dB), lowest frequency first."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    unity_crossings(frequency, loop_gain)
+    lag = phase_lag(loop_gain)
+    log_magnitude = np.log(np.abs(loop_gain))
+    # count turns past the critical point, so that a crossing either way shows
+    turns = np.floor((lag - 180) / 360)
+    found = []
+    for index in np.nonzero(turns[:-1] != turns[1:])[0]:
+        index = int(index)
+        level = 180 + 360 * max(turns[index], turns[index + 1])
+        weight = (level - lag[index]) / (lag[index + 1] - lag[index])
+        crossing, log_at = _log_interpolate(frequency, log_magnitude, index, weight)
+        if log_at < 0:
+            found.append((float(crossing), float(-20 * log_at / math.log(10))))
+    return found
+
+
+def gain_margin(frequency, loop_gain):
+    """Least gain margin in dB over every critical crossing below unity gain.
+
+    Returns the margin and the frequency of that crossing. A loop whose phase
+    never reaches the critical point below unity gain in the band fails.
+    """
+    found = critical_crossings(frequency, loop_gain)
+    if not found:
+        raise MeasureError("the loop gain's phase never reaches 180 deg of lag below unity "
+                           "gain in the band")
+    crossing, margin = min(found, key=lambda item: item[1])
+    return margin, crossing

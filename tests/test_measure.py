@@ -149,3 +149,117 @@ def test_phase_margin_refuses_a_phase_that_rose():
     loop = 1000 * (1 + s / (2 * np.pi * 10)) ** 3 / (1 + s / (2 * np.pi * 1e3)) ** 4
     with pytest.raises(MeasureError):
         measure.phase_margin(frequency, loop)
+
+
+def peaked_loop(frequency, first_pole=None, peak=3.0, peak_frequency=50e6, quality=2.0,
+                last_poles=60e6):
+    """A one-pole loop of 1 MHz crossover plus a resonant path that lifts |T| above 1
+    again near peak_frequency, under two more poles: it falls through 1 twice."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    main = 1e3 / (1 + s / (2 * np.pi * 1e3))
+    if first_pole:
+        main = main / (1 + s / (2 * np.pi * first_pole))
+    w0 = 2 * np.pi * peak_frequency
+    resonance = peak * (s / (quality * w0)) / (1 + s / (quality * w0) + (s / w0) ** 2)
+    return (main + resonance) / (1 + s / (2 * np.pi * last_poles)) ** 2
+
+
+def exact_crossings(function, frequency):
+    """Unity and critical crossings of an analytic loop, found by root search.
+
+    Margins come from the angle of T itself, so they do not depend on how the
+    measurement unwraps the sampled phase.
+    """
+    from scipy.optimize import brentq
+    log_f = np.log(frequency)
+    loop = function(frequency)
+    magnitude = lambda x: math.log(abs(function(np.array([math.exp(x)]))[0]))
+    unity = []
+    for i in np.nonzero((np.abs(loop[:-1]) >= 1) & (np.abs(loop[1:]) < 1))[0]:
+        root = math.exp(brentq(magnitude, log_f[i], log_f[i + 1], xtol=1e-12))
+        angle = math.degrees(np.angle(function(np.array([root]))[0]))
+        unity.append((root, (180 + angle + 180) % 360 - 180))
+    imaginary = lambda x: function(np.array([math.exp(x)]))[0].imag
+    critical = []
+    for i in np.nonzero(np.sign(loop[:-1].imag) != np.sign(loop[1:].imag))[0]:
+        if loop[i].real < 0 and loop[i + 1].real < 0:
+            root = math.exp(brentq(imaginary, log_f[i], log_f[i + 1], xtol=1e-12))
+            value = abs(function(np.array([root]))[0])
+            if value < 1:
+                critical.append((root, -20 * math.log10(value)))
+    return unity, critical
+
+
+@pytest.mark.parametrize("options, worst_index", [
+    ({}, 1),                                              # the late crossing is the worst
+    ({"first_pole": 0.7e6, "peak": 2.0, "last_poles": 300e6}, 0),   # the first one is
+])
+def test_phase_margin_judges_every_crossing(options, worst_index):
+    frequency = np.logspace(0, 9.5, 3000)
+    function = lambda f: peaked_loop(f, **options)
+    unity, _ = exact_crossings(function, frequency)
+    assert len(unity) == 2
+    found = measure.unity_crossings(frequency, function(frequency))
+    assert [f for f, _ in found] == pytest.approx([f for f, _ in unity], rel=2e-3)
+    assert [m for _, m in found] == pytest.approx([m for _, m in unity], abs=0.3)
+    margin, crossing = measure.phase_margin(frequency, function(frequency))
+    assert margin == pytest.approx(unity[worst_index][1], abs=0.3)
+    assert crossing == pytest.approx(unity[worst_index][0], rel=2e-3)
+    # the two margins differ by far more than the tolerance, so a pick of the
+    # wrong crossing shows
+    assert abs(unity[0][1] - unity[1][1]) > 20
+
+
+def test_the_first_crossing_alone_misses_the_late_one():
+    frequency = np.logspace(0, 9.5, 3000)
+    loop = peaked_loop(frequency)
+    first = measure.unity_crossings(frequency, loop)[0][1]
+    assert measure.phase_margin(frequency, loop)[0] < first - 30
+
+
+def test_gain_margin_of_a_three_pole_loop():
+    # 180 deg of lag where atan(x) + atan(x/3) = 90 deg, x = f / 1 MHz: x = sqrt(3);
+    # there |T| = 1000 / (1000 sqrt(3) * 2 * sqrt(4/3)) = 1/4
+    frequency = np.logspace(0, 9, 2000)
+    s = 2j * np.pi * frequency
+    loop = 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6))
+                   * (1 + s / (2 * np.pi * 3e6)))
+    margin, crossing = measure.gain_margin(frequency, loop)
+    assert crossing == pytest.approx(math.sqrt(3) * 1e6, rel=2e-3)
+    assert margin == pytest.approx(20 * math.log10(4), abs=0.05)
+
+
+@pytest.mark.parametrize("options, worst_index", [
+    ({"first_pole": 1.5e6, "last_poles": 150e6}, 1),
+    ({"first_pole": 0.7e6, "peak": 2.0, "last_poles": 300e6}, 0),
+])
+def test_gain_margin_judges_every_critical_crossing(options, worst_index):
+    frequency = np.logspace(0, 9.5, 3000)
+    function = lambda f: peaked_loop(f, **options)
+    _, critical = exact_crossings(function, frequency)
+    assert len(critical) == 2
+    found = measure.critical_crossings(frequency, function(frequency))
+    assert [f for f, _ in found] == pytest.approx([f for f, _ in critical], rel=5e-3)
+    assert [m for _, m in found] == pytest.approx([m for _, m in critical], abs=0.05)
+    margin, crossing = measure.gain_margin(frequency, function(frequency))
+    assert margin == pytest.approx(critical[worst_index][1], abs=0.05)
+    assert abs(critical[0][1] - critical[1][1]) > 1
+
+
+def test_gain_margin_fails_where_the_phase_never_reaches_the_critical_point():
+    frequency = np.logspace(0, 9, 2000)
+    with pytest.raises(MeasureError):
+        measure.gain_margin(frequency, two_pole_loop(frequency, 1000, 1e3, 1e6))
+
+
+@pytest.mark.parametrize("frequency, loop", [
+    (np.array([1.0, 10.0, 5.0]), np.array([10, 1, 0.1], dtype=complex)),
+    (np.array([1.0, 10.0, 100.0]), np.array([10, 0, 0.1], dtype=complex)),
+    (np.array([1.0, 10.0, 100.0]), np.array([10, np.nan, 0.1], dtype=complex)),
+    (np.array([1.0, 10.0]), np.array([10, 1, 0.1], dtype=complex)),
+])
+def test_margins_refuse_garbled_sweeps(frequency, loop):
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, loop)
+    with pytest.raises(MeasureError):
+        measure.gain_margin(frequency, loop)
