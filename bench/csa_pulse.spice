@@ -35,8 +35,6 @@ vsel2 sel2 0 0
 
 xdut vdda 0 in csao ts sel0 sel1 sel2 sel3 vbp vbpc vbn vbnc np_csa
 
-.nodeset v(in)=0.95 v(csao)=0.9 v(xdut.fold)=1.0 v(xdut.hz)=0.75 v(xshaper.xnet.x)=1.1
-+ v(xshaper.vrefb)=1.1 v(xshaper.o1)=1.1 v(OUT)=1.1 v(xshaper.p1)=1.1 v(xshaper.n1)=1.1 v(xshaper.p2)=1.1 v(xshaper.n2)=1.1 v(xshaper.xnet.m1)=1.1 v(xshaper.xnet.m2)=1.1
 .control
 set num_threads=1
 save v(in) v(csao) i(vdda) v(xdut.hz)
@@ -85,7 +83,6 @@ meas tran t10b when v(csao)=$&lo50 fall=1 from=80u
 meas tran t90b when v(csao)=$&hi50 fall=1 from=80u
 let rise10_ns = (t90a - t10a)*1e9
 let rise50_ns = (t90b - t10b)*1e9
-let rise_ns = max(rise10_ns, rise50_ns)
 
 * saturation margins: rest, 50 fC, strobe return
 meas tran rest_n find mn at=19.9u
@@ -112,63 +109,58 @@ meas tran str_u min mu from=140u to=141u
 meas tran strobe_high max v(csao) from=140u to=141u
 meas tran base_s avg v(csao) from=109u to=109.99u
 let strobe_up_mv = (strobe_high - base_s)*1e3
-let margin_rest_mv = 1e3*min(min(min(min(min(min(rest_n, rest_s), rest_i), rest_o), rest_h), rest_a), rest_u)
-let margin_50fc_mv = 1e3*min(min(min(min(min(min(big_n, big_s), big_i), big_o), big_h), big_a), big_u)
-let margin_strobe_mv = 1e3*min(min(min(min(min(min(str_n, str_s), str_i), str_o), str_h), str_a), str_u)
 let csao_rest = base1
-echo "csao_rest_v = $&csao_rest"
-echo "idd_ua = $&idd_ua"
-echo "csa_mv_fc = $&csa_mv_fc"
-echo "gain1_mv_fc = $&gain1_mv_fc"
-echo "gain50_mv_fc = $&gain50_mv_fc"
-echo "rise10_ns = $&rise10_ns"
-echo "rise50_ns = $&rise50_ns"
-echo "rise_ns = $&rise_ns"
-echo "strobe_up_mv = $&strobe_up_mv"
-echo "margin_rest_mv = $&margin_rest_mv"
-echo "margin_50fc_mv = $&margin_50fc_mv"
-echo "margin_strobe_mv = $&margin_strobe_mv"
+
+* each figure for post.py, which picks the worst of each group
+echo "csao_rest_v = $&csao_rest" > csa_pulse.txt
+echo "idd_ua = $&idd_ua" >> csa_pulse.txt
+echo "csa_mv_fc = $&csa_mv_fc" >> csa_pulse.txt
+echo "gain1_mv_fc = $&gain1_mv_fc" >> csa_pulse.txt
+echo "gain50_mv_fc = $&gain50_mv_fc" >> csa_pulse.txt
+echo "rise10_ns = $&rise10_ns" >> csa_pulse.txt
+echo "rise50_ns = $&rise50_ns" >> csa_pulse.txt
+echo "strobe_up_mv = $&strobe_up_mv" >> csa_pulse.txt
 let mv_rest_n = 1e3*rest_n
-echo "margin_rest_cascode_mv = $&mv_rest_n"
+echo "margin_rest_cascode_mv = $&mv_rest_n" >> csa_pulse.txt
 let mv_rest_s = 1e3*rest_s
-echo "margin_rest_sink_mv = $&mv_rest_s"
+echo "margin_rest_sink_mv = $&mv_rest_s" >> csa_pulse.txt
 let mv_rest_i = 1e3*rest_i
-echo "margin_rest_input_mv = $&mv_rest_i"
+echo "margin_rest_input_mv = $&mv_rest_i" >> csa_pulse.txt
 let mv_rest_o = 1e3*rest_o
-echo "margin_rest_mirror_mv = $&mv_rest_o"
+echo "margin_rest_mirror_mv = $&mv_rest_o" >> csa_pulse.txt
 let mv_rest_h = 1e3*rest_h
-echo "margin_rest_hzsink_mv = $&mv_rest_h"
+echo "margin_rest_hzsink_mv = $&mv_rest_h" >> csa_pulse.txt
 let mv_rest_a = 1e3*rest_a
-echo "margin_rest_stage2_mv = $&mv_rest_a"
+echo "margin_rest_stage2_mv = $&mv_rest_a" >> csa_pulse.txt
 let mv_rest_u = 1e3*rest_u
-echo "margin_rest_pullup_mv = $&mv_rest_u"
+echo "margin_rest_pullup_mv = $&mv_rest_u" >> csa_pulse.txt
 let mv_big_n = 1e3*big_n
-echo "margin_50fc_cascode_mv = $&mv_big_n"
+echo "margin_50fc_cascode_mv = $&mv_big_n" >> csa_pulse.txt
 let mv_big_s = 1e3*big_s
-echo "margin_50fc_sink_mv = $&mv_big_s"
+echo "margin_50fc_sink_mv = $&mv_big_s" >> csa_pulse.txt
 let mv_big_i = 1e3*big_i
-echo "margin_50fc_input_mv = $&mv_big_i"
+echo "margin_50fc_input_mv = $&mv_big_i" >> csa_pulse.txt
 let mv_big_o = 1e3*big_o
-echo "margin_50fc_mirror_mv = $&mv_big_o"
+echo "margin_50fc_mirror_mv = $&mv_big_o" >> csa_pulse.txt
 let mv_big_h = 1e3*big_h
-echo "margin_50fc_hzsink_mv = $&mv_big_h"
+echo "margin_50fc_hzsink_mv = $&mv_big_h" >> csa_pulse.txt
 let mv_big_a = 1e3*big_a
-echo "margin_50fc_stage2_mv = $&mv_big_a"
+echo "margin_50fc_stage2_mv = $&mv_big_a" >> csa_pulse.txt
 let mv_big_u = 1e3*big_u
-echo "margin_50fc_pullup_mv = $&mv_big_u"
+echo "margin_50fc_pullup_mv = $&mv_big_u" >> csa_pulse.txt
 let mv_str_n = 1e3*str_n
-echo "margin_strobe_cascode_mv = $&mv_str_n"
+echo "margin_strobe_cascode_mv = $&mv_str_n" >> csa_pulse.txt
 let mv_str_s = 1e3*str_s
-echo "margin_strobe_sink_mv = $&mv_str_s"
+echo "margin_strobe_sink_mv = $&mv_str_s" >> csa_pulse.txt
 let mv_str_i = 1e3*str_i
-echo "margin_strobe_input_mv = $&mv_str_i"
+echo "margin_strobe_input_mv = $&mv_str_i" >> csa_pulse.txt
 let mv_str_o = 1e3*str_o
-echo "margin_strobe_mirror_mv = $&mv_str_o"
+echo "margin_strobe_mirror_mv = $&mv_str_o" >> csa_pulse.txt
 let mv_str_h = 1e3*str_h
-echo "margin_strobe_hzsink_mv = $&mv_str_h"
+echo "margin_strobe_hzsink_mv = $&mv_str_h" >> csa_pulse.txt
 let mv_str_a = 1e3*str_a
-echo "margin_strobe_stage2_mv = $&mv_str_a"
+echo "margin_strobe_stage2_mv = $&mv_str_a" >> csa_pulse.txt
 let mv_str_u = 1e3*str_u
-echo "margin_strobe_pullup_mv = $&mv_str_u"
+echo "margin_strobe_pullup_mv = $&mv_str_u" >> csa_pulse.txt
 .endc
 .end

@@ -114,11 +114,6 @@ XNRPZ2 xdut.xshaper.xnet.pz1 xdut.xshaper.xnet.pz2 np_noise_xhigh w=0.35 l=8.49
 XNRPZ3 xdut.xshaper.xnet.pz2 xdut.xshaper.xnet.pz3 np_noise_xhigh w=0.35 l=8.49
 XNRPZ4 xdut.xshaper.xnet.pz3 xdut.xshaper.xnet.x np_noise_xhigh w=0.35 l=8.49
 
-* start every loop near its operating point: the kit's res_xhigh_po and the
-* shaper's high-gain loops also admit latched solutions far outside the rails
-.nodeset v(IN)=0.95 v(xdut.csao)=0.9 v(xdut.xcsa.fold)=1.0 v(xdut.xcsa.hz)=0.75 v(xdut.xshaper.xnet.x)=1.1
-+ v(xdut.xshaper.vrefb)=1.1 v(xdut.xshaper.o1)=1.1 v(OUT)=1.1 v(xdut.xshaper.p1)=1.1 v(xdut.xshaper.n1)=1.1 v(xdut.xshaper.p2)=1.1 v(xdut.xshaper.n2)=1.1 v(xdut.xshaper.xnet.m1)=1.1 v(xdut.xshaper.xnet.m2)=1.1
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -127,5 +122,16 @@ wrdata enc_pulse.dat v(OUT)
 noise v(OUT) IQ dec 20 1 1g 1
 setplot noise2
 print all > enc_parts.txt
+
+* the same noise by band: below 100 kHz, 100 kHz to 2 MHz, above 2 MHz
+noise v(OUT) IQ dec 20 1 100k 1
+setplot noise4
+print all > enc_band_low.txt
+noise v(OUT) IQ dec 20 100k 2meg 1
+setplot noise6
+print all > enc_band_mid.txt
+noise v(OUT) IQ dec 20 2meg 1g 1
+setplot noise8
+print all > enc_band_high.txt
 .endc
 .end

@@ -43,6 +43,20 @@ def check_baseline(time, out, start=0.5e-6, stop=1.5e-6):
     return base
 
 
+# CSAO rests one input Vsg below VDD less the leakage's drop on Rf: 0.76 V
+# (ss_cold) to 1.28 V (ff_hot) at the corners. The window leaves about 0.2 V
+# for mismatch and the crossings on either side, and excludes the loop's
+# latched states (CSAO at either rail, or beyond them).
+CSAO_RANGE = (0.5, 1.5)
+
+# Power-up: ramp ends (s), the span read as rest, and the drift over the last
+# SETTLE_SPAN that still counts as rest (V)
+POWERUP_RAMPS = {"fast": 1e-6, "slow": 1e-3}
+REST_SPAN = 100e-6
+SETTLE_SPAN = 1e-3
+REST_DRIFT = 0.02
+
+
 def emit(name, value):
     """Print one figure in signoff's form."""
     print(f"{name} = {value:.6g}")
@@ -197,6 +211,48 @@ def power(folder):
     emit("power_mw", current * vdd * 1e3)
 
 
+def settle_time(time, value, final, tolerance=REST_DRIFT):
+    """Last time at which value lies further than tolerance from its final level."""
+    away = np.nonzero(np.abs(value - final) > tolerance)[0]
+    return float(time[away[-1]]) if away.size else float(time[0])
+
+
+def rest_level(time, value, name, low, high):
+    """Level at the end of a power-up run; fails if it is still moving or outside low to high."""
+    end = time[-1]
+    level = measure.average(time, value, end - REST_SPAN, end)
+    earlier = measure.average(time, value, end - SETTLE_SPAN - REST_SPAN, end - SETTLE_SPAN)
+    if abs(level - earlier) > REST_DRIFT:
+        raise MeasureError(f"{name} moved {1e3 * (level - earlier):.0f} mV over the last "
+                           f"{SETTLE_SPAN * 1e3:g} ms of the run: not at rest")
+    if not low <= level <= high:
+        raise MeasureError(f"{name} rests at {level:.3f} V, outside {low} to {high} V: "
+                           "a false operating point")
+    return level
+
+
+def powerup(folder):
+    columns = ["time", "v(outf)", "v(xf.csao)", "v(inf)", "v(outs)", "v(xs.csao)", "v(ins)"]
+    table = measure.read_table(os.path.join(folder, "powerup.dat"), columns)
+    time = table["time"]
+    for ramp, tag in (("fast", "f"), ("slow", "s")):
+        if time[-1] < POWERUP_RAMPS[ramp] + SETTLE_SPAN + REST_SPAN:
+            raise MeasureError(f"the run ends at {time[-1]:g} s, before the {ramp} ramp can rest")
+        out = rest_level(time, table[f"v(out{tag})"], f"OUT after the {ramp} ramp",
+                         *BASELINE_RANGE)
+        csao = rest_level(time, table[f"v(x{tag}.csao)"], f"CSAO after the {ramp} ramp",
+                          *CSAO_RANGE)
+        node_in = measure.average(time, table[f"v(in{tag})"], time[-1] - REST_SPAN, time[-1])
+        settled = max(settle_time(time, table[f"v(out{tag})"], out),
+                      settle_time(time, table[f"v(x{tag}.csao)"], csao))
+        emit("out_v", out)
+        emit("csao_v", csao)
+        emit(f"out_{ramp}_v", out)
+        emit(f"csao_{ramp}_v", csao)
+        emit(f"in_csao_{ramp}_mv", (node_in - csao) * 1e3)
+        emit(f"settle_{ramp}_ms", (settled - POWERUP_RAMPS[ramp]) * 1e3)
+
+
 def loop_gain(folder, name):
     """Middlebrook's loop gain from the voltage and the current injection runs."""
     voltage = measure.read_table(os.path.join(folder, f"loop_{name}_v.dat"),
@@ -212,14 +268,25 @@ def loop_gain(folder, name):
     return frequency, measure.middlebrook(tv, ti)
 
 
+LOOPS = ("buffer", "sk1", "sk2", "sk2_pad")
+
+
 def loops(folder):
-    margins = []
-    for name in ("buffer", "sk1", "sk2", "sk2_pad"):
-        margin, crossing = measure.phase_margin(*loop_gain(folder, name))
+    phase_margins, gain_margins = [], []
+    for name in LOOPS:
+        frequency, gain = loop_gain(folder, name)
+        crossings = measure.unity_crossings(frequency, gain)
+        margin, crossing = measure.phase_margin(frequency, gain)
         emit(f"pm_{name}_deg", margin)
         emit(f"ugf_{name}_mhz", crossing / 1e6)
-        margins.append(margin)
-    emit("min_pm_deg", min(margins))
+        emit(f"crossings_{name}", len(crossings))
+        decibels, critical = measure.gain_margin(frequency, gain)
+        emit(f"gm_{name}_db", decibels)
+        emit(f"gm_{name}_mhz", critical / 1e6)
+        phase_margins.append(margin)
+        gain_margins.append(decibels)
+    emit("min_pm_deg", min(phase_margins))
+    emit("min_gm_db", min(gain_margins))
 
 
 ENC_GROUPS = [
@@ -230,10 +297,18 @@ ENC_GROUPS = [
     ("sk1", ("xdut.xshaper.xnet.xr1.", "xdut.xshaper.xnet.xr2.", "xdut.xshaper.xnet.xra1.",
              "xdut.xshaper.xnet.xrb1.", "xdut.xshaper.xa1.")),
     ("sk2", ("xdut.xshaper.xnet.xr3.", "xdut.xshaper.xnet.xr4.", "xdut.xshaper.xnet.xra2.",
-             "xdut.xshaper.xnet.xrb2.", "xdut.xshaper.xa2.", "xdut.xshaper.xrout.")),
-    ("buffer", ("xdut.xshaper.xbuf.", "xdut.xshaper.xnet.xrvf", "xdut.xshaper.xnet.xrbf", "xnvf", "xnbf")),
+             "xdut.xshaper.xnet.xrb2.", "xdut.xshaper.xa2.")),
+    ("buffer", ("xdut.xshaper.xbuf.", "xdut.xshaper.xnet.xrvf", "xdut.xshaper.xnet.xrbf",
+                "xdut.xshaper.xnet.xrsn.", "xnvf", "xnbf")),
     ("bias", ("xdut.xbias.",)),
+    # what the shaper holds besides the groups above
+    ("shaper_other", ("xdut.xshaper.",)),
 ]
+
+# Bands of the split: the integrated noise of each .noise run over its span
+ENC_BANDS = [("low", "enc_band_low.txt"), ("mid", "enc_band_mid.txt"),
+             ("high", "enc_band_high.txt")]
+ENC_BAND_TOLERANCE = 0.02
 
 
 def noise_parts(path):
@@ -267,18 +342,34 @@ def group_of(device):
     return "bench"
 
 
+def group_shares(parts):
+    """Squared output noise of each ENC group, from each device's share."""
+    shares = {group: 0.0 for group, _ in ENC_GROUPS + [("bench", ())]}
+    for device, value in parts.items():
+        shares[group_of(device)] += value ** 2
+    return shares
+
+
 def enc(folder):
     table = measure.read_table(os.path.join(folder, "enc_pulse.dat"), ["time", "v(out)"])
     check_baseline(table["time"], table["v(out)"])
     amplitude = measure.pulse_response(table["time"], table["v(out)"], ENC_ARRIVAL)[1]
     per_electron = amplitude / (ENC_CHARGE_FC / measure.ELECTRON_FC)
     total, parts = noise_parts(os.path.join(folder, "enc_parts.txt"))
-    shares = {}
-    for device, value in parts.items():
-        group = group_of(device)
-        shares[group] = shares.get(group, 0.0) + value ** 2
-    for group, _ in ENC_GROUPS + [("bench", ())]:
-        emit(f"enc_{group}_e", shares.get(group, 0.0) ** 0.5 / per_electron)
+    for group, share in group_shares(parts).items():
+        emit(f"enc_{group}_e", share ** 0.5 / per_electron)
+
+    # the split by band, each band by group too
+    band_sum = 0.0
+    for band, name in ENC_BANDS:
+        band_total, band_parts = noise_parts(os.path.join(folder, name))
+        band_sum += band_total ** 2
+        emit(f"enc_band_{band}_e", band_total / per_electron)
+        for group, share in group_shares(band_parts).items():
+            emit(f"enc_{group}_{band}_e", share ** 0.5 / per_electron)
+    if abs(band_sum - total ** 2) > ENC_BAND_TOLERANCE * total ** 2:
+        raise MeasureError(f"the bands add to {band_sum ** 0.5:.4g} V, the whole run gives "
+                           f"{total:.4g} V")
     emit("uv_per_electron", per_electron * 1e6)
     emit("enc_e", total / per_electron)
 
@@ -295,15 +386,46 @@ def csa_loop(folder):
     output = table["csao_re"] + 1j * table["csao_im"]
     node_in = table["in_re"] + 1j * table["in_im"]
     admittance = table["yf_re"] + 1j * table["yf_im"]
-    margin, crossing = measure.phase_margin(table["frequency"], csa_return_ratio(output, admittance))
+    frequency, gain = table["frequency"], csa_return_ratio(output, admittance)
+    margin, crossing = measure.phase_margin(frequency, gain)
     emit("pm_deg", margin)
     emit("ugf_mhz", crossing / 1e6)
+    emit("crossings", len(measure.unity_crossings(frequency, gain)))
+    decibels, critical = measure.gain_margin(frequency, gain)
+    emit("gm_db", decibels)
+    emit("gm_mhz", critical / 1e6)
     emit("a0", float(np.abs(output[0] / node_in[0])))
+
+
+CSA_PULSE_DEVICES = ("cascode", "sink", "input", "mirror", "hzsink", "stage2", "pullup")
+CSA_PULSE_STATES = ("rest", "50fc", "strobe")
+
+
+def csa_pulse(folder):
+    path = os.path.join(folder, "csa_pulse.txt")
+    values = scalars(path)
+    rest = need(values, "csao_rest_v", path)
+    low, high = CSAO_RANGE
+    if not low <= rest <= high:
+        raise MeasureError(f"CSAO rests at {rest:.3f} V, outside {low} to {high} V: "
+                           "a false operating point")
+    for name in ("csao_rest_v", "idd_ua", "csa_mv_fc", "gain1_mv_fc", "gain50_mv_fc",
+                 "rise10_ns", "rise50_ns", "strobe_up_mv"):
+        emit(name, need(values, name, path))
+    emit("rise_ns", max(need(values, "rise10_ns", path), need(values, "rise50_ns", path)))
+
+    # least saturation margin of each state, and of each device in it
+    for state in CSA_PULSE_STATES:
+        margins = [need(values, f"margin_{state}_{device}_mv", path)
+                   for device in CSA_PULSE_DEVICES]
+        for device, margin in zip(CSA_PULSE_DEVICES, margins):
+            emit(f"margin_{state}_{device}_mv", margin)
+        emit(f"margin_{state}_mv", min(margins))
 
 
 COMMANDS = {"pulse": pulse, "linearity": linearity, "inject": inject,
             "channel": channel, "power": power, "loops": loops, "enc": enc,
-            "csa_loop": csa_loop}
+            "csa_loop": csa_loop, "csa_pulse": csa_pulse, "powerup": powerup}
 
 
 def main(argv):

@@ -64,24 +64,55 @@ def xhigh_bodies(cells, instances, path="", bindings=None):
     return found
 
 
-def test_every_xhigh_body_has_a_noise_twin():
+def instance_paths(cells, cell, path):
+    """Instance path of every device and subcircuit below one cell."""
+    paths = []
+    for name, _, model, _ in cells[cell][1]:
+        child = f"{path}.{name}"
+        paths.append(child)
+        if model in cells:
+            paths += instance_paths(cells, model, child)
+    return paths
+
+
+def twin_mismatch(bench):
+    """res_xhigh_po bodies of the bench's channel without a twin, and twins without a body."""
     netlists = sorted((ROOT / "netlist").glob("*.spice"))
     cells, _ = parse(netlists)
-    _, top = parse([ROOT / "bench" / "enc.spice"])
+    _, top = parse([bench])
     channel = [entry for entry in top if entry[2] == "np_channel"]
-    assert len(channel) == 1
+    assert len(channel) == 1, f"{bench} holds {len(channel)} np_channel instances"
     bodies = sorted(xhigh_bodies(cells, channel))
+    assert bodies, "no res_xhigh_po found in the channel"
     twins = sorted((tuple(sorted(nodes[:2])), float(params["w"]), float(params["l"]))
                    for _, nodes, model, params in top if model == "np_noise_xhigh")
-    assert bodies, "no res_xhigh_po found in the channel"
-    assert twins == bodies
+    missing = [body for body in bodies if body not in twins]
+    extra = [twin for twin in twins if twin not in bodies]
+    return missing, extra
 
 
-def test_the_twin_check_sees_a_missing_twin():
-    netlists = sorted((ROOT / "netlist").glob("*.spice"))
-    cells, _ = parse(netlists)
-    _, top = parse([ROOT / "bench" / "enc.spice"])
-    channel = [entry for entry in top if entry[2] == "np_channel"]
-    twins = [(tuple(sorted(nodes[:2])), float(params["w"]), float(params["l"]))
-             for _, nodes, model, params in top if model == "np_noise_xhigh"]
-    assert sorted(twins[1:]) != sorted(xhigh_bodies(cells, channel))
+def test_every_xhigh_body_has_a_noise_twin():
+    assert twin_mismatch(ROOT / "bench" / "enc.spice") == ([], [])
+
+
+def test_the_twin_check_catches_a_removed_twin(tmp_path):
+    lines = (ROOT / "bench" / "enc.spice").read_text().splitlines()
+    removed = next(line for line in lines if line.upper().startswith("XNRPZ3 "))
+    bench = tmp_path / "enc.spice"
+    bench.write_text("\n".join(line for line in lines if line != removed) + "\n")
+    missing, extra = twin_mismatch(bench)
+    words = removed.split()
+    assert missing == [(tuple(sorted(words[1:3])), 0.35, 8.49)]
+    assert extra == []
+
+
+def test_the_twin_check_catches_a_twin_of_the_wrong_length(tmp_path):
+    text = (ROOT / "bench" / "enc.spice").read_text()
+    changed = text.replace("XNRF7 xdut.xcsa.rf6 xdut.xcsa.rf7 np_noise_xhigh w=0.35 l=339",
+                           "XNRF7 xdut.xcsa.rf6 xdut.xcsa.rf7 np_noise_xhigh w=0.35 l=33.9")
+    assert changed != text
+    bench = tmp_path / "enc.spice"
+    bench.write_text(changed)
+    missing, extra = twin_mismatch(bench)
+    assert missing == [(("xdut.xcsa.rf6", "xdut.xcsa.rf7"), 0.35, 339.0)]
+    assert extra == [(("xdut.xcsa.rf6", "xdut.xcsa.rf7"), 0.35, 33.9)]

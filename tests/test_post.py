@@ -126,3 +126,348 @@ def test_check_baseline_refuses_a_false_operating_point(level, fails):
             post.check_baseline(time, out)
     else:
         assert post.check_baseline(time, out) == pytest.approx(level)
+
+
+# ---- known answers of each bench's figures, from synthetic waveforms ----
+
+import math  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+import measure  # noqa: E402
+
+
+def crrc4(time, arrival, amplitude, tau=200e-9):
+    """Negative CR-RC^4 pulse whose peak is amplitude, 4 tau after arrival."""
+    x = np.clip((time - arrival) / tau, 0, None)
+    return -amplitude * x ** 4 * np.exp(-x) / (4 ** 4 * math.exp(-4))
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def figures(capsys, command, folder):
+    """Run one post command on a folder; its figures as name -> list of values."""
+    capsys.readouterr()
+    command(str(folder))
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, number = line.partition(" = ")
+        values.setdefault(name, []).append(float(number))
+    return values
+
+
+def strobe(time, edge):
+    return np.where(time >= edge, 1.8, 0.0)
+
+
+def test_pulse_gain_peaking_and_peak_factor(tmp_path, capsys):
+    time = np.arange(0, 60e-6, 2e-9)
+    arrival10, arrival50 = post.PULSE_ARRIVALS[10], post.PULSE_ARRIVALS[50]
+    # 9.8 mV/fC at 10 fC, 9.5 at 50 fC; CSAO steps 10 mV/fC
+    out = 1.1 + crrc4(time, arrival10, 0.098) + crrc4(time, arrival50, 0.475)
+    csao = 1.0 - np.where(time >= arrival10, 0.1, 0) - np.where(time >= arrival50, 0.5, 0)
+    write_table(tmp_path / "pulse.dat", {"time": time, "v(out)": out, "v(xdut.csao)": csao})
+    light_time = time[time < 8e-6]
+    write_table(tmp_path / "pulse_light.dat", {
+        "time": light_time, "v(out)": 1.1 + crrc4(light_time, arrival10, 0.101, 210e-9),
+        "v(xdut.csao)": csao[time < 8e-6]})
+    values = figures(capsys, post.pulse, tmp_path)
+    assert values["gain_mv_fc"] == pytest.approx([9.8, 10.1], rel=1e-3)
+    assert values["peaking_us"] == pytest.approx([0.8, 0.84], rel=5e-3)
+    assert values["csao_mv_fc"] == pytest.approx([10.0], rel=1e-6)
+    assert values["peak_factor"] == pytest.approx([0.98 / post.SHAPER_GAIN], rel=1e-3)
+    assert values["gain50_mv_fc"] == pytest.approx([9.5], rel=1e-3)
+    assert values["undershoot_pct"] == [0.0]
+
+
+def test_pulse_refuses_a_rising_pulse(tmp_path):
+    time = np.arange(0, 60e-6, 2e-9)
+    out = 1.1 - crrc4(time, post.PULSE_ARRIVALS[10], 0.098)
+    csao = np.full_like(time, 1.0)
+    write_table(tmp_path / "pulse.dat", {"time": time, "v(out)": out, "v(xdut.csao)": csao})
+    with pytest.raises(MeasureError):
+        post.pulse(str(tmp_path))
+
+
+def inject_waveforms(time, errors_pct, gain=0.0098):
+    """OUT with four external charges of 1, 2, 4, 8 units and then four codes whose
+    peaks differ from them by errors_pct; strobes on SEL0..SEL3."""
+    out = np.full_like(time, 1.1)
+    columns = {}
+    for index, units in enumerate(post.INJECT_UNITS):
+        external = post.INJECT_EXTERNAL_FIRST + index * post.INJECT_PITCH
+        out += crrc4(time, external, gain * units)
+        edge = external + 64e-6 - 0.0025e-6
+        out += crrc4(time, edge, gain * units * (1 + errors_pct[index] / 100))
+        columns[f"v(sel{index})"] = strobe(time, edge - 1e-9)
+    return out, columns
+
+
+@pytest.mark.parametrize("errors", [[1.0, -2.5, 0.5, 2.0], [2.0, 0.5, -2.5, 1.0]])
+def test_inject_errors_and_their_worst_in_either_order(tmp_path, capsys, errors):
+    time = np.arange(0, 122e-6, 2e-9)
+    out, strobes = inject_waveforms(time, errors)
+    write_table(tmp_path / "inject.dat", {"time": time, "v(out)": out, **strobes})
+    (tmp_path / "replica.txt").write_text("cu_ff = 25.2\ntest_step_v = 0.05\n")
+    values = figures(capsys, post.inject, tmp_path)
+    for units, error in zip(post.INJECT_UNITS, errors):
+        assert values[f"error_code{units}_pct"] == pytest.approx([error], abs=0.02)
+    assert values["error_pct"] == pytest.approx([2.5], abs=0.02)
+    assert values["unit_ff"] == [25.2]
+
+
+def test_inject_refuses_strobes_out_of_order(tmp_path):
+    time = np.arange(0, 122e-6, 2e-9)
+    out, strobes = inject_waveforms(time, [0, 0, 0, 0])
+    strobes["v(sel0)"], strobes["v(sel1)"] = strobes["v(sel1)"], strobes["v(sel0)"]
+    write_table(tmp_path / "inject.dat", {"time": time, "v(out)": out, **strobes})
+    (tmp_path / "replica.txt").write_text("cu_ff = 25.2\ntest_step_v = 0.05\n")
+    with pytest.raises(MeasureError):
+        post.inject(str(tmp_path))
+
+
+def test_channel_slope_against_the_replica_charge(tmp_path, capsys):
+    # Cu 24 fF from the replica's ramp, 50 mV: 1.2 fC a unit; 9.7 mV/fC and 3 mV offset
+    time = np.arange(0, 60e-6, 2e-9)
+    ramp = np.clip((time - 0.1e-6) * 1e6, 0, 1)
+    current = -24e-15 * np.gradient(ramp, time)
+    out = np.full_like(time, 1.1)
+    columns = {}
+    for index, units in enumerate(post.INJECT_UNITS):
+        edge = 4e-6 + 16e-6 * index
+        out += crrc4(time, edge, (9.7 * units * 1.2 + 3) * 1e-3)
+        columns[f"v(sel{index})"] = strobe(time, edge - 1e-9)
+    write_table(tmp_path / "channel.dat", {"time": time, "v(out)": out, **columns,
+                                           "i(vrep)": current})
+    (tmp_path / "replica.txt").write_text("test_step_v = 0.05\n")
+    values = figures(capsys, post.channel, tmp_path)
+    assert values["unit_ff"] == pytest.approx([24.0], rel=2e-3)
+    assert values["burst_gain_mv_fc"] == pytest.approx([9.7], rel=3e-3)
+    assert values["burst_offset_mv"] == pytest.approx([3.0], abs=0.05)
+
+
+def test_power_of_a_known_current(tmp_path, capsys):
+    time = np.linspace(0, 10e-6, 1001)
+    write_table(tmp_path / "power.dat", {"time": time, "i(vsup)": np.full_like(time, -0.5e-3)})
+    (tmp_path / "supply.txt").write_text("vdd_v = 1.8\n")
+    values = figures(capsys, post.power, tmp_path)
+    assert values["idd_ua"] == pytest.approx([500.0])
+    assert values["power_mw"] == pytest.approx([0.9])
+
+
+def test_power_refuses_a_current_of_the_wrong_sign(tmp_path):
+    time = np.linspace(0, 10e-6, 1001)
+    write_table(tmp_path / "power.dat", {"time": time, "i(vsup)": np.full_like(time, 0.5e-3)})
+    (tmp_path / "supply.txt").write_text("vdd_v = 1.8\n")
+    with pytest.raises(MeasureError):
+        post.power(str(tmp_path))
+
+
+def write_loop(folder, name, frequency, loop, ratio=0.3 + 0.1j):
+    """Middlebrook's two injection ratios of a known loop gain."""
+    voltage = (loop + 1) * (1 + ratio) - 1
+    current = (loop + 1) * (1 + 1 / ratio) - 1
+    write_table(folder / f"loop_{name}_v.dat", {"frequency": frequency,
+                                                "tv_re": voltage.real, "tv_im": voltage.imag})
+    write_table(folder / f"loop_{name}_i.dat", {"frequency": frequency,
+                                                "ti_re": current.real, "ti_im": current.imag})
+
+
+def three_pole_loop(frequency, gain=1000, poles=(1e3, 1e6, 3e6)):
+    s = 2j * np.pi * frequency
+    loop = gain + 0j
+    for pole in poles:
+        loop = loop / (1 + s / (2 * np.pi * pole))
+    return loop
+
+
+@pytest.mark.parametrize("order", [("buffer", "sk2"), ("sk2", "buffer")])
+def test_loops_margins_and_their_least_in_either_order(tmp_path, capsys, order):
+    frequency = np.logspace(1, 9, 321)
+    weak, strong = order
+    # weak: three poles, x = f / 1 MHz, PM = 90 - atan(x) - atan(x/3) at |T| = 1
+    loops = {name: three_pole_loop(frequency, 1000, (1e3, 10e6, 30e6)) for name in post.LOOPS}
+    loops[weak] = three_pole_loop(frequency)
+    for name, loop in loops.items():
+        write_loop(tmp_path, name, frequency, loop)
+    values = figures(capsys, post.loops, tmp_path)
+    weak_pm = measure.phase_margin(frequency, three_pole_loop(frequency))[0]
+    assert 30 < weak_pm < 45
+    assert values[f"pm_{weak}_deg"] == pytest.approx([weak_pm], abs=0.05)
+    assert values[f"pm_{strong}_deg"][0] > 70
+    assert values["min_pm_deg"] == pytest.approx([weak_pm], abs=0.05)
+    assert values[f"gm_{weak}_db"] == pytest.approx([20 * math.log10(4)], abs=0.05)
+    assert values["min_gm_db"] == pytest.approx([20 * math.log10(4)], abs=0.05)
+    assert values[f"crossings_{weak}"] == [1.0]
+
+
+def test_loops_refuse_runs_of_different_sweeps(tmp_path):
+    frequency = np.logspace(1, 9, 321)
+    for name in post.LOOPS:
+        write_loop(tmp_path, name, frequency, three_pole_loop(frequency))
+    write_table(tmp_path / "loop_sk1_i.dat", {"frequency": frequency[:-1],
+                                              "ti_re": frequency[:-1], "ti_im": frequency[:-1]})
+    with pytest.raises(MeasureError):
+        post.loops(str(tmp_path))
+
+
+def write_noise(path, parts):
+    """An ngspice noise summary with the given device totals (V rms)."""
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    lines = [f"onoise_total = {total:.9e}"]
+    lines += [f"onoise_total_{name} = {value:.9e}" for name, value in parts.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+ENC_DEVICES = {
+    "low": {"r.xnrf1.xthermal.rnoise": 3e-6, "m.xdut.xcsa.xmin.msky130_fd_pr__pfet_01v8": 1e-6,
+            "r.xdut.xshaper.xnet.xrsn.rbody": 0.5e-6},
+    "mid": {"r.xnrf1.xthermal.rnoise": 4e-6, "m.xdut.xcsa.xmin.msky130_fd_pr__pfet_01v8": 12e-6,
+            "m.xdut.xshaper.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt": 5e-6},
+    "high": {"m.xdut.xshaper.xa2.xm1.msky130_fd_pr__nfet_01v8_lvt": 6e-6, "rsup": 1e-6},
+}
+
+
+def write_enc_run(folder, amplitude=10e-3, bands=ENC_DEVICES):
+    time = np.arange(0, 8e-6, 2e-9)
+    write_table(folder / "enc_pulse.dat",
+                {"time": time, "v(out)": 1.1 + crrc4(time, post.ENC_ARRIVAL, amplitude)})
+    whole = {}
+    for band, parts in ENC_DEVICES.items():
+        for name, value in parts.items():
+            whole[name] = math.hypot(whole.get(name, 0.0), value)
+    write_noise(folder / "enc_parts.txt", whole)
+    for band, name in post.ENC_BANDS:
+        write_noise(folder / name, bands[band])
+
+
+def test_enc_split_by_block_and_band(tmp_path, capsys):
+    write_enc_run(tmp_path)
+    values = figures(capsys, post.enc, tmp_path)
+    # 10 mV for 1 fC: 1.602e-6 V an electron
+    per_electron = 10e-3 * measure.ELECTRON_FC
+    assert values["uv_per_electron"] == pytest.approx([per_electron * 1e6], rel=1e-3)
+    total = math.sqrt(sum(v ** 2 for parts in ENC_DEVICES.values() for v in parts.values()))
+    assert values["enc_e"] == pytest.approx([total / per_electron], rel=1e-3)
+    assert values["enc_band_mid_e"] == pytest.approx(
+        [math.sqrt(4 ** 2 + 12 ** 2 + 5 ** 2) * 1e-6 / per_electron], rel=1e-3)
+    assert values["enc_csa_mid_e"] == pytest.approx([12e-6 / per_electron], rel=1e-3)
+    assert values["enc_csa_e"] == pytest.approx([math.hypot(1, 12) * 1e-6 / per_electron],
+                                                rel=1e-3)
+    assert values["enc_sk2_high_e"] == pytest.approx([6e-6 / per_electron], rel=1e-3)
+    # the reference buffer's snubber is the buffer's, the supply resistor the bench's
+    assert values["enc_buffer_low_e"] == pytest.approx([0.5e-6 / per_electron], rel=1e-3)
+    assert values["enc_bench_e"] == pytest.approx([1e-6 / per_electron], rel=1e-3)
+    assert values["enc_shaper_other_e"] == [0.0]
+
+
+def test_enc_refuses_bands_that_miss_the_whole_run(tmp_path):
+    bands = dict(ENC_DEVICES)
+    bands["high"] = {"rsup": 1e-6}
+    write_enc_run(tmp_path, bands=bands)
+    with pytest.raises(MeasureError):
+        post.enc(str(tmp_path))
+
+
+def test_enc_refuses_a_missing_band(tmp_path):
+    write_enc_run(tmp_path)
+    (tmp_path / "enc_band_high.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.enc(str(tmp_path))
+
+
+def test_every_enc_group_prefix_names_a_real_instance():
+    # a prefix that names nothing in the channel is a grouping slip
+    import test_enc_twins
+    netlists = sorted((test_enc_twins.ROOT / "netlist").glob("*.spice"))
+    cells, _ = test_enc_twins.parse(netlists)
+    paths = test_enc_twins.instance_paths(cells, "np_channel", "xdut")
+    paths += [name for name in ("xnrf", "xnleak", "xnsf", "xnpf", "xnhf", "xnrpz", "xnvf",
+                                "xnbf")]
+    for group, prefixes in post.ENC_GROUPS:
+        for prefix in prefixes:
+            assert any((path + ".").startswith(prefix) or path.startswith(prefix)
+                       for path in paths), f"{group}: {prefix} names no instance"
+
+
+def csa_pulse_values(margins):
+    lines = ["csao_rest_v = 1.01", "idd_ua = 476", "csa_mv_fc = 9.9", "gain1_mv_fc = 10.1",
+             "gain50_mv_fc = 9.8", "rise10_ns = 37", "rise50_ns = 31.7", "strobe_up_mv = 106"]
+    for state in post.CSA_PULSE_STATES:
+        for device, margin in zip(post.CSA_PULSE_DEVICES, margins):
+            lines.append(f"margin_{state}_{device}_mv = {margin}")
+    return lines
+
+
+@pytest.mark.parametrize("margins", [[151, 400, 380, 835, 234, 892, -12],
+                                     [-12, 400, 380, 835, 234, 892, 151]])
+def test_csa_pulse_picks_the_least_margin_in_either_order(tmp_path, capsys, margins):
+    write(tmp_path / "csa_pulse.txt", csa_pulse_values(margins))
+    values = figures(capsys, post.csa_pulse, tmp_path)
+    for state in post.CSA_PULSE_STATES:
+        assert values[f"margin_{state}_mv"] == [-12.0]
+    assert values["rise_ns"] == [37.0]
+
+
+def test_csa_pulse_picks_the_slower_rise_in_either_order(tmp_path, capsys):
+    lines = csa_pulse_values([100] * 7)
+    swapped = [line.replace("rise10_ns = 37", "rise10_ns = 31.7").replace(
+        "rise50_ns = 31.7", "rise50_ns = 37") for line in lines]
+    write(tmp_path / "csa_pulse.txt", swapped)
+    assert figures(capsys, post.csa_pulse, tmp_path)["rise_ns"] == [37.0]
+
+
+@pytest.mark.parametrize("change", [("csao_rest_v = 1.01", "csao_rest_v = 1.71"),
+                                    ("rise50_ns = 31.7", "rise50_ns = "),
+                                    ("strobe_up_mv = 106", "")])
+def test_csa_pulse_refuses_a_false_point_or_a_garbled_file(tmp_path, change):
+    lines = [line.replace(*change) for line in csa_pulse_values([100] * 7)]
+    write(tmp_path / "csa_pulse.txt", [line for line in lines if line])
+    with pytest.raises(MeasureError):
+        post.csa_pulse(str(tmp_path))
+
+
+def settling(time, start, final, tau, ramp_end):
+    """A level that starts at start and settles to final with tau after ramp_end."""
+    return final + (start - final) * np.exp(-np.clip(time - ramp_end, 0, None) / tau)
+
+
+def write_powerup(folder, out_final=1.1, csao_final=1.0, tau=1e-3, stop=10e-3):
+    time = np.linspace(0, stop, 20001)
+    columns = {"time": time}
+    for tag, ramp in (("f", 1e-6), ("s", 1e-3)):
+        columns[f"v(out{tag})"] = settling(time, 0.2, out_final, tau, ramp)
+        columns[f"v(x{tag}.csao)"] = settling(time, 1.7, csao_final, tau, ramp)
+        columns[f"v(in{tag})"] = columns[f"v(x{tag}.csao)"] + 0.05
+    write_table(folder / "powerup.dat", columns)
+
+
+def test_powerup_rest_levels_and_settling(tmp_path, capsys):
+    write_powerup(tmp_path)
+    values = figures(capsys, post.powerup, tmp_path)
+    assert values["out_v"] == pytest.approx([1.1, 1.1], abs=2e-3)
+    assert values["csao_v"] == pytest.approx([1.0, 1.0], abs=2e-3)
+    assert values["in_csao_fast_mv"] == pytest.approx([50.0], abs=0.01)
+    # OUT, the slower of the two, comes within 20 mV of 1.1 V from 0.2 V after
+    # ln(0.9 / 0.02) tau from the end of each ramp
+    assert values["settle_fast_ms"] == pytest.approx([math.log(0.9 / 0.02)], rel=2e-3)
+    assert values["settle_slow_ms"] == pytest.approx([math.log(0.9 / 0.02)], rel=2e-3)
+
+
+@pytest.mark.parametrize("options", [
+    {"csao_final": 1.65},          # CSAO held at its upper rail
+    {"out_final": 0.03},           # OUT latched low
+    {"tau": 4e-3},                 # still moving at the end of the run
+    {"stop": 1.5e-3},              # a run too short for the slow ramp
+])
+def test_powerup_refuses_a_wrong_or_unsettled_point(tmp_path, options):
+    write_powerup(tmp_path, **options)
+    with pytest.raises(MeasureError):
+        post.powerup(str(tmp_path))
