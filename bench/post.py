@@ -423,9 +423,20 @@ def csa_pulse(folder):
         emit(f"margin_{state}_mv", min(margins))
 
 
+def csa_inject(folder):
+    path = os.path.join(folder, "csa_inject.txt")
+    values = scalars(path)
+    errors = [need(values, f"inject_err_pct_bit{bit}", path) for bit in range(len(INJECT_UNITS))]
+    emit("cu_ff", need(values, "cu_ff", path))
+    for bit, error in enumerate(errors):
+        emit(f"inject_err_pct_bit{bit}", error)
+    emit("inject_err_pct", abs(measure.worst(errors)))
+
+
 COMMANDS = {"pulse": pulse, "linearity": linearity, "inject": inject,
             "channel": channel, "power": power, "loops": loops, "enc": enc,
-            "csa_loop": csa_loop, "csa_pulse": csa_pulse, "powerup": powerup}
+            "csa_loop": csa_loop, "csa_pulse": csa_pulse, "csa_inject": csa_inject,
+            "powerup": powerup}
 
 
 def main(argv):
