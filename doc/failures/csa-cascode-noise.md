@@ -12,4 +12,4 @@ output resistances, the nfet cascode is no longer needed, the signal current
 reaches the mirror undivided, and the pfet cascode adds 14 e (its gate noise
 times the input device's 0.4 mS output conductance).
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names. All of them come from earlier netlists of np_csa and were not rerun.

@@ -8,7 +8,7 @@ cascode off.
 
 Fix: every bench sets .nodeset on IN, CSAO, the fold node, the cascode gate
 and the high-impedance node, at values inside the window at every corner
-(0.95, 0.9, 0.35, 0.95 and 1.0 V). The pulse bench prints csao_rest_v so that a
+(0.95, 0.9, 0.35, 0.95 and 1.0 V). The csa_pulse bench prints csao_rest_v so that a
 false state shows.
 
 Second cut: the regulated cascode and its latch are gone, and every local
@@ -18,4 +18,9 @@ CSAO, the fold node (1.0 V) and the high-impedance node (0.75 V). The one
 false state that remained in the mismatch samples was in the shaper, not in
 the CSA: see csa-shaper-false-op.md.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Later: every .nodeset was removed from the benches. The powerup bench ramps
+the supply of the whole channel from 0 V in 1 us and in 1 ms and fails when
+OUT or CSAO is not at rest inside its window at the end of the run; csa_pulse
+fails when csao_rest_v lies outside 0.5 to 1.5 V.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names, on earlier netlists of np_csa; they were not rerun.

@@ -20,4 +20,4 @@ Open: meeting 50 e needs a sink that does not carry the input current, for
 example a complementary input pair whose nfet half is itself a signal
 device, or a lower input current than the 400 uA of the sweep.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names. All of them come from an earlier netlist of np_csa and were not rerun; the enc bench gave enc_csa_e = 153 e at tt on the present netlists (`signoff sim signoff/newpeak.toml enc --corner tt --samples 0`).

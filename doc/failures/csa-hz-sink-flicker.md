@@ -12,4 +12,4 @@ Fix: its own reference (5 uA from VBP into one 4 um by 8 um finger with
 fingers with 0.17 V of degeneration as the sink: 13 e thermal, 8 e 1/f, and
 0.25 V or more of saturation margin at tt.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names. All of them come from earlier netlists of np_csa and were not rerun.

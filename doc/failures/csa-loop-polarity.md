@@ -13,4 +13,4 @@ mirror diode also replaces the nfet cascode, so the fold node rests one
 lvt Vsg below VDD (0.85 to 1.25 V) and the fold sink gets 0.4 V of
 degeneration.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+The fold node's rest range (0.85 to 1.25 V) comes from operating points of an earlier netlist of np_csa, and the bench that printed it is not recorded; it was not rerun. Every figure in this note comes from ngspice runs of the schematic netlists (no layout).

@@ -14,4 +14,22 @@ Fix: every bench that holds the shaper also sets .nodeset on X (1.1 V). The
 lasting fix belongs in np_shaper (Rpz in segments, as Rf is, so that no body
 sees the whole voltage).
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Later: Rpz is four segments and every .nodeset was removed. Without them,
+`signoff sim signoff/newpeak.toml pulse --corner tt --samples 16 -j 1` gave
+gain_mv_fc of 9.39 to 9.81 mV/fC in 14 samples. Samples 4 and 16 gave no value:
+during dynamic gmin stepping the kit's res_xhigh_po body expression in the
+fourth Rpz segment overflowed (`2.63e+170, 2 out of range for ^`, in
+b.xdut.xshaper.xnet.xrpz4.brbody), and ngspice printed that as an error,
+which voids the run. True gmin stepping then found the real operating point
+(sample 4: IN 1.061 V, CSAO 1.011 V, OUT 1.125 V; its waveforms give 9.63
+mV/fC, sample 16 9.75 mV/fC). The same operating-point deck with the four Rpz
+segments as res_high_po of the same 250 kohm found the same point with no
+error. The trial voltage, not the solution, overflows the body's voltage
+coefficient term (bq2 |V| Efac)^2, so a mend belongs in np_shaper: an Rpz body
+without the behavioural expression, or a network whose operating point needs
+no gmin stepping.
+
+The figures of the first paragraphs come from an earlier netlist of the
+shaper and were not rerun; the mismatch figures above are from the present
+netlists. Every figure in this note comes from ngspice runs of the schematic
+netlists (no layout), in the benches it names.

@@ -6,4 +6,4 @@ Cause: the fold sink carries the input device's current and copied the bias refe
 
 Fix: the second cut of np_csa replaced the booster by a second gain stage inside the loop, sized the sinks for low gm per current and filtered every bias gate with tens of Mohm and tens of pF. The CSA's share fell to about 150 e, of which 115 e is the input device.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names. All of them come from the first integrated netlists and were not rerun.

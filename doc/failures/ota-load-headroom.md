@@ -8,4 +8,4 @@ at tt and the INN device ran with 0.06 V across it. The loaded DC gain was
 Fix: the load, the output source and the sink drive mirror are
 pfet_01v8_lvt. The mirror node now rests near 1.1 V at tt.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Every figure in this note comes from ngspice runs of the ota bench on the first cut of np_ota (schematic, no layout); they were not rerun.
