@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl test channel signoff sweep clean
+.PHONY: all setup rtl test channel signoff sweep crossings clean
 
 all: rtl
 
@@ -43,6 +43,10 @@ signoff: setup rtl
 # input device sizing: series ENC against width and length at 400 uA
 sweep: setup
 	$(PYTHON) model/input_sweep.py --fingers 300,400,500,600,800,1000
+
+# each block's shortest bench at the corner crossings, outside CI: doc/crossings.md
+crossings: setup
+	$(PYTHON) bench/crossings.py
 
 clean:
 	rm -rf build
