@@ -203,11 +203,18 @@ def phase_margin(frequency, loop_gain):
 
 
 def critical_crossings(frequency, loop_gain):
-    """Every crossing of 180 deg of lag (or 540, ...) where |T| is below 1, as
-    (frequency, gain margin in dB), lowest frequency first."""
+    """Every crossing of 180 deg of lag (or 540, ...) where |T| is below 1, or that
+    lies above the first fall of |T| through 1, as (frequency, gain margin in dB),
+    lowest frequency first.
+
+    A crossing above the first fall where |T| has risen past 1 again gives a
+    negative margin; one below it, where |T| is still large, is the conditional
+    stability of a high-gain loop and is no gain margin.
+    """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
-    unity_crossings(frequency, loop_gain)
+    unity = unity_crossings(frequency, loop_gain)
+    first_fall = unity[0][0] if unity else math.inf
     lag = phase_lag(loop_gain)
     log_magnitude = np.log(np.abs(loop_gain))
     # count turns past the critical point, so that a crossing either way shows
@@ -218,20 +225,19 @@ def critical_crossings(frequency, loop_gain):
         level = 180 + 360 * max(turns[index], turns[index + 1])
         weight = (level - lag[index]) / (lag[index + 1] - lag[index])
         crossing, log_at = _log_interpolate(frequency, log_magnitude, index, weight)
-        if log_at < 0:
+        if log_at < 0 or crossing > first_fall:
             found.append((float(crossing), float(-20 * log_at / math.log(10))))
     return found
 
 
 def gain_margin(frequency, loop_gain):
-    """Least gain margin in dB over every critical crossing below unity gain.
+    """Least gain margin in dB over every critical crossing (see critical_crossings).
 
     Returns the margin and the frequency of that crossing. A loop whose phase
-    never reaches the critical point below unity gain in the band fails.
+    never reaches the critical point in the band fails.
     """
     found = critical_crossings(frequency, loop_gain)
     if not found:
-        raise MeasureError("the loop gain's phase never reaches 180 deg of lag below unity "
-                           "gain in the band")
+        raise MeasureError("the loop gain's phase never reaches 180 deg of lag in the band")
     crossing, margin = min(found, key=lambda item: item[1])
     return margin, crossing

@@ -185,7 +185,7 @@ def exact_crossings(function, frequency):
         if loop[i].real < 0 and loop[i + 1].real < 0:
             root = math.exp(brentq(imaginary, log_f[i], log_f[i + 1], xtol=1e-12))
             value = abs(function(np.array([root]))[0])
-            if value < 1:
+            if value < 1 or (unity and root > unity[0][0]):
                 critical.append((root, -20 * math.log10(value)))
     return unity, critical
 
@@ -263,3 +263,31 @@ def test_margins_refuse_garbled_sweeps(frequency, loop):
         measure.phase_margin(frequency, loop)
     with pytest.raises(MeasureError):
         measure.gain_margin(frequency, loop)
+
+
+def test_a_peak_past_the_critical_point_gives_negative_margins():
+    # the late peak lifts |T| above 1 while the lag passes 180 deg: both the
+    # second crossing's phase margin and the gain margin there are negative
+    frequency = np.logspace(0, 9.5, 3000)
+    function = lambda f: peaked_loop(f, peak=15.0, quality=5.0, last_poles=20e6)
+    unity, critical = exact_crossings(function, frequency)
+    assert unity[1][1] < 0 and critical[0][1] < 0
+    margin, _ = measure.phase_margin(frequency, function(frequency))
+    assert margin == pytest.approx(unity[1][1], abs=0.3)
+    decibels, crossing = measure.gain_margin(frequency, function(frequency))
+    assert decibels == pytest.approx(min(m for _, m in critical), abs=0.05)
+    assert decibels < 0
+
+
+def test_a_critical_crossing_below_the_first_unity_fall_is_no_gain_margin():
+    # conditionally stable: 270 deg of lag at high gain, then a lead brings the
+    # lag back under 180 deg before |T| falls through 1
+    frequency = np.logspace(0, 9, 3000)
+    s = 2j * np.pi * frequency
+    loop = (1e9 * (1 + s / (2 * np.pi * 1e3)) ** 2 / (1 + s / (2 * np.pi * 10)) ** 3
+            / (1 + s / (2 * np.pi * 5e6)) ** 2)
+    found = measure.critical_crossings(frequency, loop)
+    first_fall = measure.unity_crossings(frequency, loop)[0][0]
+    lag = measure.phase_lag(loop)
+    assert lag[:np.searchsorted(frequency, first_fall)].max() > 180
+    assert all(crossing > first_fall or margin > 0 for crossing, margin in found)
