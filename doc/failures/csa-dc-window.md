@@ -25,6 +25,16 @@ by VBN (VBPC is not used). csa_pulse reports the least saturation margin
 over the input device, pfet cascode, fold sink, mirror copy, node sink,
 second stage and pull-up: 151/151/150 mV (rest/50 fC/strobe) at tt,
 83/83/81 at ss_cold, 92/25/91 at ss_hot (fold sink at 50 fC) and 90/90/53
-at ff_hot (node sink at the strobe's return).
+at ff_hot (node sink at the strobe's return). These predate the Rf shield.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Rerun on the present netlists (csa_pulse, `make crossings`, whose commands doc/crossings.md lists):
+151/151/144 mV at tt, 83/83/81 at ss_cold, 92/23/59 at ss_hot (fold sink at
+50 fC) and 62/62/-6 at ff_hot: the node sink leaves saturation at the
+strobe's return at ff_hot. At the crossings, ss, 1.7 V, -20 C with the
+passives low gives 102/-34/101 (the second stage at 50 fC, with CSAO resting
+at 0.755 V and stepping 11.6 mV/fC), and ff, 1.7 V, 85 C gives 110/110/30. At
+ff, 1.9 V, -20 C with the passives high the deck's operating point was the
+latched one of csa-shaper-false-op.md (CSAO at 3.79 V), so it gave no
+margins. Open: the window at ff_hot and at the slow, cold crossing.
+
+Every figure in this note comes from ngspice runs of the csa_pulse bench on the schematic netlists (no layout); only the rerun figures are from the present netlists.

@@ -16,7 +16,10 @@ sits near the edge of saturation (see csa-dc-window.md).
 Second cut: no booster. Two stages, A0 = A1*A2 with the pfet-cascoded input
 (fold node at high impedance), a 1:1 mirror into a high-impedance node whose
 sink is 4 fingers of 4 um by 8 um, and a common-source stage loaded by the
-shaper's 263 kOhm. csa_loop reads A0 = 1.28e5 (tt), 1.37e5 (ss_cold),
-7.7e4 (ss_hot) and 8.1e4 (ff_hot).
+shaper's 263 kOhm. csa_loop then read A0 = 1.28e5 (tt), 1.37e5 (ss_cold),
+7.7e4 (ss_hot) and 8.1e4 (ff_hot). Those figures predate the Rf shield,
+whose 200 kohm divider loads CSAO. Rerun on the present netlists (`signoff sim signoff/newpeak.toml csa_loop --corner tt,ss_cold,ss_hot,ff_hot --samples 0`),
+csa_loop reads A0 = 5.03e4 (tt), 8.60e4 (ss_cold), 3.39e4 (ss_hot) and
+2.83e4 (ff_hot), under the plan's 5e4 at both hot corners. Still open.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names. Only the last four A0 figures are from the present netlists.

@@ -13,7 +13,13 @@ ratio to twenty (XM7 twenty fingers of XM9) made the peak cross 0 dB at tt, so
 that change was dropped.
 
 Still open. A fix is to run the P and SG mirrors at 2 to 3 uA (a lower XM8
-copy ratio with a larger XMB) or to return a small capacitor from SG to OUT,
-and to add a gain-margin figure to the loop benches.
+copy ratio with a larger XMB) or to return a small capacitor from SG to OUT.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+The loops bench now prints the gain margin. Rerun on the present netlists
+(`signoff sim signoff/newpeak.toml loops --corner tt,ss_cold,ss_hot,ff_hot --samples 0`), the reference
+buffer's margin is 0.6 dB at 59 MHz at tt (|T| stays within 1.4 dB of unity
+from 16 to 63 MHz), 2.4 dB at ss_cold, 3.0 dB at ff_hot and -0.6 dB at ss_hot,
+where it crosses unity a second time; see shaper-reference-buffer.md. Both
+Sallen-Key amplifiers show the same peak (4.3 and 4.2 dB at tt).
+
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names. The first paragraph's figures come from an earlier shaper netlist (before the snubber); the gain margins were rerun on the present netlists.

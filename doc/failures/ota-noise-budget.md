@@ -20,4 +20,4 @@ mirror load 4.8; the kit's nfet_01v8_lvt keeps gm/Id near 24 at L from 0.35 to
 below D at ss_cold with VDD at 1.7 V. 8 nV/rtHz stays out of reach within
 60 uA.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Every figure in this note comes from ngspice runs of the ota bench on the schematic netlists (no layout). The second cut's input noise was rerun on the present np_ota (noise_nv 11.15 nV/rtHz at tt, 13.2 at ss_hot, 13.1 at ff_hot; `make crossings`); the other figures come from earlier netlists.

@@ -6,4 +6,4 @@ Cause: the pole-zero network (Rpz over Cd) cancels a single exponential, and the
 
 Fix: a stepped driven shield. Each segment's substrate terminal (the well under it in layout) is tapped from a 200 kohm res_high_po divider on CSAO at that segment's share of the swing, so the body capacitance carries almost no signal current. The same pulse bench then showed CSAO within 1 % of an exponential of 5 us over 25 us and a peak factor of 0.196. The shield does not lower the line's thermal noise: the enc bench still gives about 115 e for Rf at tt against 76 e for a lumped 50 Mohm, because the shield's taps are AC grounds for the noise currents.
 
-Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the pulse and enc benches, on the netlists of the time the shield was added; they were not rerun, except Rf's share of the ENC, which the enc bench gives as 112 e at tt on the present netlists (`signoff sim signoff/newpeak.toml enc --corner tt --samples 0`).
