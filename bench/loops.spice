@@ -34,14 +34,14 @@ set wr_vecnames
 
 * buffer
 alter @v.xpbuf.vinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 let tv = -v(BUFO)/v(VREFB)
 let tv_re = real(tv)
 let tv_im = imag(tv)
 wrdata loop_buffer_v.dat tv_re tv_im
 alter @v.xpbuf.vinj[acmag] = 0
 alter @i.xpbuf.iinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 alter @i.xpbuf.iinj[acmag] = 0
 let ti = i(v.xpbuf.vinj)/(1 - i(v.xpbuf.vinj))
 let ti_re = real(ti)
@@ -50,14 +50,14 @@ wrdata loop_buffer_i.dat ti_re ti_im
 
 * sk1
 alter @v.xp1.vinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 let tv = -v(A1O)/v(O1)
 let tv_re = real(tv)
 let tv_im = imag(tv)
 wrdata loop_sk1_v.dat tv_re tv_im
 alter @v.xp1.vinj[acmag] = 0
 alter @i.xp1.iinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 alter @i.xp1.iinj[acmag] = 0
 let ti = i(v.xp1.vinj)/(1 - i(v.xp1.vinj))
 let ti_re = real(ti)
@@ -66,14 +66,14 @@ wrdata loop_sk1_i.dat ti_re ti_im
 
 * sk2
 alter @v.xp2.vinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 let tv = -v(A2O)/v(OUT)
 let tv_re = real(tv)
 let tv_im = imag(tv)
 wrdata loop_sk2_v.dat tv_re tv_im
 alter @v.xp2.vinj[acmag] = 0
 alter @i.xp2.iinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 alter @i.xp2.iinj[acmag] = 0
 let ti = i(v.xp2.vinj)/(1 - i(v.xp2.vinj))
 let ti_re = real(ti)
@@ -84,14 +84,14 @@ wrdata loop_sk2_i.dat ti_re ti_im
 alter rpad = 1e-3
 * sk2_pad
 alter @v.xp2.vinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 let tv = -v(A2O)/v(OUT)
 let tv_re = real(tv)
 let tv_im = imag(tv)
 wrdata loop_sk2_pad_v.dat tv_re tv_im
 alter @v.xp2.vinj[acmag] = 0
 alter @i.xp2.iinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 alter @i.xp2.iinj[acmag] = 0
 let ti = i(v.xp2.vinj)/(1 - i(v.xp2.vinj))
 let ti_re = real(ti)

@@ -20,6 +20,6 @@ The loops bench now prints the gain margin. Rerun on the present netlists
 buffer's margin is 0.6 dB at 59 MHz at tt (|T| stays within 1.4 dB of unity
 from 16 to 63 MHz), 2.4 dB at ss_cold, 3.0 dB at ff_hot and -0.6 dB at ss_hot,
 where it crosses unity a second time; see shaper-reference-buffer.md. Both
-Sallen-Key amplifiers show the same peak (4.3 and 4.2 dB at tt).
+Sallen-Key amplifiers show the same peak (4.0 and 4.1 dB at tt).
 
 Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names. The first paragraph's figures come from an earlier shaper netlist (before the snubber); the gain margins were rerun on the present netlists.
