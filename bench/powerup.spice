@@ -32,8 +32,9 @@ set wr_singlescale
 set wr_vecnames
 
 * The CSA's loop closes only after its filtered bias gates have charged and
-* IN has slewed through Rf, about 3 ms after either ramp at tt. The run ends
-* 9 ms past the slow ramp and reads the rest levels at its end.
+* IN has slewed through Rf: OUT and CSAO come within 20 mV of rest 4 to 7 ms
+* after either ramp over the corners. The run ends 9 ms past the slow ramp
+* and reads the rest levels at its end.
 tran 1u 10m 0 1u
 wrdata powerup.dat v(OUTF) v(xf.csao) v(INF) v(OUTS) v(xs.csao) v(INS)
 .endc
