@@ -29,6 +29,22 @@ coefficient term (bq2 |V| Efac)^2, so a mend belongs in np_shaper: an Rpz body
 without the behavioural expression, or a network whose operating point needs
 no gmin stepping.
 
+The same latched point (X near -30 to -430 V, each Rpz segment near 100 V,
+CSAO above VDD) is what sample 13 of
+`signoff sim signoff/newpeak.toml inject --corner tt --samples 16 -j 1` found
+(OUT -0.033 V, CSAO 2.74 V), and what csa_pulse found at ff, 1.9 V, -20 C with
+the passives high (CSAO 3.79 V; doc/crossings.md). The powerup bench reaches
+the real point at that crossing (CSAO 1.058 V), so the circuit powers up
+correctly and only the operating-point solution is latched.
+
+Tried on a copy of the present netlists, not committed: the four Rpz
+segments as res_high_po (w = 1, l = 185, 62.5 kohm each). The pulse bench's
+16 samples then all gave values (gain 9.39 to 9.85 mV/fC), the inject
+bench's 16 samples too (0.08 to 3.38 %), and csa_pulse at the crossing above
+found CSAO at 1.042 V with margins of 118/117/60 mV. Rpz then no longer
+shares Rf's sheet and temperature coefficient, which the pole-zero
+cancellation relies on, so the choice of mend is the shaper's.
+
 The figures of the first paragraphs come from an earlier netlist of the
 shaper and were not rerun; the mismatch figures above are from the present
 netlists. Every figure in this note comes from ngspice runs of the schematic
