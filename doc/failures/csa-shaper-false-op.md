@@ -23,8 +23,8 @@ b.xdut.xshaper.xnet.xrpz4.brbody), and ngspice printed that as an error,
 which voids the run. True gmin stepping then found the real operating point
 (sample 4: IN 1.061 V, CSAO 1.011 V, OUT 1.125 V; its waveforms give 9.63
 mV/fC, sample 16 9.75 mV/fC). The same operating-point deck with the four Rpz
-segments as res_high_po of the same 250 kohm found the same point with no
-error. The trial voltage, not the solution, overflows the body's voltage
+segments as short res_high_po bodies found the same point (OUT within 6 mV)
+with no error. The trial voltage, not the solution, overflows the body's voltage
 coefficient term (bq2 |V| Efac)^2, so a mend belongs in np_shaper: an Rpz body
 without the behavioural expression, or a network whose operating point needs
 no gmin stepping.
