@@ -28,25 +28,20 @@ COUT OUT 0 0.5p
 CPAD OUT PAD 20p
 RPAD PAD 0 1e12
 
-* start every loop near its operating point: the kit's res_xhigh_po and the
-* shaper's high-gain loops also admit latched solutions far outside the rails
-.nodeset v(IN)=0.95 v(CSAO)=0.9 v(xcsa.fold)=1.0 v(xcsa.hz)=0.75 v(xnet.x)=1.1
-+ v(VREFB)=1.1 v(BUFO)=1.1 v(O1)=1.1 v(A1O)=1.1 v(OUT)=1.1 v(A2O)=1.1 v(P1)=1.1 v(N1)=1.1 v(P2)=1.1 v(N2)=1.1 v(xnet.m1)=1.1 v(xnet.m2)=1.1
-
 .control
 set wr_singlescale
 set wr_vecnames
 
 * buffer
 alter @v.xpbuf.vinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 let tv = -v(BUFO)/v(VREFB)
 let tv_re = real(tv)
 let tv_im = imag(tv)
 wrdata loop_buffer_v.dat tv_re tv_im
 alter @v.xpbuf.vinj[acmag] = 0
 alter @i.xpbuf.iinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 alter @i.xpbuf.iinj[acmag] = 0
 let ti = i(v.xpbuf.vinj)/(1 - i(v.xpbuf.vinj))
 let ti_re = real(ti)
@@ -55,14 +50,14 @@ wrdata loop_buffer_i.dat ti_re ti_im
 
 * sk1
 alter @v.xp1.vinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 let tv = -v(A1O)/v(O1)
 let tv_re = real(tv)
 let tv_im = imag(tv)
 wrdata loop_sk1_v.dat tv_re tv_im
 alter @v.xp1.vinj[acmag] = 0
 alter @i.xp1.iinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 alter @i.xp1.iinj[acmag] = 0
 let ti = i(v.xp1.vinj)/(1 - i(v.xp1.vinj))
 let ti_re = real(ti)
@@ -71,14 +66,14 @@ wrdata loop_sk1_i.dat ti_re ti_im
 
 * sk2
 alter @v.xp2.vinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 let tv = -v(A2O)/v(OUT)
 let tv_re = real(tv)
 let tv_im = imag(tv)
 wrdata loop_sk2_v.dat tv_re tv_im
 alter @v.xp2.vinj[acmag] = 0
 alter @i.xp2.iinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 alter @i.xp2.iinj[acmag] = 0
 let ti = i(v.xp2.vinj)/(1 - i(v.xp2.vinj))
 let ti_re = real(ti)
@@ -89,14 +84,14 @@ wrdata loop_sk2_i.dat ti_re ti_im
 alter rpad = 1e-3
 * sk2_pad
 alter @v.xp2.vinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 let tv = -v(A2O)/v(OUT)
 let tv_re = real(tv)
 let tv_im = imag(tv)
 wrdata loop_sk2_pad_v.dat tv_re tv_im
 alter @v.xp2.vinj[acmag] = 0
 alter @i.xp2.iinj[acmag] = 1
-ac dec 40 10 1g
+ac dec 100 10 1g
 alter @i.xp2.iinj[acmag] = 0
 let ti = i(v.xp2.vinj)/(1 - i(v.xp2.vinj))
 let ti_re = real(ti)
