@@ -52,8 +52,7 @@ save v(csao) i(vcu) v(tsrc)
 tran 2n 355u 0 20n
 meas tran cu find i(vcu) at=1u
 let cu_ff = -cu/1e6*1e15
-echo "cu_ff = $&cu_ff"
-let worst = 0
+echo "cu_ff = $&cu_ff" > csa_inject.txt
 foreach k 0 1 2 3
   let te = 20u + 90u*$k
   let ti = te + 30u
@@ -61,6 +60,11 @@ foreach k 0 1 2 3
   let tb2 = ti - 0.5u
   let te2 = te + 0.5u
   let ti2 = ti + 0.5u
+  * mark each figure, since a failed measure keeps its old value
+  let base_ext = -1e30
+  let low_ext = -1e30
+  let base_code = -1e30
+  let low_code = -1e30
   meas tran base_ext avg v(csao) from=$&tb1 to=$&te
   meas tran low_ext min v(csao) from=$&te to=$&te2
   meas tran base_code avg v(csao) from=$&tb2 to=$&ti
@@ -68,11 +72,11 @@ foreach k 0 1 2 3
   let ext = base_ext - low_ext
   let code = base_code - low_code
   let err = 100*(code - ext)/ext
-  echo "error_pct_bit$k = $&err"
-  if abs(err) > worst
-    let worst = abs(err)
+  if (base_ext = -1e30) | (low_ext = -1e30) | (base_code = -1e30) | (low_code = -1e30)
+    echo "error: a measure of bit $k failed"
+  else
+    echo "error_pct_bit$k = $&err" >> csa_inject.txt
   end
 end
-echo "error_pct = $&worst"
 .endc
 .end

@@ -426,11 +426,11 @@ def csa_pulse(folder):
 def csa_inject(folder):
     path = os.path.join(folder, "csa_inject.txt")
     values = scalars(path)
-    errors = [need(values, f"inject_err_pct_bit{bit}", path) for bit in range(len(INJECT_UNITS))]
+    errors = [need(values, f"error_pct_bit{bit}", path) for bit in range(len(INJECT_UNITS))]
     emit("cu_ff", need(values, "cu_ff", path))
     for bit, error in enumerate(errors):
-        emit(f"inject_err_pct_bit{bit}", error)
-    emit("inject_err_pct", abs(measure.worst(errors)))
+        emit(f"error_pct_bit{bit}", error)
+    emit("error_pct", abs(measure.worst(errors)))
 
 
 COMMANDS = {"pulse": pulse, "linearity": linearity, "inject": inject,

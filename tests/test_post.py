@@ -476,14 +476,14 @@ def test_powerup_refuses_a_wrong_or_unsettled_point(tmp_path, options):
 @pytest.mark.parametrize("errors", [[0.4, -1.9, 0.7, 1.2], [1.2, 0.7, -1.9, 0.4]])
 def test_csa_inject_worst_bit_in_either_order(tmp_path, capsys, errors):
     write(tmp_path / "csa_inject.txt", ["cu_ff = 25.1"] + [
-        f"inject_err_pct_bit{bit} = {error}" for bit, error in enumerate(errors)])
+        f"error_pct_bit{bit} = {error}" for bit, error in enumerate(errors)])
     values = figures(capsys, post.csa_inject, tmp_path)
-    assert values["inject_err_pct"] == [1.9]
-    assert values["inject_err_pct_bit2"] == [errors[2]]
+    assert values["error_pct"] == [1.9]
+    assert values["error_pct_bit2"] == [errors[2]]
 
 
 def test_csa_inject_refuses_a_missing_bit(tmp_path):
     write(tmp_path / "csa_inject.txt", ["cu_ff = 25.1"] + [
-        f"inject_err_pct_bit{bit} = 0.5" for bit in range(3)])
+        f"error_pct_bit{bit} = 0.5" for bit in range(3)])
     with pytest.raises(MeasureError):
         post.csa_inject(str(tmp_path))
