@@ -1,50 +1,96 @@
-* np_bias cascode reference and VREF
+* np_bias CSA reference, tracking reference and VREF
+
+* Two references. The CSA's reference (VBP, VBPC) sets its current from an
+* nfet's Vgs over a res_high_po, which holds the CSA's current at the slow,
+* cold corner. The tracking reference (VBN, VBNC) is a weak-inversion beta
+* multiplier: its current goes as T/R, so the amplifiers' weak-inversion
+* pairs keep gm = ln(K)/R and their gain-bandwidth tracks the shaper's R*C.
+* Supply current at tt, 1.8 V: CSA reference 2 x 10 uA, tracking reference
+* 2 x 5 uA, VBN and VBNC outputs 10 + 1 uA, VREF 2.5 uA, VBPC 2 uA.
 
 .subckt np_bias VDD VSS VBP VBPC VBN VBNC VREF
 
-* core branch a
-xp1 pa VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ copy of the VBP diode
-xp1c VBN VBPC pa VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ m=4 lowers its Vsg so xp1 keeps 0.27 V or more at ss, 1.7 V
-xn1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ VBN diode of the bias interface
+* CSA reference: I = Vgs(xcn1) / Rc
+xcp1 cg cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ copy of the cp diode into xcn1
+xcn1 cg cs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ $ its Vgs across Rc sets the current
+xcp2 cp cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ lvt diode leaves xcn2 0.4 V or more at 1.7 V
+xcn2 cp cg cs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ $ follower that holds xcn1's Vgs on Rc
+xcr cs VSS VSS sky130_fd_pr__res_high_po w=1 l=246
++ $ Rc sets 5 uA at tt
+xcc cg VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
++ $ 0.2 pF: dominant pole of the xcn1, xcn2 loop
 
-* core branch b
-xp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ VBP diode of the bias interface
-xn2 VBP VBN ns VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ K=8 cuts the current's pull from mirror errors
-xrc ns VSS VSS sky130_fd_pr__res_high_po w=0.69 l=23.5
-* 11.6 kOhm sets 10 uA at tt. There is no cascode under VBP, which sits near 0.4 V at 1.7 V.
+* VBP, the CSA's bias unit
+xcn3 VBP cs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ $ twice xcn1, 10 uA
+xcp3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ VBP diode of the bias interface, 10 uA: the CSA's mirrors are ratioed to it
 
-* VBNC branch
-xp3 pc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ 10 uA copy
-xp3c VBNC VBPC pc VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ same cascode as xp1c
-xn3 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ VBNC diode of the bias interface
+* VBPC, the pfet cascode bias
+xcpc VBPC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ $ a fifth of the reference, 2 uA
+xcnc VBPC VBPC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ long diode puts VBPC a Vsg plus about 0.3 V below VDD
 
-* VBPC branch
-xp4 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-+ $ VBPC diode of the bias interface
-xn4 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ 10 uA copy; VBPC can sit at 0.16 V, so no cascode
+* CSA reference start-up
+xcs1 csu VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ weak pull-up, about 0.1 uA
+xcs2 csu cg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ outruns xcs1 once cg is up
+xcs3 cp csu cg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ kick from cp into cg, off once running
 
-* VREF branch
-xp5 VREF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ a quarter of the reference, 2.5 uA
-xp6 VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ low density, Vsg 1.1 V; the reference's rise with heat offsets part of its fall
-* Tie the body of xp6 to its source in its own well to avoid a supply term in VREF.
+* tracking reference: I = n UT ln(8) / Rt
+xtp1 ta tp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ $ copy of the tp diode; L=2 for its output resistance
+xtn1 ta ta VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ $ unit device, 0.25 uA a square, the amplifiers' pair density: weak inversion
+xtp2 tp tp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ $ diode of the tracking mirror, 5 uA
+xtn2 tp ta ts VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ $ K = 8
+xtr ts VSS VSS sky130_fd_pr__res_high_po w=1 l=45
++ $ Rt, the shaper's resistor type, sets 5 uA at tt
 
-* start-up
-xs1 su VBNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ pull-up, off once VBNC rises
-xs2 su VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ $ outruns xs1 once VBN is up
-xs3 VBP su VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ kick from VBP into VBN, reverse biased once running
+* VBN, the amplifiers' bias unit
+xtp3 VBN tp VDD VDD sky130_fd_pr__pfet_01v8 w=10.7 l=2 ad=3.1 as=3.1 pd=22.2 ps=22.2
++ $ two thirds of the unit from the tracking reference, 6.7 uA
+xtp5 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=1 ad=0.38 as=0.38 pd=3.22 ps=3.22
++ $ a third from the CSA reference, 3.3 uA: its flatter law makes up the pairs' loss of gm/Id at ss_cold
+xtn3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ diode of the amplifiers' unit, 10 uA at W=2 L=1
+
+* VBNC, the nfet cascode bias
+xtp4 VBNC tp VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ about 0.5 uA
+xtn4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ weak diode, a Vgs plus about 0.2 V
+
+* tracking reference start-up
+xts1 tsu VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ weak pull-up, about 0.1 uA
+xts2 tsu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ outruns xts1 once VBN is up
+xts3 tp tsu ta VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ kick from tp into ta, off once running
+
+* VREF
+xvp VREF tp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ half the tracking reference, 2.5 uA: its rise with heat offsets the diode's fall
+xvd VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ low density, Vsg 1.1 V; body on its source in a well of its own
+
+* estimated wire loads
+cwvbp VBP VSS 20f $ runs to the CSA
+cwvbn VBN VSS 20f $ runs to the shaper
+cwvref VREF VSS 20f $ runs to the shaper
+cwcg cg VSS 5f
+cwcp cp VSS 5f
+cwta ta VSS 5f
+cwtp tp VSS 5f
 
 .ends np_bias

@@ -12,7 +12,7 @@ XM2 DC INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=32 ad=1.45 as=1.45 pd=
 * cascodes riding on the tail
 XM1C X CG XC VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lifts the pair's output resistance
 XM2C D CG DC VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XM1C
-XMCD CG CG TAIL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak device, its Vgs sets the pair's Vds
+XMCD CG CG TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=2 ad=0.2 as=0.2 pd=2.0 ps=2.0 $ its Vgs at 1 uA leaves the pair 0.08 V and the cascodes 0.25 V at ss_cold, where the load sits at 0.92 V
 
 * cascode gate current
 XMNB PB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of a bias unit, about 1 uA from VBN alone

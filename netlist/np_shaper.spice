@@ -35,41 +35,42 @@ XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm, Rpz*Cd 
 XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
 XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
 XRPZ4 PZ3 X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
-XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=29.23     ; 9.88 kohm, solved with SK1 for coincident poles
+XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=25.57     ; 8.69 kohm, solved with SK1 for coincident poles
 
-* first Sallen-Key section, gain 3.03
+* first Sallen-Key section, gain 3.02
 * X is no stiff source: Rd, R1, R2, C1 and C2 were solved as one
-* third-order network whose poles coincide at 1/(190 ns), by
-* model/shaper_network.py. 4 tau = 0.76 us leaves room for the amplifiers'
-* delay inside the peaking-time window at the slow, cold corner.
-XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=81.21        ; 26.76 kohm
-XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=11.41       ; 4.09 kohm
-XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=27.89 l=27.89 m=7  ; 11.01 pF feedback
+* third-order network whose poles coincide at 1/(168 ns), by
+* model/shaper_network.py. The amplifiers' gain-bandwidth tracks 1/(R C),
+* so their delay is a fixed share of the pulse; tau was re-centred on the
+* transistor runs for 0.77 to 1.25 us over the four corners.
+XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=70.50        ; 23.28 kohm
+XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=9.85        ; 3.58 kohm
+XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24 m=7  ; 11.28 pF feedback
 XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF, halves SK1's resistor noise
-XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=30.14      ; 10.17 kohm, K = 1 + Ra/Rb; centres the gain between cap high and cap low
+XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=29.93      ; 10.10 kohm, K = 1 + Ra/Rb = 3.02 centres the gain between ss_cold and ff_hot
 XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=14.22   ; 5 kohm, low for its noise at the OTA input
 
 * second Sallen-Key section, gain 1.68
 * Most gain sits in the first section, so this section's noise counts less.
 * Equal resistors, C3/C4 = 0.622 gives Q = 0.5 at K = 1.68.
-XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=23.56       ; 8.03 kohm
-XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=23.56       ; 8.03 kohm
+XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=20.68       ; 7.10 kohm
+XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=20.68       ; 7.10 kohm
 XC3 M2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11 ; 18.66 pF feedback
 XC4 P2 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF
 XRA2 OUT N2 VSS sky130_fd_pr__res_high_po w=1 l=36.51     ; 12.24 kohm
 XRB2 N2 VREFB VSS sky130_fd_pr__res_high_po w=1 l=54.25   ; 18 kohm, little signal current into VREFB
 
 * estimated wire loads
-* plain capacitors until the shaper is drawn
-CWX X VSS 50f
-CWM1 M1 VSS 20f
-CWP1 P1 VSS 20f
-CWO1 O1 VSS 50f
-CWM2 M2 VSS 20f
-CWP2 P2 VSS 20f
-CWOUT OUT VSS 100f
-CWREF VREFB VSS 100f
-
+* Plain capacitors until the shaper is drawn: about 0.1 fF/um of metal 2
+* over field plus the kit capacitors' and resistors' landing plates.
+CWX X VSS 50f        ; X joins Cd, Rpz, Rd and R1, about 300 um of route
+CWM1 M1 VSS 20f      ; R1 to R2 and C1, short
+CWP1 P1 VSS 20f      ; R2 to C2 and the OTA gate, short
+CWO1 O1 VSS 50f      ; SK1 output to C1, RA1 and R3 across the array
+CWM2 M2 VSS 20f      ; R3 to R4 and C3, short
+CWP2 P2 VSS 20f      ; R4 to C4 and the OTA gate, short
+CWOUT OUT VSS 100f   ; SK2 output to C3, RA2 and the pad driver
+CWREF VREFB VSS 100f ; VREFB runs to every return in the shaper
 
 * reference buffer snubber
 * Damps the buffer's class AB peak near 95 MHz (no crossing left at ss_hot)
