@@ -1,38 +1,42 @@
 * np_bias CSA reference, tracking reference and VREF
 
-* Two references. The CSA's reference (VBP, VBPC) sets its current from an
-* nfet's Vgs over a res_high_po, which holds the CSA's current at the slow,
-* cold corner. The tracking reference (VBN, VBNC) is a weak-inversion beta
-* multiplier: its current goes as T/R, so the amplifiers' weak-inversion
-* pairs keep gm = ln(K)/R and their gain-bandwidth tracks the shaper's R*C.
-* Supply current at tt, 1.8 V: CSA reference 2 x 10 uA, tracking reference
-* 2 x 5 uA, VBN and VBNC outputs 10 + 1 uA, VREF 2.5 uA, VBPC 2 uA.
+* Two references. The CSA's reference (VBP) sets its current from an nfet's
+* Vgs over a res_high_po: the current holds within -12 % at the slow, cold
+* corner and rises about 10 % when hot. The tracking reference is a
+* weak-inversion beta multiplier whose current goes as T/R of a res_high_po,
+* so the amplifiers' weak-inversion pairs keep gm near ln(K)/R and their
+* gain-bandwidth follows the shaper's R*C. VBN takes two thirds of its unit
+* from the tracking reference and a third from the CSA's, which makes up the
+* pairs' loss of gm/Id at ss_cold.
+* Supply current at tt, 1.8 V (27 uA in all): CSA reference 2 x 2.5 uA,
+* VBP 5 uA, VBPC 0.5 uA, tracking reference 2 x 2.5 uA, VBN 6.7 + 3.3 uA,
+* VBNC 0.5 uA, VREF 2.5 uA.
 
 .subckt np_bias VDD VSS VBP VBPC VBN VBNC VREF
 
 * CSA reference: I = Vgs(xcn1) / Rc
-xcp1 cg cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp1 cg cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ copy of the cp diode into xcn1
-xcn1 cg cs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcn1 cg cs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + $ its Vgs across Rc sets the current
-xcp2 cp cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp2 cp cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ lvt diode leaves xcn2 0.4 V or more at 1.7 V
-xcn2 cp cg cs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcn2 cp cg cs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + $ follower that holds xcn1's Vgs on Rc
-xcr cs VSS VSS sky130_fd_pr__res_high_po w=1 l=246
-+ $ Rc sets 5 uA at tt
+xcr cs VSS VSS sky130_fd_pr__res_high_po w=1 l=436
++ $ Rc sets 2.5 uA at tt
 xcc cg VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-+ $ 0.2 pF: dominant pole of the xcn1, xcn2 loop
++ $ 5 pF: dominant pole of the xcn1, xcn2 loop; 2 pF rang at tt
 
 * VBP, the CSA's bias unit
-xcn3 VBP cs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ $ twice xcn1, 10 uA
-xcp3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ VBP diode of the bias interface, 10 uA: the CSA's mirrors are ratioed to it
+xcn3 VBP cs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ $ twice xcn1, 5 uA
+xcp3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ VBP diode, 5 uA: the CSA's mirrors see the same gate as a W=4 diode at 10 uA
 
 * VBPC, the pfet cascode bias
-xcpc VBPC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-+ $ a fifth of the reference, 2 uA
+xcpc VBPC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ a tenth of VBP's diode, 0.5 uA
 xcnc VBPC VBPC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ long diode puts VBPC a Vsg plus about 0.3 V below VDD
 
@@ -45,16 +49,16 @@ xcs3 cp csu cg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 + $ kick from cp into cg, off once running
 
 * tracking reference: I = n UT ln(8) / Rt
-xtp1 ta tp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtp1 ta tp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ copy of the tp diode; L=2 for its output resistance
-xtn1 ta ta VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ $ unit device, 0.25 uA a square, the amplifiers' pair density: weak inversion
-xtp2 tp tp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ $ diode of the tracking mirror, 5 uA
-xtn2 tp ta ts VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtn1 ta ta VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ $ unit device, 0.25 uA a square: weak inversion like the amplifiers' pairs
+xtp2 tp tp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ diode of the tracking mirror, 2.5 uA
+xtn2 tp ta ts VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 + $ K = 8
-xtr ts VSS VSS sky130_fd_pr__res_high_po w=1 l=45
-+ $ Rt, the shaper's resistor type, sets 5 uA at tt
+xtr ts VSS VSS sky130_fd_pr__res_high_po w=1 l=91
++ $ Rt, the shaper's resistor type, sets 2.5 uA at tt
 
 * VBN, the amplifiers' bias unit
 xtp3 VBN tp VDD VDD sky130_fd_pr__pfet_01v8 w=10.7 l=2 ad=3.1 as=3.1 pd=22.2 ps=22.2
@@ -80,7 +84,7 @@ xts3 tp tsu ta VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 
 * VREF
 xvp VREF tp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ half the tracking reference, 2.5 uA: its rise with heat offsets the diode's fall
++ $ equal to the tracking reference, 2.5 uA: its rise with heat offsets the diode's fall
 xvd VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ low density, Vsg 1.1 V; body on its source in a well of its own
 

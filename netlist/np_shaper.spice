@@ -35,26 +35,26 @@ XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm, Rpz*Cd 
 XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
 XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
 XRPZ4 PZ3 X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
-XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=25.57     ; 8.69 kohm, solved with SK1 for coincident poles
+XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=26.96     ; 9.14 kohm, solved with SK1 for coincident poles
 
-* first Sallen-Key section, gain 3.02
+* first Sallen-Key section, gain 3.07
 * X is no stiff source: Rd, R1, R2, C1 and C2 were solved as one
-* third-order network whose poles coincide at 1/(168 ns), by
+* third-order network whose poles coincide at 1/(176 ns), by
 * model/shaper_network.py. The amplifiers' gain-bandwidth tracks 1/(R C),
 * so their delay is a fixed share of the pulse; tau was re-centred on the
 * transistor runs for 0.77 to 1.25 us over the four corners.
-XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=70.50        ; 23.28 kohm
-XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=9.85        ; 3.58 kohm
-XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24 m=7  ; 11.28 pF feedback
+XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=75.00        ; 24.74 kohm
+XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=10.48       ; 3.78 kohm
+XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=27.97 l=27.97 m=7  ; 11.07 pF feedback
 XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF, halves SK1's resistor noise
-XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=29.93      ; 10.10 kohm, K = 1 + Ra/Rb = 3.02 centres the gain between ss_cold and ff_hot
+XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=30.63      ; 10.33 kohm, K = 1 + Ra/Rb = 3.07 centres the gain between ss_cold and ff_hot
 XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=14.22   ; 5 kohm, low for its noise at the OTA input
 
 * second Sallen-Key section, gain 1.68
 * Most gain sits in the first section, so this section's noise counts less.
 * Equal resistors, C3/C4 = 0.622 gives Q = 0.5 at K = 1.68.
-XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=20.68       ; 7.10 kohm
-XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=20.68       ; 7.10 kohm
+XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=21.77       ; 7.45 kohm
+XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=21.77       ; 7.45 kohm
 XC3 M2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11 ; 18.66 pF feedback
 XC4 P2 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF
 XRA2 OUT N2 VSS sky130_fd_pr__res_high_po w=1 l=36.51     ; 12.24 kohm
