@@ -1,174 +1,190 @@
-np_ota bench: gain, loops, noise, drive
+np_ota bench: loop gain, input range, noise, drive
+.include bench/loop_probe.spice
 
-* supplies, one per amplifier
-VDDA vdda 0 {vdd}
-VDDB vddb 0 {vdd}
-VDDC vddc 0 {vdd}
-VDDD vddd 0 {vdd}
-VREF ref 0 1.1
+* supply and the real bias
+VSUP VDDS 0 {vdd}
+RSUP VDDS VDD 0.5
+XBIAS VDD 0 VBP VBPC VBN VBNC VREF np_bias
 
-* bias stand-in, one 10 uA diode unit
-IBN 0 vbn 10u
-XMBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias filters: VREF and VBN reach the amplifiers through kit RC filters
+* like the shaper's; res_high_po in place of its res_xhigh_po, whose kit
+* model lets this deck's operating point run off to overflow
+XRVF1 VREF VREFF 0 sky130_fd_pr__res_high_po w=1 l=300
+XCVF VREFF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XRBF1 VBN VBNF 0 sky130_fd_pr__res_high_po w=1 l=300
+XCBF VBNF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 
-* first Sallen-Key amplifier, gain 3.0, loop broken at INN
-* RSKA stands for R1 and R2 behind C1, C2 being a short at crossover.
-VINA inpa 0 1.1
-XA vdda 0 inpa inna outa vbn np_ota
-RAA outa ma 10k
-RBA ma ref 5k
-CSKA outa ska 11.4p
-RSKA ska ref 3.9k
-CLA outa 0 0.1p
-LBRA ma inna 1e6
-CBRA inna inja 1
-VACA inja 0 dc 0 ac 1
+* test input: a level that follows VREF plus an offset, through 98 kohm
+* and 40 pF of the kit
+VOFS INS VREFF dc 0 ac 0
+XRIN INS INF 0 sky130_fd_pr__res_high_po w=1 l=300
+XCIN INF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 
-* second Sallen-Key amplifier, gain 1.68, pad at its output
-VIND inpd 0 1.1
-XD vddd 0 inpd innd outd vbn np_ota
-RAD outd md 4.08k
-RBD md ref 6k
-CSKD outd skd 18.7p
-RSKD skd ref 4.44k
-CLD outd 0 20.6p
-LBRD md innd 1e6
-CBRD innd injd 1
-VACD injd 0 dc 0 ac 1
+* AC ground for the loads' far ends: 100 pF of the kit held at VREFF
+* through 98 kohm
+XRAG VREFF ACG 0 sky130_fd_pr__res_high_po w=1 l=300
+XCAG ACG 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 
-* reference follower, loop broken at INN
-* Rd reaches CSAO through Cd; Rb1 and Rb2 reach nodes that follow VREFB in DC
-* and sit near AC ground through C2 and C4. Only Rpz draws DC current.
-VINB inpb 0 1.1
-XB vddb 0 inpb innb outb vbn np_ota
-RDB outb db 11k
-CDB db ref 20p
-RB1B outb b1b 15k
-CB1B b1b ref 30p
-RB2B outb b2b 10k
-CB2B b2b ref 30p
-RPZB outb ref 261k
-CWB outb 0 0.1p
-LBRB outb innb 1e6
-CBRB innb injb 1
-VACB injb 0 dc 0 ac 1
+* reference follower with the shaper's returns, loop opened at its output
+* Rd reaches the CSA's low-impedance output through Cd; the dividers reach
+* amplifier outputs that rest at VREF.
+XB VDD 0 INF FB BO VBNF np_ota
+XPB BO FB np_loop_probe
+XRDB FB DB 0 sky130_fd_pr__res_high_po w=1 l=26.96
+XCDB DB 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XRB1B FB B1 0 sky130_fd_pr__res_high_po w=1 l=14.22
+XRA1B B1 ACG 0 sky130_fd_pr__res_high_po w=1 l=30.63
+XRB2B FB B2 0 sky130_fd_pr__res_high_po w=1 l=54.25
+XRA2B B2 ACG 0 sky130_fd_pr__res_high_po w=1 l=36.51
+XRSNB FB SNB 0 sky130_fd_pr__res_high_po w=1 l=8.07
+XCSNB SNB 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+CWB FB 0 100f
 
-* closed follower for noise, current and drive
-VINC inpc 0 dc 1.1 ac 1
-XC vddc 0 inpc outc outc vbn np_ota
-RDC outc dc 11k
-CDC dc ref 20p
-RB1C outc b1c 15k
-CB1C b1c ref 30p
-RB2C outc b2c 10k
-CB2C b2c ref 30p
-RPZC outc ref 261k
-CWC outc 0 0.1p
-ILD 0 outc dc 0
+* second Sallen-Key section on its own amplifier, pad at its output
+XD VDD 0 P2 N2 DO VBNF np_ota
+XPD DO OUTD np_loop_probe
+XR3D INF M2 0 sky130_fd_pr__res_high_po w=1 l=21.77
+XR4D M2 P2 0 sky130_fd_pr__res_high_po w=1 l=21.77
+XC3D M2 OUTD sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11
+XC4D P2 0 sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17
+XRA2D OUTD N2 0 sky130_fd_pr__res_high_po w=1 l=36.51
+XRB2D N2 ACG 0 sky130_fd_pr__res_high_po w=1 l=54.25
+CWD OUTD 0 100f
+CPAD OUTD 0 20p
+
+* the same two circuits with their input at VREF - 0.36 V, the lowest
+* level that the second section's inputs reach after 50 fC
+VOFS2 INS2 VREFF dc -0.36
+XRIN2 INS2 INF2 0 sky130_fd_pr__res_high_po w=1 l=300
+XCIN2 INF2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+XRAG2 INS2 ACG2 0 sky130_fd_pr__res_high_po w=1 l=300
+XCAG2 ACG2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
+XB2 VDD 0 INF2 FB2 BO2 VBNF np_ota
+XPB2 BO2 FB2 np_loop_probe
+XRDB2 FB2 DB2 0 sky130_fd_pr__res_high_po w=1 l=26.96
+XCDB2 DB2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XRB1B2 FB2 B12 0 sky130_fd_pr__res_high_po w=1 l=14.22
+XRA1B2 B12 ACG2 0 sky130_fd_pr__res_high_po w=1 l=30.63
+XRB2B2 FB2 B22 0 sky130_fd_pr__res_high_po w=1 l=54.25
+XRA2B2 B22 ACG2 0 sky130_fd_pr__res_high_po w=1 l=36.51
+CWB2 FB2 0 100f
+XD2 VDD 0 P22 N22 DO2 VBNF np_ota
+XPD2 DO2 OUTD2 np_loop_probe
+XR3D2 INF2 M22 0 sky130_fd_pr__res_high_po w=1 l=21.77
+XR4D2 M22 P22 0 sky130_fd_pr__res_high_po w=1 l=21.77
+XC3D2 M22 OUTD2 sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11
+XC4D2 P22 0 sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17
+XRA2D2 OUTD2 N22 0 sky130_fd_pr__res_high_po w=1 l=36.51
+XRB2D2 N22 ACG2 0 sky130_fd_pr__res_high_po w=1 l=54.25
+CWD2 OUTD2 0 100f
+CPAD2 OUTD2 0 20p
+
+* closed follower for current, noise and drive, on its own supply meter
+VDDC_METER VDD VDDC 0
+XC VDDC 0 INF OUTC OUTC VBNF np_ota
+XRDC OUTC DC 0 sky130_fd_pr__res_high_po w=1 l=26.96
+XCDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+CWC OUTC 0 100f
+ILD 0 OUTC dc 0
 
 .control
 set num_threads=1
 
 * quiescent current and operating point
 op
-let idd_ua = -i(vddc)*1e6
+let idd_ua = i(vddc_meter)*1e6
 echo "idd_ua = $&idd_ua"
+let op_vref_v = v(vref)
 let op_tail_v = v(xc.tail)
 let op_cg_v = v(xc.cg)
+let op_xc_v = v(xc.xc)
 let op_d_v = v(xc.d)
 let op_x_v = v(xc.x)
-let op_p_v = v(xc.p)
 let op_sg_v = v(xc.sg)
+echo "op_vref_v = $&op_vref_v"
 echo "op_tail_v = $&op_tail_v"
 echo "op_cg_v = $&op_cg_v"
+echo "op_xc_v = $&op_xc_v"
 echo "op_d_v = $&op_d_v"
 echo "op_x_v = $&op_x_v"
-echo "op_p_v = $&op_p_v"
 echo "op_sg_v = $&op_sg_v"
 
-* open loop at 1.1 V, three loops
-ac dec 40 1 1e9
-let aa = -v(outa)/v(inna)
-let aadb = db(aa)
-let aamag = mag(aa)
-let ta = -v(ma)/v(inna)
-let tadb = db(ta)
-let taph = 180/pi*cph(ta)
-let tb = -v(outb)/v(innb)
+* follower loop at VREF: voltage, then current injection
+alter @v.xpb.vinj[acmag] = 1
+ac dec 40 10 1g
+let tvb = -v(bo)/v(fb)
+alter @v.xpb.vinj[acmag] = 0
+alter @i.xpb.iinj[acmag] = 1
+ac dec 40 10 1g
+alter @i.xpb.iinj[acmag] = 0
+let tib = i(v.xpb.vinj)/(1 - i(v.xpb.vinj))
+let tb = (ac1.tvb*tib - 1)/(ac1.tvb + tib + 2)
 let tbdb = db(tb)
 let tbph = 180/pi*cph(tb)
-let ad = -v(outd)/v(innd)
-let addb = db(ad)
-let td = -v(md)/v(innd)
+meas ac fcb when tbdb=0 fall=1
+meas ac phb find tbph at=fcb
+let a0_db = tbdb[0]
+let ugf_follower_mhz = fcb/1e6
+let pm_follower_deg = 180 + phb
+echo "a0_db = $&a0_db"
+echo "ugf_follower_mhz = $&ugf_follower_mhz"
+echo "pm_follower_deg = $&pm_follower_deg"
+
+* second section with the pad
+alter @v.xpd.vinj[acmag] = 1
+ac dec 40 10 1g
+let tvd = -v(do)/v(outd)
+alter @v.xpd.vinj[acmag] = 0
+alter @i.xpd.iinj[acmag] = 1
+ac dec 40 10 1g
+alter @i.xpd.iinj[acmag] = 0
+let tid = i(v.xpd.vinj)/(1 - i(v.xpd.vinj))
+let td = (ac3.tvd*tid - 1)/(ac3.tvd + tid + 2)
 let tddb = db(td)
 let tdph = 180/pi*cph(td)
-meas ac a0 find aadb at=1
-meas ac gbw find aamag at=1e6
-meas ac fca when tadb=0
-meas ac pha find taph at=fca
-meas ac fcb when tbdb=0
-meas ac phb find tbph at=fcb
-meas ac a0d find addb at=1
-meas ac fcd when tddb=0
+meas ac fcd when tddb=0 fall=1
 meas ac phd find tdph at=fcd
-let a0_db = a0
-let gbw_mhz = gbw
-let pm_gain_deg = 180+pha
-let pm_follower_deg = 180+phb
-let a0_follower_db = tbdb[0]
-let a0_pad_db = a0d
-let pm_pad_deg = 180+phd
-echo "a0_db = $&a0_db"
-echo "gbw_mhz = $&gbw_mhz"
-echo "pm_gain_deg = $&pm_gain_deg"
-echo "pm_follower_deg = $&pm_follower_deg"
-echo "a0_follower_db = $&a0_follower_db"
+let a0_pad_db = tddb[0]
+let ugf_pad_mhz = fcd/1e6
+let pm_pad_deg = 180 + phd
 echo "a0_pad_db = $&a0_pad_db"
+echo "ugf_pad_mhz = $&ugf_pad_mhz"
 echo "pm_pad_deg = $&pm_pad_deg"
 
-* gain over the input and output ranges
-* Inputs at VREF - 0.3 V put the second section's output near 0.6 V.
-alter vind dc=0.8
-alter vinb dc=1.25
-ac dec 10 1 10
-let ad = db(-v(outd)/v(innd))
-let tb = db(-v(outb)/v(innb))
-let a0_low_db = ad[0]
-let a0_cm_high_db = tb[0]
+* input at VREF - 0.36 V: the follower's gain and the section's low output
+let vout_low_v = op1.v(outd2)
+echo "vout_low_v = $&vout_low_v"
+alter @v.xpb2.vinj[acmag] = 1
+ac dec 10 10 100
+let tvb = -v(bo2)/v(fb2)
+alter @v.xpb2.vinj[acmag] = 0
+alter @i.xpb2.iinj[acmag] = 1
+ac dec 10 10 100
+alter @i.xpb2.iinj[acmag] = 0
+let tib = i(v.xpb2.vinj)/(1 - i(v.xpb2.vinj))
+let tb = (ac5.tvb*tib - 1)/(ac5.tvb + tib + 2)
+let a0_low_db = db(tb[0])
 echo "a0_low_db = $&a0_low_db"
-echo "a0_cm_high_db = $&a0_cm_high_db"
-
-alter vina dc=0.8333
-alter vinb dc=0.8
-ac dec 10 1 10
-let aa = db(-v(outa)/v(inna))
-let tb = db(-v(outb)/v(innb))
-let a0_out_low_db = aa[0]
-let a0_cm_low_db = tb[0]
+alter @v.xpd2.vinj[acmag] = 1
+ac dec 10 10 100
+let tvd = -v(do2)/v(outd2)
+alter @v.xpd2.vinj[acmag] = 0
+alter @i.xpd2.iinj[acmag] = 1
+ac dec 10 10 100
+alter @i.xpd2.iinj[acmag] = 0
+let tid = i(v.xpd2.vinj)/(1 - i(v.xpd2.vinj))
+let td = (ac7.tvd*tid - 1)/(ac7.tvd + tid + 2)
+let a0_out_low_db = db(td[0])
 echo "a0_out_low_db = $&a0_out_low_db"
-echo "a0_cm_low_db = $&a0_cm_low_db"
-op
-let vout_min = v(outa)
-echo "vout_min = $&vout_min"
 
-alter vina dc=1.2
-alter vinb dc=1.1
-ac dec 10 1 10
-let aa = db(-v(outa)/v(inna))
-let a0_out_high_db = aa[0]
-echo "a0_out_high_db = $&a0_out_high_db"
-op
-let vout_max = v(outa)
-echo "vout_max = $&vout_max"
-alter vina dc=1.1
-alter vind dc=1.1
-
-* input noise at 100 kHz, follower
-noise v(outc) vinc lin 1 100k 100k
-let noise_nv = inoise_spectrum*1e9
+* output noise of the follower at 100 kHz, its own input noise at unit gain
+* (the input filter's res_xhigh_po body is silent in .noise)
+alter @vofs[acmag] = 1
+noise v(outc) vofs lin 1 100k 100k
+let noise_nv = onoise_spectrum*1e9
 echo "noise_nv = $&noise_nv"
 
-* drive: follower output moved 20 mV by a load current
+* drive: the follower's output moved 20 mV by a load current
 dc ild -1.5m 250u 5u
 let dv = v(outc) - v(outc)[300]
 meas dc isink when dv=0.02
@@ -177,7 +193,5 @@ let sink_ua = isink*1e6
 let source_ua = -isrc*1e6
 echo "sink_ua = $&sink_ua"
 echo "source_ua = $&source_ua"
-
-quit
 .endc
 .end
