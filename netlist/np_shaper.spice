@@ -26,15 +26,17 @@ XRBF1 VBN VBNF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339   ; 2.5 Mohm
 XCBF VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22       ; 40 pF, corner near 1.6 kHz; low impedance at the loops' crossover
 
 * differentiator with pole-zero cancellation
-* Rpz*Cd = 5 us matches Rf*Cf, and both are res_xhigh_po over MIM so the
-* cancellation tracks over corners.
+* Rpz*Cd = 5 us matches Rf*Cf.
 XCD CSAO X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11      ; 20 pF, keeps Rd's noise small
-* Rpz is four segments: a short res_xhigh_po body can take a false operating
-* point of hundreds of volts in the kit model.
-XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm, Rpz*Cd = Rf*Cf
-XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
-XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
-XRPZ4 PZ3 X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
+* Rpz is res_high_po: the kit's res_xhigh_po body loses resistance at a
+* hundred volts or so, and short bodies here gave the channel a second DC
+* solution with PZ1 at 76 V. Rpz*Cd = Rf*Cf at tt; the two resistor types
+* share the res corner, and their temperature coefficients differ by about
+* 2e-3/K, which leaves a tail of well under 1 % of the peak at 85 C.
+XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=191.3 ; 62.5 kohm
+XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_high_po w=1 l=191.3  ; 62.5 kohm
+XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_high_po w=1 l=191.3  ; 62.5 kohm
+XRPZ4 PZ3 X VSS sky130_fd_pr__res_high_po w=1 l=191.3    ; 62.5 kohm, 250 kohm in all
 XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=26.96     ; 9.14 kohm, solved with SK1 for coincident poles
 
 * first Sallen-Key section, gain 3.07
