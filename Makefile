@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl test channel signoff sweep clean
+.PHONY: all setup rtl test channel signoff sweep shaper-ideal clean
 
 all: rtl
 
@@ -43,6 +43,23 @@ signoff: setup rtl
 # input device sizing: series ENC against width and length at 400 uA
 sweep: setup
 	$(PYTHON) model/input_sweep.py --fingers 300,400,500,600,800,1000
+
+# the shaper's passive network with ideal amplifiers, at the kit R and C of
+# each corner (tests/cases/shaper_ideal.spice; outside CI)
+IDEAL_CORNERS := tt:tt:27 ss_cold:hh:-20 ss_hot:ll:85 ff_hot:ll:85
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+shaper-ideal:
+	mkdir -p build/shaper_ideal
+	@for entry in $(IDEAL_CORNERS); do \
+	  corner=$${entry%%:*}; rest=$${entry#*:}; lib=$${rest%%:*}; temp=$${rest#*:}; \
+	  deck=build/shaper_ideal/$$corner.spice; \
+	  printf '* shaper network, ideal amplifiers, %s\n.lib %s %s\n.temp %s\n.include tests/cases/shaper_ideal.spice\n' \
+	    $$corner $(KIT_LIB) $$lib $$temp > $$deck; \
+	  echo "shaper-ideal $$corner (kit R and C: $$lib, $$temp C)"; \
+	  ngspice -b $$deck > build/shaper_ideal/$$corner.log 2>&1 || exit 1; \
+	  grep -E '^ideal_' build/shaper_ideal/$$corner.log || exit 1; \
+	done
 
 clean:
 	rm -rf build
