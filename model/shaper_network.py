@@ -6,8 +6,10 @@ gain is K times that of an ideal CR-RC. The second section has equal
 resistors; its capacitor ratio and resistance are fitted for a double pole
 at 1/tau. With --gbw each amplifier is K / (1 + s K / wt); the values in
 netlist/np_shaper.spice were solved without it (ideal amplifiers), because
-the fit with a finite gain-bandwidth drives R2 towards zero. Values print in
-the units of netlist/np_shaper.spice.
+the fit with a finite gain-bandwidth drives R2 towards zero. The amplifiers'
+gain-bandwidth tracks 1/(R C), so their delay is a fixed share of the pulse
+and tau is re-centred on transistor runs instead. Values print in the units
+of netlist/np_shaper.spice.
 """
 
 import argparse
@@ -105,23 +107,15 @@ def solve_second(c4, tau, gain, gbw=None):
     return dict(c3=c3, r=r, ratio=c3 / c4, worst_error=float(np.max(np.abs(residual(fit.x)))))
 
 
-XHIGH_OHM_PER_UM = 7374.0
-
-
-def xhigh_po_length(resistance):
-    """res_xhigh_po, w = 0.35 um (from a DC run of the kit model at tt)."""
-    return resistance / XHIGH_OHM_PER_UM
-
-
 def high_po_length(resistance):
     return (resistance - HEAD_OHM) / SHEET_OHM_PER_UM
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tau", type=float, default=190e-9)
+    parser.add_argument("--tau", type=float, default=176.3e-9)
     parser.add_argument("--tau-f", type=float, default=5e-6, help="Rf*Cf")
-    parser.add_argument("--gain", type=float, default=3.034, help="K of the first section")
+    parser.add_argument("--gain", type=float, default=3.066, help="K of the first section")
     parser.add_argument("--gain2", type=float, default=1.68, help="K of the second section")
     parser.add_argument("--cd", type=float, default=20e-12)
     parser.add_argument("--c2", type=float, default=30e-12)
@@ -131,7 +125,7 @@ def main():
     first = solve_first(args.cd, args.c2, args.tau, args.tau_f, args.gain, args.gbw)
     second = solve_second(args.c4, args.tau, args.gain2, args.gbw)
     print(f"first section (worst relative error of the fit {first['worst_error']:.1e})")
-    print(f"  rpz  {first['rpz'] / 1e3:8.3f} kohm   res_xhigh_po w=0.35 l={xhigh_po_length(first['rpz']):.2f}")
+    print(f"  rpz  {first['rpz'] / 1e3:8.3f} kohm   four res_high_po w=1 l={high_po_length(first['rpz'] / 4):.2f}")
     for name in ("rd", "r1", "r2"):
         value = first[name]
         print(f"  {name:4s} {value / 1e3:8.3f} kohm   res_high_po w=1 l={high_po_length(value):.2f}")
