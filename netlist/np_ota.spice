@@ -44,4 +44,11 @@ XM9 SG SG VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 p
 * compensation
 XRZ X CZ VSS sky130_fd_pr__res_high_po w=1 l=15 $ about 5 kOhm, zero near the output pole
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7 pF, for the second section's 20 pF pad at ff_hot
+* estimated wire loads
+CWX X VSS 10f $ Miller node: XM4, XM6, XM8 and the compensation
+CWD D VSS 10f $ mirror gates across the pair
+CWT TAIL VSS 10f $ common source of the pair's 64 fingers
+CWP P VSS 5f $ short
+CWSG SG VSS 5f $ XM9 to XM7's ten fingers
+CWO OUT VSS 20f $ output to the section's network
 .ends np_ota
