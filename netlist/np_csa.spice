@@ -31,7 +31,7 @@ xrpf16 pf15 pcg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment o
 xcpf pcg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 $ 20 pF, corner near 200 Hz
 
 * sink reference
-xmsrp sinkr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, half the VBP diode
+xmsrp sinkr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, a copy of the VBP diode (W=2 at 5 uA)
 xmsr sinkr sinkr sinks1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one sink finger as diode
 xrsr sinks1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=161 $ 76 kOhm, 0.4 V like the sink
 
@@ -79,7 +79,7 @@ xmmd fold fold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 p
 xmmo hz fold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 to 1 copy, the inversion the two-stage loop needs
 
 * high-impedance node sink reference
-xmhrp hzr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, half the VBP diode
+xmhrp hzr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, a copy of the VBP diode (W=2 at 5 uA)
 xmhr hzr hzr hrs VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the sink below as diode
 xrhr hrs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ 31 kOhm, 0.15 V degeneration
 
