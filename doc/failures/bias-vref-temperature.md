@@ -13,3 +13,6 @@ VREF is now the Vsg of a pfet_01v8 W=4 L=1 diode to VSS, with its body tied to i
 With low resistors at -20 C (ss, 1.9 V) VREF reaches 1.208 V, and with high resistors at 85 C (ff, 1.7 V) it falls to 1.003 V. The first case is above the 1.2 V limit. A small I*R term under a wider pfet could flatten the slope further.
 
 Every figure in this note comes from ngspice runs of the schematic netlists (no layout), in the benches it names.
+
+## Second cut
+VREF's diode is now fed from the tracking reference (T/R), which rises more with heat than the first reference did. VREF reads 1.110 V at tt, 1.174 V at ss_cold, 1.064 V at ss_hot and 1.037 V at ff_hot (startup and ota benches, `signoff sim signoff/newpeak.toml startup|ota --corner CORNER --samples 0`, schematic). The crossings of the specification's ranges were not run for VREF.
