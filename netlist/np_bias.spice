@@ -8,7 +8,7 @@
 * gain-bandwidth follows the shaper's R*C. VBN takes two thirds of its unit
 * from the tracking reference and a third from the CSA's, which makes up the
 * pairs' loss of gm/Id at ss_cold.
-* Supply current at tt, 1.8 V (27 uA in all): CSA reference 2 x 2.5 uA,
+* Supply current at tt, 1.8 V (31 uA in all): CSA reference 2 x 2.5 uA,
 * VBP 5 uA, VBPC 0.5 uA, tracking reference 2 x 2.5 uA, VBN 6.7 + 3.3 uA,
 * VBNC 0.5 uA, VREF 2.5 uA.
 
