@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl test channel signoff sweep crossings clean layout layout-plot
+.PHONY: all setup rtl test channel signoff sweep crossings shaper-ideal clean layout layout-plot
 
 all: rtl
 
@@ -63,6 +63,23 @@ sweep: setup
 # each block's shortest bench at the corner crossings, outside CI: doc/crossings.md
 crossings: setup
 	$(PYTHON) bench/crossings.py
+
+# the shaper's passive network with ideal amplifiers, at the kit R and C of
+# each corner (tests/cases/shaper_ideal.spice; outside CI)
+IDEAL_CORNERS := tt:tt:27 ss_cold:hh:-20 ss_hot:ll:85 ff_hot:ll:85
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+shaper-ideal:
+	mkdir -p build/shaper_ideal
+	@for entry in $(IDEAL_CORNERS); do \
+	  corner=$${entry%%:*}; rest=$${entry#*:}; lib=$${rest%%:*}; temp=$${rest#*:}; \
+	  deck=build/shaper_ideal/$$corner.spice; \
+	  printf '* shaper network, ideal amplifiers, %s\n.lib %s %s\n.temp %s\n.include tests/cases/shaper_ideal.spice\n' \
+	    $$corner $(KIT_LIB) $$lib $$temp > $$deck; \
+	  echo "shaper-ideal $$corner (kit R and C: $$lib, $$temp C)"; \
+	  ngspice -b $$deck > build/shaper_ideal/$$corner.log 2>&1 || exit 1; \
+	  grep -E '^ideal_' build/shaper_ideal/$$corner.log || exit 1; \
+	done
 
 clean:
 	rm -rf build

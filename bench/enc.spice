@@ -109,10 +109,6 @@ XNVF2 xdut.xshaper.xnet.vf1 xdut.xshaper.xnet.vf2 np_noise_xhigh w=0.35 l=339
 XNVF3 xdut.xshaper.xnet.vf2 xdut.xshaper.xnet.vf3 np_noise_xhigh w=0.35 l=339
 XNVF4 xdut.xshaper.xnet.vf3 xdut.xshaper.vreff np_noise_xhigh w=0.35 l=339
 XNBF1 xdut.vbn xdut.xshaper.vbnf np_noise_xhigh w=0.35 l=339
-XNRPZ1 xdut.csao xdut.xshaper.xnet.pz1 np_noise_xhigh w=0.35 l=8.49
-XNRPZ2 xdut.xshaper.xnet.pz1 xdut.xshaper.xnet.pz2 np_noise_xhigh w=0.35 l=8.49
-XNRPZ3 xdut.xshaper.xnet.pz2 xdut.xshaper.xnet.pz3 np_noise_xhigh w=0.35 l=8.49
-XNRPZ4 xdut.xshaper.xnet.pz3 xdut.xshaper.xnet.x np_noise_xhigh w=0.35 l=8.49
 
 .control
 set wr_singlescale

@@ -23,7 +23,7 @@ INJECT_UNITS = [1, 2, 4, 8]
 INJECT_EXTERNAL_FIRST = 2.0025e-6
 INJECT_PITCH = 16e-6
 POWER_WINDOW = (8e-6, 10e-6)
-SHAPER_GAIN = 3.034 * 1.68
+SHAPER_GAIN = 3.066 * 1.68
 ENC_ARRIVAL = 2.0025e-6
 ENC_CHARGE_FC = 1.0
 
@@ -293,7 +293,7 @@ ENC_GROUPS = [
     ("rf", ("xnrf",)),
     ("leakage", ("xnleak",)),
     ("csa", ("xdut.xcsa.", "xnsf", "xnpf", "xnhf")),
-    ("differentiator", ("xdut.xshaper.xnet.xrd.", "xdut.xshaper.xnet.xrpz", "xnrpz")),
+    ("differentiator", ("xdut.xshaper.xnet.xrd.", "xdut.xshaper.xnet.xrpz")),
     ("sk1", ("xdut.xshaper.xnet.xr1.", "xdut.xshaper.xnet.xr2.", "xdut.xshaper.xnet.xra1.",
              "xdut.xshaper.xnet.xrb1.", "xdut.xshaper.xa1.")),
     ("sk2", ("xdut.xshaper.xnet.xr3.", "xdut.xshaper.xnet.xr4.", "xdut.xshaper.xnet.xra2.",

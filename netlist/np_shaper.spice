@@ -26,50 +26,53 @@ XRBF1 VBN VBNF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339   ; 2.5 Mohm
 XCBF VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22       ; 40 pF, corner near 1.6 kHz; low impedance at the loops' crossover
 
 * differentiator with pole-zero cancellation
-* Rpz*Cd = 5 us matches Rf*Cf, and both are res_xhigh_po over MIM so the
-* cancellation tracks over corners.
+* Rpz*Cd = 5 us matches Rf*Cf.
 XCD CSAO X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11      ; 20 pF, keeps Rd's noise small
-* Rpz is four segments: a short res_xhigh_po body can take a false operating
-* point of hundreds of volts in the kit model.
-XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm, Rpz*Cd = Rf*Cf
-XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
-XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
-XRPZ4 PZ3 X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.49 ; 62.5 kohm
-XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=29.23     ; 9.88 kohm, solved with SK1 for coincident poles
+* Rpz is res_high_po: the kit's res_xhigh_po body loses resistance at a
+* hundred volts or so, and short bodies here gave the channel a second DC
+* solution with PZ1 at 76 V. Rpz*Cd = Rf*Cf at tt; the two resistor types
+* share the res corner, and their temperature coefficients differ by about
+* 2e-3/K, which leaves a tail of well under 1 % of the peak at 85 C.
+XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=191.3 ; 62.5 kohm
+XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_high_po w=1 l=191.3  ; 62.5 kohm
+XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_high_po w=1 l=191.3  ; 62.5 kohm
+XRPZ4 PZ3 X VSS sky130_fd_pr__res_high_po w=1 l=191.3    ; 62.5 kohm, 250 kohm in all
+XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=26.96     ; 9.14 kohm, solved with SK1 for coincident poles
 
-* first Sallen-Key section, gain 3.03
+* first Sallen-Key section, gain 3.07
 * X is no stiff source: Rd, R1, R2, C1 and C2 were solved as one
-* third-order network whose poles coincide at 1/(190 ns), by
-* model/shaper_network.py. 4 tau = 0.76 us leaves room for the amplifiers'
-* delay inside the peaking-time window at the slow, cold corner.
-XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=81.21        ; 26.76 kohm
-XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=11.41       ; 4.09 kohm
-XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=27.89 l=27.89 m=7  ; 11.01 pF feedback
+* third-order network whose poles coincide at 1/(176 ns), by
+* model/shaper_network.py. The amplifiers' gain-bandwidth tracks 1/(R C),
+* so their delay is a fixed share of the pulse; tau was re-centred on the
+* transistor runs for 0.77 to 1.25 us over the four corners.
+XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=75.00        ; 24.74 kohm
+XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=10.48       ; 3.78 kohm
+XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=27.97 l=27.97 m=7  ; 11.07 pF feedback
 XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF, halves SK1's resistor noise
-XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=30.14      ; 10.17 kohm, K = 1 + Ra/Rb; centres the gain between cap high and cap low
+XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=30.63      ; 10.33 kohm, K = 1 + Ra/Rb = 3.07 centres the gain between ss_cold and ff_hot
 XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=14.22   ; 5 kohm, low for its noise at the OTA input
 
 * second Sallen-Key section, gain 1.68
 * Most gain sits in the first section, so this section's noise counts less.
 * Equal resistors, C3/C4 = 0.622 gives Q = 0.5 at K = 1.68.
-XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=23.56       ; 8.03 kohm
-XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=23.56       ; 8.03 kohm
+XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=21.77       ; 7.45 kohm
+XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=21.77       ; 7.45 kohm
 XC3 M2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11 ; 18.66 pF feedback
 XC4 P2 VSS sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17 ; 30 pF
 XRA2 OUT N2 VSS sky130_fd_pr__res_high_po w=1 l=36.51     ; 12.24 kohm
 XRB2 N2 VREFB VSS sky130_fd_pr__res_high_po w=1 l=54.25   ; 18 kohm, little signal current into VREFB
 
 * estimated wire loads
-* plain capacitors until the shaper is drawn
-CWX X VSS 50f
-CWM1 M1 VSS 20f
-CWP1 P1 VSS 20f
-CWO1 O1 VSS 50f
-CWM2 M2 VSS 20f
-CWP2 P2 VSS 20f
-CWOUT OUT VSS 100f
-CWREF VREFB VSS 100f
-
+* Plain capacitors until the shaper is drawn: about 0.1 fF/um of metal 2
+* over field plus the kit capacitors' and resistors' landing plates.
+CWX X VSS 50f        ; X joins Cd, Rpz, Rd and R1, about 300 um of route
+CWM1 M1 VSS 20f      ; R1 to R2 and C1, short
+CWP1 P1 VSS 20f      ; R2 to C2 and the OTA gate, short
+CWO1 O1 VSS 50f      ; SK1 output to C1, RA1 and R3 across the array
+CWM2 M2 VSS 20f      ; R3 to R4 and C3, short
+CWP2 P2 VSS 20f      ; R4 to C4 and the OTA gate, short
+CWOUT OUT VSS 100f   ; SK2 output to C3, RA2 and the pad driver
+CWREF VREFB VSS 100f ; VREFB runs to every return in the shaper
 
 * reference buffer snubber
 * Damps the buffer's class AB peak near 95 MHz (no crossing left at ss_hot)

@@ -97,12 +97,12 @@ def test_every_xhigh_body_has_a_noise_twin():
 
 def test_the_twin_check_catches_a_removed_twin(tmp_path):
     lines = (ROOT / "bench" / "enc.spice").read_text().splitlines()
-    removed = next(line for line in lines if line.upper().startswith("XNRPZ3 "))
+    removed = next(line for line in lines if line.upper().startswith("XNSF3 "))
     bench = tmp_path / "enc.spice"
     bench.write_text("\n".join(line for line in lines if line != removed) + "\n")
     missing, extra = twin_mismatch(bench)
     words = removed.split()
-    assert missing == [(tuple(sorted(words[1:3])), 0.35, 8.49)]
+    assert missing == [(tuple(sorted(words[1:3])), 0.35, 339.0)]
     assert extra == []
 
 

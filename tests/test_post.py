@@ -389,7 +389,7 @@ def test_every_enc_group_prefix_names_a_real_instance():
     netlists = sorted((test_enc_twins.ROOT / "netlist").glob("*.spice"))
     cells, _ = test_enc_twins.parse(netlists)
     paths = test_enc_twins.instance_paths(cells, "np_channel", "xdut")
-    paths += [name for name in ("xnrf", "xnleak", "xnsf", "xnpf", "xnhf", "xnrpz", "xnvf",
+    paths += [name for name in ("xnrf", "xnleak", "xnsf", "xnpf", "xnhf", "xnvf",
                                 "xnbf")]
     for group, prefixes in post.ENC_GROUPS:
         for prefix in prefixes:
