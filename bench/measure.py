@@ -160,8 +160,15 @@ def phase_lag(loop_gain):
     return -np.degrees(phase - round(phase[0] / (2 * math.pi)) * 2 * math.pi)
 
 
-def unity_crossings(frequency, loop_gain):
-    """Every fall of |T| through 1, as (frequency, phase margin in deg), lowest first."""
+def unity_crossings(frequency, loop_gain, wrap_first=False):
+    """Every fall of |T| through 1, as (frequency, phase margin in deg), lowest first.
+
+    wrap_first reads the first crossing's margin as the angle between T and -1,
+    like the later ones, and drops the check of the low-frequency phase: for a
+    loop gain estimated from a replica of the feedback network, whose phase
+    where |T| is large is the replica's error and not the loop's. The caller
+    then checks the loop's sign another way.
+    """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     magnitude = np.abs(loop_gain)
@@ -179,7 +186,7 @@ def unity_crossings(frequency, loop_gain):
         weight = log_magnitude[index] / (log_magnitude[index] - log_magnitude[index + 1])
         crossing, lag_at = _log_interpolate(frequency, lag, index, weight)
         margin = 180 - lag_at
-        if not found and not -180 <= margin <= 180:
+        if not found and not wrap_first and not -180 <= margin <= 180:
             raise MeasureError(f"phase margin of {margin:.0f} deg at {crossing:.4g} Hz: the loop "
                                "gain's phase is not that of a negative-feedback loop")
         # A later crossing may follow a peak whose own phase swing wrapped the
@@ -189,20 +196,21 @@ def unity_crossings(frequency, loop_gain):
     return found
 
 
-def phase_margin(frequency, loop_gain):
+def phase_margin(frequency, loop_gain, wrap_first=False):
     """Least phase margin in degrees over every fall of |T| through 1.
 
     Returns the margin and the frequency of that crossing. A loop whose gain
     never falls through 1 in the band has no margin to give, and fails.
+    wrap_first is as in unity_crossings.
     """
-    crossings = unity_crossings(frequency, loop_gain)
+    crossings = unity_crossings(frequency, loop_gain, wrap_first)
     if not crossings:
         raise MeasureError("loop gain never falls through 1 in the band")
     crossing, margin = min(crossings, key=lambda item: item[1])
     return margin, crossing
 
 
-def critical_crossings(frequency, loop_gain):
+def critical_crossings(frequency, loop_gain, wrap_first=False):
     """Every crossing of 180 deg of lag (or 540, ...) where |T| is below 1, or that
     lies above the first fall of |T| through 1, as (frequency, gain margin in dB),
     lowest frequency first.
@@ -213,7 +221,7 @@ def critical_crossings(frequency, loop_gain):
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
-    unity = unity_crossings(frequency, loop_gain)
+    unity = unity_crossings(frequency, loop_gain, wrap_first)
     first_fall = unity[0][0] if unity else math.inf
     lag = phase_lag(loop_gain)
     log_magnitude = np.log(np.abs(loop_gain))
@@ -230,13 +238,14 @@ def critical_crossings(frequency, loop_gain):
     return found
 
 
-def gain_margin(frequency, loop_gain):
+def gain_margin(frequency, loop_gain, wrap_first=False):
     """Least gain margin in dB over every critical crossing (see critical_crossings).
 
     Returns the margin and the frequency of that crossing. A loop whose phase
-    never reaches the critical point in the band fails.
+    never reaches the critical point in the band fails. wrap_first is as in
+    unity_crossings.
     """
-    found = critical_crossings(frequency, loop_gain)
+    found = critical_crossings(frequency, loop_gain, wrap_first)
     if not found:
         raise MeasureError("the loop gain's phase never reaches 180 deg of lag in the band")
     crossing, margin = min(found, key=lambda item: item[1])

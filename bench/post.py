@@ -387,11 +387,18 @@ def csa_loop(folder):
     node_in = table["in_re"] + 1j * table["in_im"]
     admittance = table["yf_re"] + 1j * table["yf_im"]
     frequency, gain = table["frequency"], csa_return_ratio(output, admittance)
-    margin, crossing = measure.phase_margin(frequency, gain)
+    # The replica of Cf and Rf differs from the drawn network by a few 1e-4,
+    # which sets T's estimate where |T| is large: its phase there is no
+    # guide, so the CSA's sign is checked on V(CSAO)/V(IN) instead.
+    open_loop = output[0] / node_in[0]
+    if open_loop.real >= 0 or abs(open_loop.imag) > abs(open_loop.real):
+        raise MeasureError(f"V(CSAO)/V(IN) at {frequency[0]:g} Hz is {open_loop:.3g}: "
+                           "the CSA does not invert")
+    margin, crossing = measure.phase_margin(frequency, gain, wrap_first=True)
     emit("pm_deg", margin)
     emit("ugf_mhz", crossing / 1e6)
-    emit("crossings", len(measure.unity_crossings(frequency, gain)))
-    decibels, critical = measure.gain_margin(frequency, gain)
+    emit("crossings", len(measure.unity_crossings(frequency, gain, wrap_first=True)))
+    decibels, critical = measure.gain_margin(frequency, gain, wrap_first=True)
     emit("gm_db", decibels)
     emit("gm_mhz", critical / 1e6)
     emit("a0", float(np.abs(output[0] / node_in[0])))

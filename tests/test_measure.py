@@ -291,3 +291,31 @@ def test_a_critical_crossing_below_the_first_unity_fall_is_no_gain_margin():
     lag = measure.phase_lag(loop)
     assert lag[:np.searchsorted(frequency, first_fall)].max() > 180
     assert all(crossing > first_fall or margin > 0 for crossing, margin in found)
+
+
+def replica_estimate(loop, error):
+    """T as a replica of the feedback network reads it, off by a relative error:
+    T_est = T / (1 + T error), which is about -1/error wherever |T| is large."""
+    return loop / (1 + loop * error)
+
+
+@pytest.mark.parametrize("angle", [100, -100])
+def test_wrap_first_reads_the_margin_through_a_replica_error(angle):
+    frequency = np.logspace(1, 9, 3000)
+    loop = two_pole_loop(frequency, 5e4, 20, 30e6)
+    estimate = replica_estimate(loop, 3e-4 * np.exp(1j * math.radians(angle)))
+    true_margin, true_crossing = measure.phase_margin(frequency, loop)
+    margin, crossing = measure.phase_margin(frequency, estimate, wrap_first=True)
+    assert margin == pytest.approx(true_margin, abs=0.5)
+    assert crossing == pytest.approx(true_crossing, rel=0.01)
+
+
+def test_wrap_first_still_gives_a_negative_margin():
+    # three poles with 200 deg of lag at the crossing: -20 deg either way round
+    frequency = np.logspace(1, 9, 3000)
+    s = 2j * np.pi * frequency
+    loop = 1e4 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 2e6)) ** 2)
+    plain, _ = measure.phase_margin(frequency, loop)
+    wrapped, _ = measure.phase_margin(frequency, loop, wrap_first=True)
+    assert plain < 0
+    assert wrapped == pytest.approx(plain, abs=0.1)

@@ -487,3 +487,43 @@ def test_csa_inject_refuses_a_missing_bit(tmp_path):
         f"error_pct_bit{bit} = 0.5" for bit in range(3)])
     with pytest.raises(MeasureError):
         post.csa_inject(str(tmp_path))
+
+
+def write_csa_loop(path, gain):
+    """A CSA of open-loop gain -gain (poles at 2 kHz, 100 MHz and 200 MHz) with
+    Cf || 50 Mohm and 10 pF at IN, driven by 1 A into IN, as the csa_loop deck
+    writes it."""
+    import numpy as np
+    frequency = np.logspace(1, 9, 800)
+    s = 2j * np.pi * frequency
+    amplifier = gain / ((1 + s / (2 * np.pi * 2e3)) * (1 + s / (2 * np.pi * 100e6))
+                        * (1 + s / (2 * np.pi * 200e6)))
+    yf = s * 100e-15 + 1 / 50e6
+    v_in = 1 / (s * 10e-12 + yf * (1 + amplifier))
+    v_out = -amplifier * v_in
+    rows = ["frequency csao_re csao_im in_re in_im yf_re yf_im"]
+    rows += [" ".join(f"{x:.12e}" for x in (f, o.real, o.imag, i.real, i.imag, y.real, y.imag))
+             for f, o, i, y in zip(frequency, v_out, v_in, yf)]
+    write(path / "csa_loop.dat", rows)
+
+
+def test_csa_loop_of_a_known_one_pole_csa(tmp_path, capsys):
+    write_csa_loop(tmp_path, 5e4)
+    values = figures(capsys, post.csa_loop, tmp_path)
+    # the feedback factor is flat at Cf/(Cf + Cdet) above Rf Cf's corner, so T
+    # crosses near 5e4 x 2 kHz x 100 fF / 10.1 pF = 0.99 MHz, where the first
+    # pole gives 89.9 deg of lag, the two high poles 0.85 deg and Rf's
+    # conductance against Cf (atan(20 nS / 2 pi 0.99 MHz 100 fF)) 1.8 deg more
+    crossing = 5e4 * 2e3 * 100e-15 / 10.1e-12
+    assert values["ugf_mhz"][0] == pytest.approx(crossing / 1e6, rel=0.02)
+    assert values["pm_deg"][0] == pytest.approx(180 - 89.9 - 0.85 - 1.8, abs=0.3)
+    # 180 deg of lag at sqrt(100 MHz x 200 MHz) = 141 MHz, where |T| is about
+    # 0.99 MHz / 141 MHz / (sqrt(3) sqrt(1.5)): 49.6 dB of gain margin
+    assert values["gm_db"][0] == pytest.approx(49.6, abs=0.5)
+    assert values["gm_mhz"][0] == pytest.approx(141.4, rel=0.02)
+
+
+def test_csa_loop_refuses_a_csa_that_does_not_invert(tmp_path):
+    write_csa_loop(tmp_path, -5e4)
+    with pytest.raises(MeasureError):
+        post.csa_loop(str(tmp_path))
