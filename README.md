@@ -54,13 +54,13 @@ The channel's design technique is a stepped driven shield under the 50 Mohm feed
 
 ## Limits of the simulation
 
-The kit's res_xhigh_po body is a behavioural resistor, and ngspice drops its temperature coefficient: one 2.5 Mohm segment (w = 0.35 um, l = 339 um) reads 2.5002 Mohm at -20, 27 and 85 C, where a plain resistor with the kit's coefficients (tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3 /K, tc2 = 2.7e-6 /K^2, from 25 C) reads 2.79, 2.49 and 2.15 Mohm (an operating-point run of both, tt). Rf, Rpz and the bias and reference filters therefore keep their 25 C value at the cold and hot corners in every bench. Worked by hand, this is what the kit's coefficient would change:
+The kit's res_xhigh_po body is a behavioural resistor, and ngspice drops its temperature coefficient: one 2.5 Mohm segment (w = 0.35 um, l = 339 um) reads 2.5002 Mohm at -20, 27 and 85 C, where a plain resistor with the kit's coefficients (tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3 /K, tc2 = 2.7e-6 /K^2, from 25 C) reads 2.79, 2.49 and 2.15 Mohm (an operating-point run of both, tt). Rf and the bias and reference filters therefore keep their 25 C value at the cold and hot corners in every bench. Worked by hand, this is what the kit's coefficient would change:
 
 | item | in simulation | with the kit's coefficient | effect on the figures |
 |---|---|---|---|
 | Rf's parallel noise | the enc bench's noise twin of each segment follows the coefficient | 4kT/R with R = 55.8 Mohm at -20 C and 43.1 Mohm at 85 C | none: the twins already make this noise, so enc is the kit's |
 | Rf Cf (CSAO's decay) | 5.0 us at every corner | 5.6 us at -20 C, 4.3 us at 85 C | the decay only; the pulse shape and its peak are set by the shaper |
-| pole-zero cancellation | Rpz Cd = Rf Cf at every corner | Rpz and Rf are the same material, so both move by the same factor and the cancellation holds | none |
+| pole-zero cancellation | Rpz (res_high_po, whose coefficient ngspice keeps, +0.51e-3 /K) against Rf Cf held at 25 C: Rpz Cd / Rf Cf is 0.977 at -20 C and 1.031 at 85 C | 0.875 at -20 C and 1.196 at 85 C | a slow tail after the peak of about 0.18 times the mismatch, in % of the peak (tau 176 ns over Rf Cf of 5 us, divided by the peak factor 0.195): 2.3 % cold and 3.5 % hot on silicon against 0.4 % and 0.6 % in simulation; gain and peaking time do not move, only the undershoot (stretch) |
 | leakage drop across Rf (1 nA) | 50 mV | 56 mV cold, 43 mV hot | CSAO's rest moves by less than 7 mV, inside the CSA's window |
 | bias and reference filters | corner frequencies of their 25 C value | x0.90 at -20 C, x1.16 at 85 C | none on levels (no DC current flows); their noise above the corner is set by the capacitor |
 
