@@ -36,9 +36,10 @@ CI_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # block, bench, figures with no row of their own and the plan's target for each
 BENCHES = [
     ("bias", "startup", {"vref_v": (1.0, 1.2)}),
-    ("OTA", "ota", {"a0_db": (70, None), "gbw_mhz": (None, None), "pm_follower_deg": (60, None),
+    ("OTA", "ota", {"a0_db": (70, None), "a0_low_db": (70, None),
+                    "ugf_follower_mhz": (None, None), "pm_follower_deg": (60, None),
                     "pm_pad_deg": (60, None), "a0_out_low_db": (None, None),
-                    "a0_out_high_db": (None, None), "noise_nv": (None, None)}),
+                    "a0_pad_db": (None, None), "noise_nv": (None, None)}),
     ("CSA", "csa_pulse", {"csao_rest_v": (None, None), "csa_mv_fc": (None, None),
                           "rise_ns": (None, 50), "margin_rest_mv": (0, None),
                           "margin_50fc_mv": (0, None), "margin_strobe_mv": (0, None)}),
@@ -77,9 +78,17 @@ def rows_of(config):
     return rows
 
 
+# Benches that probe devices by their schematic names, which the extracted
+# CSA does not keep: they run on the schematic netlists.
+SCHEMATIC_BENCHES = {"csa_pulse"}
+
+
 def command_of(config, bench, corner):
-    return ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0",
-            "-j", "1", "--out", str(WORK / f"{bench}.{corner}")]
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0",
+               "-j", "1", "--out", str(WORK / f"{bench}.{corner}")]
+    if bench in SCHEMATIC_BENCHES:
+        command.append("--schematic")
+    return command
 
 
 def run(config, bench, corner):
@@ -164,7 +173,10 @@ def write_report(benches, results):
         "# Corner crossings",
         "",
         "This file is written by `bench/crossings.py` (`make crossings`); do not edit it.",
-        f"It was written on {when} from runs of the schematic netlists with estimated wire loads.",
+        f"It was written on {when}. Every bench but csa_pulse simulates the CSA as",
+        "extracted from its layout (`make layout`) with the other blocks as schematic",
+        "netlists with estimated wire loads; csa_pulse probes devices by their",
+        "schematic names and runs on the schematic netlists (--schematic).",
         "",
         "Each block's shortest bench runs at the crossings that the specification's",
         "ranges allow besides the four CI corners: slow and cold with the passives",

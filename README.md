@@ -6,11 +6,11 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
  detector (bench)         np_csa                           np_shaper
  10 pF || 1 nA    IN  +--------------------------+ CSAO +----------------------------+ OUT
  current pulse ---+---| pfet input, folded       |------| Cd || Rpz -> SK1 -> SK2    |---->
-                  |   | cascode, 2nd stage       |      | (pole-zero)  K=3.03 K=1.68 |
+                  |   | cascode, 2nd stage       |      | (pole-zero)  K=3.07 K=1.68 |
                   |   | Cf 100 fF || Rf 50 Mohm  |      +----------------------------+
  TEST_STEP -------+---| 15 x 25 fF units + TGs   |               ^ VREF, VBN
                       +--------------------------+
- np_bias: beta multiplier + start-up -> VBP VBPC VBN VBNC VREF
+ np_bias: CSA reference (Vgs/R) -> VBP VBPC; tracking reference (T/R) -> VBN VREF; start-up
  np_seq (SystemVerilog): clk 2 MHz, rst_n, test_en -> SEL[3:0], one strobe per code
 ```
 
@@ -22,35 +22,39 @@ Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so
 |---|---|---|
 | netlist/np_bias.spice | bias generator | VDD VSS VBP VBPC VBN VBNC VREF |
 | netlist/np_ota.spice | two-stage Miller OTA | VDD VSS INP INN OUT VBN |
-| netlist/np_csa.spice | CSA, Cf, Rf with its shield, injection array | VDD VSS IN CSAO TEST_STEP SEL0 SEL1 SEL2 SEL3 VBP VBPC VBN VBNC |
+| netlist/np_csa.spice | CSA, Cf, Rf with its shield, injection array; drawn by layout/np_csa.py | VDD VSS IN CSAO TEST_STEP SEL0 SEL1 SEL2 SEL3 VBP VBPC VBN VBNC |
 | netlist/np_shaper.spice | CR-(RC)^4 shaper | VDD VSS CSAO OUT VREF VBN |
 | netlist/np_channel.spice | the IP's top | VDD VSS IN OUT TEST_STEP SEL0 SEL1 SEL2 SEL3 |
 | rtl/np_seq.sv | test sequencer | clk rst_n test_en sel[3:0] busy |
 
 ## Results
 
-Figures come from `signoff run signoff/newpeak.toml` as `.ci/run` ran it on a clean clone on 2026-12-22 (schematic netlists with estimated wire loads; no block is drawn yet). Its last line was SIGNOFF OPEN. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`.
+Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml` as `.ci/run` ran them on a clean clone on 2026-12-22. Every channel row simulates the drawn CSA core as extracted from its layout (capacitance only, `make layout`) with np_bias, np_ota and np_shaper as schematic netlists with estimated wire loads. newpeak's last line was SIGNOFF OPEN and np_csa's SIGNOFF PASS. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`, and `make channel` exits non-zero while any of them is missed.
 
-| row | limit | tt | worst (corner) | status |
-|---|---|---|---|---|
-| enc | at most 250 e rms | 252 | 277 (ss_cold) | open |
-| gain | 8.5 to 11.5 mV/fC | 9.59 to 9.63 | 8.37 (ss_cold), 11.23 (ss_hot) | open |
-| peaking | 0.75 to 1.3 us | 1.08 | 1.40 (ss_cold) | open |
-| inl | at most 1 % of full scale | 0.47 | 0.47 (tt) | met |
-| inject | at most 5 % | 0.01 | 0.19 (ss_cold) | met |
-| power | at most 1.3 mW (tt) | 1.246 | | met |
-| function_tt | 8.5 to 11.5 mV/fC (tt) | 9.62 | | met |
-| function | 8.5 to 11.5 mV/fC | 9.62 | 8.36 (ss_cold) | open |
-| csa_stability | at least 60 deg | 75.8 (1 pF), 84.0 (10 pF) | 63.8 (ss_hot, 1 pF) | met |
-| shaper_stability | at least 60 deg | 81.7 | 39.4 (ss_cold) | open |
-| startup | 5 to 20 uA | 9.92 | 7.30 (ss_cold), 14.70 (ss_hot) | met |
-| gain_mismatch | 8.5 to 11.5 mV/fC, 16 samples | 9.44 to 9.81 in 15 samples | one sample at a false operating point | open |
-| inject_mismatch | at most 5 %, 16 samples | 0.08 to 3.9 in 12 samples | four samples stopped in ngspice | open |
-| enc_stretch | at most 180 e (tt) | 252 | | stretch, missed |
-| undershoot_stretch | at most 3 % | 10.3 | 11.2 (ff_hot) | stretch, missed |
-| model_agreement, seq_* | | | | not built yet |
+| row | limit | tt | worst (corner) | netlist | status |
+|---|---|---|---|---|---|
+| enc | at most 250 e rms | 259.7 | 293.4 (ss_hot) | extracted CSA, schematic shaper | open |
+| gain | 8.5 to 11.5 mV/fC | 9.85 to 9.91 | 8.63 (ss_cold), 11.37 (ss_hot) | extracted CSA | met |
+| peaking | 0.75 to 1.3 us | 1.00 | 1.233 (ss_cold), 0.789 (ss_hot) | extracted CSA | met |
+| inl | at most 1 % of full scale | 0.19 | 0.32 (ss_cold) | extracted CSA | met |
+| inject | at most 5 % | 0.93 | 1.82 (ss_cold) | extracted CSA | met |
+| power | at most 1.3 mW (tt) | 1.270 | | extracted CSA | met |
+| function_tt | 8.5 to 11.5 mV/fC (tt) | 9.88 | | extracted CSA | met |
+| function | 8.5 to 11.5 mV/fC | 9.88 | 8.58 (ss_cold), 11.45 (ss_hot) | extracted CSA | met |
+| csa_stability | at least 60 deg | 75.7 (1 pF), 82.9 (10 pF) | 70.5 (ss_hot, 1 pF) | extracted CSA | met |
+| shaper_stability | at least 60 deg | 85.8 | 78.6 (ff_hot) | extracted CSA | met |
+| startup | 5 to 20 uA | 9.86 to 10.18 | 7.89 (ss_cold), 12.54 (ff_hot) | schematic (np_bias alone) | met |
+| gain_mismatch | 8.5 to 11.5 mV/fC, 16 samples | 9.69 to 10.15 | 9.69 (sample 4) | extracted CSA | met |
+| inject_mismatch | at most 5 %, 16 samples | 0.63 to 1.59 | 1.59 (sample 4) | extracted CSA | met |
+| csa_inject (np_csa) | at most 5 % | 0.83 | 1.79 (ss_cold) | extracted CSA alone | met |
+| powerup_out, powerup_csao (the project's rows) | OUT 0.6 to 1.5 V, CSAO 0.5 to 1.5 V | 1.09, 1.02 | CSAO 0.767 (ss_cold), 1.298 (ff_hot) | extracted CSA | met |
+| enc_stretch | at most 180 e (tt) | 259.7 | | extracted CSA | stretch, missed |
+| undershoot_stretch | at most 3 % | 8.69 | 10.27 (ss_hot) | extracted CSA | stretch, missed |
+| model_agreement, seq_* | | | | | not built yet |
 
-The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved to 190 ns).
+np_csa's drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic (LVS), 0.27 mm2 as drawn (`signoff run signoff/np_csa.toml`). Its layout is in doc/np_csa_layout.png and layout/README.md. Each block's shortest bench was also run at the crossings of the specification's ranges; doc/crossings.md has that table (`make crossings`, outside CI).
+
+The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, about 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved to 176 ns).
 
 ## Limits of the simulation
 
@@ -77,7 +81,16 @@ make channel      # the channel at the typical corner: gain, peaking time and EN
 make test         # the unit tests of the project's own measurement and model code
 ```
 
-`bash .ci/run` is what CI runs: it installs the packages, builds everything, runs `make test` and then the whole sign-off, and prints `signoff/pending`. `make signoff` runs `signoff run` on each configuration in `signoff/`. `make sweep` repeats the input-device sweep (doc/input_sweep.csv and .png).
+`make channel` prints the figures and then exits non-zero (make reports an error) while a row that it runs, such as enc, is missed; the figures above the error are still the run's.
+
+`bash .ci/run` is what CI runs: it installs the packages, builds everything (the sequencer and `make layout`, which draws the CSA core, extracts it and merges its parallel fingers), runs `make test` and then the whole sign-off, and prints `signoff/pending`. You need Magic, netgen, KLayout and `$PYTHON_EXE` with the klayout module for the layout. `make signoff` runs `signoff run` on each configuration in `signoff/`. These targets run outside CI:
+
+| target | what it does |
+|---|---|
+| `make sweep` | the input-device sweep (doc/input_sweep.csv and .png) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges; writes doc/crossings.md |
+| `make shaper-ideal` | the shaper's passive network with ideal amplifiers at the four corners (tests/cases/shaper_ideal.spice) |
+| `make layout-plot` | doc/np_csa_layout.png from the drawn core |
 
 ## Benches
 
@@ -85,13 +98,16 @@ Each bench is a plain ngspice deck in `bench/` that instantiates the whole chann
 
 | bench | figures |
 |---|---|
-| enc | ENC from .noise over the peak response to 1 fC, split by block; adds the noise that the kit leaves out (each res_xhigh_po body's 4kT/R with the kit's temperature coefficient, and the leakage's 2qI) |
+| enc | ENC from .noise over the peak response to 1 fC, split by block and by band (below 100 kHz, 100 kHz to 2 MHz, above 2 MHz); adds the noise that the kit leaves out (each res_xhigh_po body's 4kT/R with the kit's temperature coefficient, and the leakage's 2qI) |
 | pulse | gain and peaking time at both ends of OUT's load range, CSAO step, peak factor, undershoot after 50 fC |
 | linearity | eight charges from 1 to 50 fC, INL in % of full scale |
 | inject | each single-bit code against an equal external charge n Cu V(TEST_STEP), Cu from a replica at the corner |
 | power | supply current and power at rest from a transient |
 | channel | the sequencer in Icarus (d_cosim) fires its burst through kit buffers; slope of the four-point gain line against replica charges |
-| csa_loop | CSA phase margin with a 1 pF and a 10 pF detector |
-| loops | phase margin of the reference buffer and both Sallen-Key sections (Middlebrook's double injection), OUT at 0.5 pF and 20 pF |
-| startup | bias reference current after fast and slow supply ramps |
-| ota | the OTA alone: gain over its input and output range, bandwidth, noise |
+| csa_loop | CSA phase and gain margin at every crossing with a 1 pF and a 10 pF detector, open-loop gain |
+| loops | phase and gain margin at every crossing of the reference buffer and both Sallen-Key sections (Middlebrook's double injection), OUT at 0.5 pF and 20 pF |
+| startup | both reference currents after fast and slow supply ramps, with their real loads |
+| powerup | OUT and CSAO at rest after supply ramps of 1 us and 1 ms from 0 V, whole channel |
+| csa_inject | np_csa alone (np_bias and the shaper as schematic): each single-bit code against an equal external charge at CSAO |
+| csa_pulse | CSA saturation margins at rest, at 50 fC and at the strobe's return (outside the rows) |
+| ota | the OTA on np_bias with the shaper's kit R and C: gain over its input and output range down to VREF - 0.36 V, bandwidth, follower and pad margins, noise |
