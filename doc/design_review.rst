@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working cases by hand (R1 to R8). A second reading of the plan added four cases (C1 to C4). Each case is listed with its severity, the fix or the reason for none, the bench or test that covers it, and its result at this step with the run that made it. "sign-off run" means ``signoff run signoff/newpeak.toml`` as CI runs it; its figures are from the schematic (no block is drawn yet).
+The plan was reviewed before design work by reviewers who had no part in it, working cases by hand (R1 to R8). A second reading of the plan added four cases (C1 to C4). The first whole channel was reviewed by reading and running it (D1 to D12), and one more reviewer with no part in the plan checked its revised budgets by hand (B1 to B5). The changes made to the architecture after that (Rpz on res_high_po, two references in np_bias, the drawn core) were reviewed by one reviewer who had only the specification and the changed plan (E1 onwards). Each case is listed with its severity, the fix or the reason for none, the bench or test that covers it, and its result at this step with the run that made it. "sign-off run" means ``signoff run signoff/newpeak.toml`` (and ``signoff/np_csa.toml`` for the drawn core) as ``.ci/run`` ran it on a clean clone on 2026-12-22; its channel figures simulate the drawn CSA core extracted from its layout, with np_bias, np_ota and np_shaper as schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Shaper noise far over its share: with Cd = 10 pF the shaper gives 130 to 160 e.
      - high
      - Cd 20 pF, Sallen-Key ground capacitors 30 pF, divider resistors of a few kohm, and most of the gain in the first section (K = 3.0 and 1.68), so the second section's noise counts less. Cd stays at 20 pF because the CSA's output stage must drive it within the power budget.
-     - ``enc`` prints the split by block at every corner. Open: at tt the first section gives 104 e, the second 83 e, the reference buffer 60 e and the differentiator 25 e (sign-off run), above the 60 e share.
+     - ``enc`` prints the split by block and by band at every corner. Open: at tt the first section gives 107 e, the second 88 e, the reference buffer 61 e and the differentiator 25 e (sign-off run), above the 60 e share; doc/failures/shaper-noise.md has four recorded attempts and the analysis.
    * - R2
      - CSA DC window: cascodes leave saturation on large pulses at the slow and hot corners.
      - high
      - The kit's input Vsg is 0.55 to 0.88 V, not 0.30 to 0.58 V, so CSAO rests at 0.77 to 1.31 V; the follower buffer of the first cut could not hold the window. The buffer became a second gain stage inside the loop, so the high-impedance node moves only by CSAO/A2.
-     - ``csa_pulse`` prints the saturation margins at rest, at 50 fC and at the strobe's return; ``linearity`` at every corner. csa_pulse margins were positive at all four corners at rest, at 50 fC and at the strobe's return in the runs of the CSA's second cut, before the Rf shield was added; csa_pulse has not been rerun since. INL is 0.16 to 0.47 % at all corners (sign-off run).
+     - ``csa_pulse`` prints the saturation margins at rest, at 50 fC and at the strobe's return; ``linearity`` at every corner. csa_pulse (schematic CSA, ``make crossings``): least margins 152, 91, 104 and 17 mV at tt, ss_cold, ss_hot and ff_hot; at the crossing ss 1.7 V -20 C with res and cap low the second stage leaves saturation by 85 mV at 50 fC (listed in ``signoff/pending``). INL is 0.10 to 0.32 % at all corners (sign-off run).
    * - R3
      - Sallen-Key 1 loads the differentiator: the peak falls 4 to 9 % below the CR-RC^4 factor.
      - medium
@@ -30,28 +30,28 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R4
      - Peaking time over 1.3 us at ss_cold; the temperature crossings of the resistor and capacitor corners span more than the row allows.
      - high
-     - 4 tau = 0.84 us leaves room for the amplifiers' delay; the crossing runs are a step of their own.
-     - ``pulse`` at every corner. Open: 1.40 us at ss_cold, 0.80 us at ss_hot (sign-off run); the crossings are not run yet.
+     - The amplifiers' gain-bandwidth tracks 1/(R C) (D1), and tau was re-centred at 176 ns (4 tau = 0.70 us) on the transistor runs.
+     - ``pulse`` at every corner: met, 0.789 us (ss_hot) to 1.233 us (ss_cold) (sign-off run). Crossings (doc/crossings.md): 1.235 us at ff 1.9 V -20 C with res and cap high, 1.071 us at ff 1.7 V 85 C, and 0.735 us at ss 1.7 V -20 C with res and cap low, below the row (listed in ``signoff/pending``).
    * - R5
      - Sallen-Key amplifier inputs below an nfet pair's range at low VREF.
      - medium
      - VREF from the bias block (1.0 to 1.2 V), nfet_01v8_lvt input pair.
-     - ``ota`` prints the gain at 0.75 V common mode and at both output ends; ``linearity``. The first cut of the OTA kept 98 and 102 dB at 0.75 V common mode at tt and ss_cold in its own bench (ota); the second cut was not rerun at that point. INL is met at every corner (sign-off run).
+     - ``ota`` prints the gain at VREF - 0.36 V: 72.7 to 81.2 dB at the four corners and the three crossings (doc/crossings.md); INL is met at every corner, 0.25 % at ss_hot (sign-off run).
    * - R6
      - Burst rows measure Cu/Cf, not the charge gain.
      - high
      - The channel bench divides by n Cu V(TEST_STEP) with Cu from a replica capacitor at the corner, measured in the same transient.
-     - ``channel`` against ``pulse`` at ss_cold and ss_hot. Met: at ss_cold the burst slope is 8.36 mV/fC against 8.37 to 8.40 from the pulse bench, at ss_hot 11.22 against 11.16 to 11.23 (sign-off run).
+     - ``channel`` against ``pulse``. Met: at ss_cold the burst slope is 8.58 mV/fC against 8.63 to 8.67 from the pulse bench, at ss_hot 11.45 against 11.27 to 11.37 (sign-off run).
    * - R7
      - Fold-node sink and bias noise missing from the budget.
      - high
      - Sink and load gates filtered by large res_xhigh_po and MIM capacitors; the enc bench adds the noise of every res_xhigh_po body.
-     - ``enc`` split by block; ``tests/test_enc_twins.py`` checks that every res_xhigh_po body has its noise source. The CSA's share is 153 e at tt with 125 e from the input device; the bias block's share fell from 1242 e (first cut) to 27 e (sign-off run).
+     - ``enc`` split by block; ``tests/test_enc_twins.py`` checks that every res_xhigh_po body has its noise twin and catches a removed one. The CSA's share is 161 e at tt and 207 e at ss_hot, the bias block's 16 e (sign-off run).
    * - R8
      - Injection accuracy sensitive to SEL coupling; only extraction shows it.
      - medium
      - SEL pairs routed away from IN in the drawn core.
-     - Not run: the core is not drawn yet (listed in ``signoff/pending``).
+     - ``csa_inject`` on the extracted core alone (``signoff/np_csa.toml``): met, 0.83 % at tt to 1.79 % at ss_cold; the extraction holds no capacitance from any SEL line or its complement to IN (doc/failures/csa-inject-extracted.md). ``inject`` on the channel: 0.93 to 1.82 % (sign-off run).
    * - C1
      - The 50 Mohm Rf is a distributed RC line: its substrate capacitance delays the feedback, CSAO's decay is no exponential and the pole-zero cancellation fails; its noise is larger than a lumped 4kT/R.
      - high
@@ -66,9 +66,94 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - OUT has no specified load, so the last amplifier may ring on the tester's pad and probe.
      - medium
      - OUT's load range is 0.5 pF (on-chip next stage) to 20 pF (pad and probe).
-     - ``loops`` runs the second section at both ends; ``pulse`` judges gain and peaking time at both ends; ``linearity``, ``channel`` and ``enc`` run at 20 pF. Met at every corner in loops (least 67 deg with the pad at ff_hot); gain and peaking at both ends in pulse.
+     - ``loops`` runs the second section at both ends; ``pulse`` judges gain and peaking time at both ends; ``linearity``, ``channel`` and ``enc`` run at 20 pF. Met at every corner in loops (least 78.6 deg, second section with the pad at ff_hot) and in pulse (sign-off run).
    * - C4
      - No analog configuration, so CI would never check the drawn CSA.
      - medium
-     - A configuration of kind analog for the drawn core (DRC, LVS, extracted enc, gain, inject and csa_stability at all four corners) comes with the drawn core.
-     - Not built yet (listed in ``signoff/pending``).
+     - ``signoff/np_csa.toml`` of kind analog judges the drawn core: DRC in the kit's KLayout deck and Magic's rules, LVS, capacitance extraction and csa_inject at the four corners; the channel's rows in ``signoff/newpeak.toml`` simulate the same extracted core.
+     - np_csa: SIGNOFF PASS (DRC zero in both decks, LVS match, csa_inject met, the planted layout fault caught by LVS) (sign-off run).
+   * - D1
+     - Shaper amplifiers too slow: 255 ns of added delay at every corner, 84 ns more at ss_cold; peaking 1.40 us at ss_cold.
+     - high
+     - Tracking reference in np_bias (weak-inversion lvt beta multiplier on res_high_po, current about T/R) for the amplifiers' weak-inversion pairs with MIM Miller capacitors, so their gain-bandwidth follows 1/(R C); VBN takes two thirds of its unit from it and a third from the CSA's reference (x0.807 at ss_cold against the passives' x0.808); tau re-centred at 176 ns.
+     - ``pulse``: peaking met at every corner, 0.789 (ss_hot) to 1.233 us (ss_cold) (sign-off run); the passives alone give 0.570 to 0.916 us (``make shaper-ideal``, doc/failures/shaper-amplifier-bandwidth.md).
+   * - D2
+     - Gain window: Cf's own spread leaves +-1.3 %; the amplifiers add -2 % at ss_cold.
+     - high
+     - Amplifier delay now a fixed share of the pulse (D1), first-section gain 3.07 for a typical 9.85 mV/fC; Cf and the units sized so that their drawn plate edges bring them to 100 fF and 25 fF.
+     - ``pulse``: met, 9.85 to 9.91 at tt, 8.63 at ss_cold, 11.37 at ss_hot; ``channel`` 8.58 to 11.45 (sign-off run). The margins are 1.5 % and 0.4 % (burst at ss_hot).
+   * - D3
+     - Reference buffer: VREFB dips 17 to 26 mV after 10 fC and rings; 39 deg at ss_cold.
+     - high
+     - np_ota's output source three times wider (17 uA, about 0.4 mS against the 4.6 kohm of returns).
+     - ``loops``: least margin 78.6 deg (ff_hot), the buffer 105 to 111 deg (sign-off run). VREFB after 10 fC: 2.89, 3.27, 3.00 and 3.02 mV at tt, ss_cold, ss_hot and ff_hot, a 20 ns spike with no ringing (local copy of the pulse bench, schematic); the plan's 3 mV stays open in ``signoff/pending``.
+   * - D4
+     - ENC: the shaper gives 146 e at tt against its 60 e share.
+     - high
+     - Shaper capacitors, dividers and the class AB sink tried (four recorded attempts); the CSA got a reference of its own (B3). The enc bench prints its split by band.
+     - ``enc``: open, 259.7 e at tt, 241.6 at ss_cold, 293.4 at ss_hot, 289.8 at ff_hot on the extracted CSA (sign-off run); analysis in doc/failures/shaper-noise.md and ``signoff/pending``.
+   * - D5
+     - .nodeset makes the false operating point of mismatch sample 3.
+     - high
+     - Every .nodeset removed. Rpz moved to res_high_po, whose model has no second DC solution (doc/failures/shaper-rpz-false-op.md). ``powerup`` ramps the supply from 0 V in 1 us and 1 ms, and two rows of the project hold OUT and CSAO at rest.
+     - ``powerup``: met at every corner and crossing (OUT 1.04 to 1.13 V, CSAO 0.75 to 1.30 V); gain_mismatch and inject_mismatch give a value on all 16 samples and are met (sign-off run).
+   * - D6
+     - Phase margin reads only the first 0 dB crossing; no gain margin.
+     - medium
+     - ``bench/measure.py`` judges every fall of abs(T) through 1 and every critical crossing; loops and csa_loop print gain margin. The CSA loop's margins are read as the angle to -1 at each crossing, since the replica of the drawn feedback network sets T's phase where abs(T) is large (doc/failures/csa-loop-replica-phase.md).
+     - ``tests/test_measure.py`` (a loop that crosses twice, both orders, a replica error) and ``tests/test_post.py``: pass. Least gain margin 4.2 dB (loops, ss_cold) and 12.4 dB (csa_loop, ss_cold, 1 pF) (sign-off run).
+   * - D7
+     - Benches with ideal stand-ins or no next stage; no wire loads on np_bias and np_ota.
+     - medium
+     - ``ota`` and ``startup`` run on np_bias with the shaper's kit R and C and their real loads, loops opened by double injection; estimated wire loads on np_bias and np_ota. The CSA is drawn, so its extraction replaces its estimates.
+     - ``startup``: met, 7.89 to 12.54 uA for both references from both ramps (sign-off run); ``ota`` at the seven corners and crossings in doc/crossings.md.
+   * - D8
+     - ngspice drops res_xhigh_po's temperature coefficient.
+     - medium
+     - Written in the README (Limits of the simulation) with a hand analysis, and listed in ``signoff/pending``.
+     - An operating-point run of one 2.5 Mohm segment against a plain resistor with the kit's coefficients: 2.5002 Mohm at -20, 27 and 85 C against 2.79, 2.49 and 2.15 Mohm. The analysis finds no row's figure that moves; Rpz on res_high_po would leave a pole-zero tail of 2.3 to 3.5 % of the peak on silicon.
+   * - D9
+     - Tests that cannot fail; figures without a known answer; worsts picked inside decks.
+     - medium
+     - A twin removed must be caught; known-answer tests for enc, inject, channel, the peak factor, power, loops, csa_loop and csa_inject; every worst moved into ``bench/post.py`` and tested in both orders.
+     - ``make test``: 105 passed.
+   * - D10
+     - Stale or unnamed figures.
+     - low
+     - Each failure note names its bench and says which figures were rerun; the README's and this table's figures come from the sign-off run named above.
+     - Read note by note; figures from earlier netlists are marked so in their notes.
+   * - D11
+     - Small netlist and grouping slips (XRSN as bench, xrout, unexplained loads, unused ports).
+     - low
+     - XRSN counts as the buffer's; the xrout entry is gone and a test checks that every group prefix names an instance; the shaper's wire loads have their reasons; np_csa's estimated loads are gone with the drawing; np_channel says why VBPC and VBNC are not used by np_csa.
+     - ``tests/test_post.py``: pass.
+   * - D12
+     - ``make channel`` ends in a make error.
+     - low
+     - The README says that it exits non-zero while a row it runs is missed.
+     - README, Results and Set-up.
+   * - B1
+     - Gain centring: Cf alone puts the typical gain in 9.73 to 9.96 mV/fC.
+     - high
+     - Typical gain aimed at 9.85 mV/fC; active parts and extraction within +-1.1 %.
+     - ``pulse`` at tt: 9.85 to 9.91 mV/fC on the extracted CSA (sign-off run).
+   * - B2
+     - A 26 MHz first section cannot be powered.
+     - high
+     - Gain-bandwidth that tracks 1/(R C) instead (D1).
+     - See D1; power 1.270 mW at tt (sign-off run).
+   * - B3
+     - One bias cannot serve the CSA and the tracking amplifiers.
+     - high
+     - The CSA's own reference, I = Vgs/Rc of an lvt nfet on res_high_po: 0.88, 1.10 and 1.10 of tt at ss_cold, ss_hot and ff_hot (doc/failures/bias-csa-reference.md).
+     - ``enc``: the CSA's share is 134 e at ss_cold (189 e before) but 207 e at ss_hot (sign-off run); a law that rises more with heat is the next step (open with enc).
+   * - B4
+     - SK2's inputs leave their range at 50 fC at ss_hot.
+     - medium
+     - np_ota's range to VREF - 0.36 V; linearity at ss_hot.
+     - ``ota``: 72.7 to 81.2 dB at VREF - 0.36 V at every corner and crossing (doc/crossings.md); INL 0.25 % at ss_hot (sign-off run).
+   * - B5
+     - The pad pole does not track: 53 deg at ss_hot.
+     - medium
+     - The stronger output stage of D3 keeps the pad pole out.
+     - ``loops`` with the 20 pF pad: 78.6 deg or more at every corner (sign-off run); ``ota`` pad margin in doc/crossings.md.
