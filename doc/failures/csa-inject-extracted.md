@@ -39,3 +39,5 @@ signoff/newpeak.toml pulse --corner tt --samples 0` gives 9.20 to 9.24 mV/fC
 on the extracted core (the pending list gives 9.62 for the schematic). With Cf at w = l = 6.75 um as
 well (4.81 fF of edge capacitance on 95.2 fF of model), the same run gives
 9.61 to 9.65 mV/fC and csa_inject at tt 0.93 %.
+
+Fix kept: netlist/np_csa.spice now draws Cf at w = l = 6.75 um and each unit at w = l = 3.26 um, with the reason beside each device. On the present netlists (the shaper's tracking amplifiers and the CSA's own reference) the sign-off run gives csa_inject 0.83 % at tt, 1.79 % at ss_cold, 1.21 % at ss_hot and 1.37 % at ff_hot, and the channel's inject row 0.93 to 1.82 % (extracted core).
