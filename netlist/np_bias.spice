@@ -92,9 +92,9 @@ xvd VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 cwvbp VBP VSS 20f $ runs to the CSA
 cwvbn VBN VSS 20f $ runs to the shaper
 cwvref VREF VSS 20f $ runs to the shaper
-cwcg cg VSS 5f
-cwcp cp VSS 5f
-cwta ta VSS 5f
-cwtp tp VSS 5f
+cwcg cg VSS 5f $ short local node
+cwcp cp VSS 5f $ short local node
+cwta ta VSS 5f $ short local node
+cwtp tp VSS 5f $ short local node
 
 .ends np_bias
