@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl test channel signoff sweep crossings shaper-ideal clean layout layout-plot
+.PHONY: all setup rtl test channel signoff sweep crossings shaper-ideal bias-dead-start clean layout layout-plot
 
 all: rtl
 
@@ -79,6 +79,19 @@ shaper-ideal:
 	  echo "shaper-ideal $$corner (kit R and C: $$lib, $$temp C)"; \
 	  ngspice -b $$deck > build/shaper_ideal/$$corner.log 2>&1 || exit 1; \
 	  grep -E '^ideal_' build/shaper_ideal/$$corner.log || exit 1; \
+	done
+
+# np_bias's tracking core forced off with the CSA reference running: the
+# start-up must bring it up (tests/cases/bias_dead_core.spice; outside CI)
+bias-dead-start:
+	mkdir -p build/bias_dead_start
+	@for corner in tt ss ff; do \
+	  deck=build/bias_dead_start/$$corner.spice; \
+	  printf '* np_bias dead core, %s\n.lib %s %s\n.include tests/cases/bias_dead_core.spice\n' \
+	    $$corner $(KIT_LIB) $$corner > $$deck; \
+	  echo "bias-dead-start $$corner"; \
+	  ngspice -b $$deck > build/bias_dead_start/$$corner.log 2>&1 || { tail -5 build/bias_dead_start/$$corner.log; exit 1; }; \
+	  grep -E '^dead_start_' build/bias_dead_start/$$corner.log || exit 1; \
 	done
 
 clean:

@@ -157,3 +157,28 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - The stronger output stage of D3 keeps the pad pole out.
      - ``loops`` with the 20 pF pad: 78.6 deg or more at every corner (sign-off run); ``ota`` pad margin in doc/crossings.md.
+   * - E1
+     - ENC misses its row at tt and the hot corners (259.7 e at tt, 293.4 e at ss_hot): series noise grows as the square root of T over the peaking time, 23 % from ss_cold to ss_hot, and the peaking window leaves no room to lengthen tau.
+     - high
+     - None within this architecture and the power row; an ENC budget by term at ss_hot, then current moved from the amplifiers to the input device or less capacitance on IN.
+     - ``enc`` at the four corners on the extracted CSA: open (sign-off run), listed in ``signoff/pending``.
+   * - E2
+     - The start-up pull-ups (pfet_01v8, W = 0.42, L = 20) stop ngspice under the kit's binned ss section (Pclm not positive) at -20, 27 and 85 C.
+     - high
+     - L = 16 for both (the sign-off's continuous models accepted L = 20 as well).
+     - ``startup`` at the four corners: met, 7.89 to 12.54 uA; the reviewer's model-check decks pass with L = 16 under the binned ss section (doc/failures/bias-tracking-reference.md).
+   * - E3
+     - The tracking core's start-up senses VBN, which the CSA reference feeds by a third: with the core forced off at tt, VBN held 0.71 V, the kick stayed off and the core stayed dead for 500 us (VREF 0.11 V).
+     - medium
+     - The start-up senses a 0.5 uA copy of the core's own current.
+     - ``make bias-dead-start`` (tests/cases/bias_dead_core.spice): from the forced state the core starts within 20 ns at tt, ss and ff; the same deck on the former netlist reports the core dead and exits non-zero.
+   * - E4
+     - Rpz (res_high_po) and Rf (res_xhigh_po) have temperature coefficients about 3e-3 /K apart, which ngspice hides by holding Rf at 25 C: at 85 C Rf Cf is 4.31 us against Rpz Cd 5.14 us, a tail of about -3.7 % of the peak (hand), -2.05 % at 3 us in an ideal-block run; +1.7 % at -20 C. The netlist's comment claimed under 1 %.
+     - medium
+     - Rpz stays on res_high_po, whose model has no second DC solution; the comment now gives the silicon figure, and the README's limits carry the hand analysis. No binding row moves; the undershoot stretch row does.
+     - README, Limits of the simulation; ``signoff/pending`` (res_xhigh_po_tempco). Open.
+   * - E5
+     - The drawn unit is 23.26 fF by the kit's equation plus 1.30 fF of plate edge, -1.8 % of 25 fF at tt, and its fixed edge weighs differently at the cap corners.
+     - low
+     - None: the benches compare each code with n Cu V(TEST_STEP), Cu from a replica at the corner, and the wiring adds 0.3 to 0.6 fF a unit in the extraction.
+     - ``csa_inject`` on the extracted core: 0.83 % at tt to 1.79 % at ss_cold; ``inject`` 0.93 to 1.82 % (sign-off run).

@@ -8,9 +8,9 @@
 * gain-bandwidth follows the shaper's R*C. VBN takes two thirds of its unit
 * from the tracking reference and a third from the CSA's, which makes up the
 * pairs' loss of gm/Id at ss_cold.
-* Supply current at tt, 1.8 V (31 uA in all): CSA reference 2 x 2.5 uA,
+* Supply current at tt, 1.8 V (32 uA in all): CSA reference 2 x 2.5 uA,
 * VBP 5 uA, VBPC 0.5 uA, tracking reference 2 x 2.5 uA, VBN 6.7 + 3.3 uA,
-* VBNC 0.5 uA, VREF 2.5 uA.
+* VBNC 0.5 uA, VREF 2.5 uA, start-up sense 0.5 uA.
 
 .subckt np_bias VDD VSS VBP VBPC VBN VBNC VREF
 
@@ -41,8 +41,8 @@ xcnc VBPC VBPC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd
 + $ long diode puts VBPC a Vsg plus about 0.3 V below VDD
 
 * CSA reference start-up
-xcs1 csu VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ weak pull-up, about 0.1 uA
+xcs1 csu VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ weak pull-up, about 0.1 uA; L=20 fails the binned ss model's parameter check
 xcs2 csu cg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + $ outruns xcs1 once cg is up
 xcs3 cp csu cg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -75,10 +75,17 @@ xtn4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd
 + $ weak diode, a Vgs plus about 0.2 V
 
 * tracking reference start-up
-xts1 tsu VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ weak pull-up, about 0.1 uA
-xts2 tsu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ $ outruns xts1 once VBN is up
+* The start-up senses a copy of the tracking core's own current: VBN also
+* carries the CSA reference's third, which held the kick off with the core
+* dead.
+xts1 tsu VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ weak pull-up, about 0.1 uA; L=20 fails the binned ss model's parameter check
+xtp6 tsn tp VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
++ $ a fifth of the tp diode, 0.5 uA, only while the core runs
+xtn6 tsn tsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ sense diode, about 0.7 V at 0.5 uA
+xts2 tsu tsn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ outruns xts1 once the core's copy flows
 xts3 tp tsu ta VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ kick from tp into ta, off once running
 

@@ -31,8 +31,10 @@ XCD CSAO X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11      ; 20 pF, keeps Rd's no
 * Rpz is res_high_po: the kit's res_xhigh_po body loses resistance at a
 * hundred volts or so, and short bodies here gave the channel a second DC
 * solution with PZ1 at 76 V. Rpz*Cd = Rf*Cf at tt; the two resistor types
-* share the res corner, and their temperature coefficients differ by about
-* 2e-3/K, which leaves a tail of well under 1 % of the peak at 85 C.
+* share the res corner, but their temperature coefficients differ by about
+* 3e-3/K. In simulation the tail stays under 1 % of the peak, since ngspice
+* holds Rf at 25 C; on silicon it is about 2 to 4 % of the peak at -20 and
+* 85 C (README, Limits of the simulation).
 XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=191.3 ; 62.5 kohm
 XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_high_po w=1 l=191.3  ; 62.5 kohm
 XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_high_po w=1 l=191.3  ; 62.5 kohm
