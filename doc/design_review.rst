@@ -141,7 +141,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A 26 MHz first section cannot be powered.
      - high
      - Gain-bandwidth that tracks 1/(R C) instead (D1).
-     - See D1; power 1.270 mW at tt (sign-off run).
+     - See D1; power 1.272 mW at tt (sign-off run).
    * - B3
      - One bias cannot serve the CSA and the tracking amplifiers.
      - high

@@ -38,14 +38,14 @@ Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np
 | peaking | 0.75 to 1.3 us | 1.00 | 1.233 (ss_cold), 0.789 (ss_hot) | extracted CSA | met |
 | inl | at most 1 % of full scale | 0.19 | 0.32 (ss_cold) | extracted CSA | met |
 | inject | at most 5 % | 0.93 | 1.82 (ss_cold) | extracted CSA | met |
-| power | at most 1.3 mW (tt) | 1.270 | | extracted CSA | met |
+| power | at most 1.3 mW (tt) | 1.272 | | extracted CSA | met |
 | function_tt | 8.5 to 11.5 mV/fC (tt) | 9.88 | | extracted CSA | met |
 | function | 8.5 to 11.5 mV/fC | 9.88 | 8.58 (ss_cold), 11.45 (ss_hot) | extracted CSA | met |
 | csa_stability | at least 60 deg | 75.7 (1 pF), 82.9 (10 pF) | 70.5 (ss_hot, 1 pF) | extracted CSA | met |
 | shaper_stability | at least 60 deg | 85.8 | 78.6 (ff_hot) | extracted CSA | met |
 | startup | 5 to 20 uA | 9.86 to 10.18 | 7.89 (ss_cold), 12.54 (ff_hot) | schematic (np_bias alone) | met |
-| gain_mismatch | 8.5 to 11.5 mV/fC, 16 samples | 9.69 to 10.15 | 9.69 (sample 4) | extracted CSA | met |
-| inject_mismatch | at most 5 %, 16 samples | 0.63 to 1.59 | 1.59 (sample 4) | extracted CSA | met |
+| gain_mismatch | 8.5 to 11.5 mV/fC, 16 samples | 9.62 to 10.14 | 9.62 (sample 7) | extracted CSA | met |
+| inject_mismatch | at most 5 %, 16 samples | 0.44 to 1.14 | 1.14 (sample 1) | extracted CSA | met |
 | csa_inject (np_csa) | at most 5 % | 0.83 | 1.79 (ss_cold) | extracted CSA alone | met |
 | powerup_out, powerup_csao (the project's rows) | OUT 0.6 to 1.5 V, CSAO 0.5 to 1.5 V | 1.09, 1.02 | CSAO 0.767 (ss_cold), 1.298 (ff_hot) | extracted CSA | met |
 | enc_stretch | at most 180 e (tt) | 259.7 | | extracted CSA | stretch, missed |
@@ -91,6 +91,7 @@ make test         # the unit tests of the project's own measurement and model co
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges; writes doc/crossings.md |
 | `make shaper-ideal` | the shaper's passive network with ideal amplifiers at the four corners (tests/cases/shaper_ideal.spice) |
 | `make layout-plot` | doc/np_csa_layout.png from the drawn core |
+| `make bias-dead-start` | np_bias's tracking core forced off with the CSA reference running, at the kit's tt, ss and ff sections: the start-up must bring it up |
 
 ## Benches
 

@@ -1,7 +1,7 @@
 # Corner crossings
 
 This file is written by `bench/crossings.py` (`make crossings`); do not edit it.
-It was written on 2026-12-22 23:37 UTC. Every bench but csa_pulse simulates the CSA as
+It was written on 2026-12-23 00:09 UTC. Every bench but csa_pulse simulates the CSA as
 extracted from its layout (`make layout`) with the other blocks as schematic
 netlists with estimated wire loads; csa_pulse probes devices by their
 schematic names and runs on the schematic netlists (--schematic).
@@ -20,15 +20,15 @@ configuration with the three crossings added as corners.
 
 | corner | figure | value | unit | limit | status | command |
 |---|---|---|---|---|---|---|
-| ss_cold_rc_low | startup | 10.818 | uA | 5 to 20 | met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/startup.ss_cold_rc_low` |
+| ss_cold_rc_low | startup | 10.819 | uA | 5 to 20 | met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/startup.ss_cold_rc_low` |
 | ss_cold_rc_low | vref_v | 1.195 |  | 1 to 1.2 | met (plan) | `signoff sim build/crossings/crossings.toml startup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/startup.ss_cold_rc_low` |
 | ff_hot_1v7 | startup | 8.7034 | uA | 5 to 20 | met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ff_hot_1v7 --samples 0 -j 1 --out build/crossings/startup.ff_hot_1v7` |
 | ff_hot_1v7 | vref_v | 1.018 |  | 1 to 1.2 | met (plan) | `signoff sim build/crossings/crossings.toml startup --corner ff_hot_1v7 --samples 0 -j 1 --out build/crossings/startup.ff_hot_1v7` |
-| ff_cold_rc_high | startup | 8.272 | uA | 5 to 20 | met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ff_cold_rc_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_rc_high` |
+| ff_cold_rc_high | startup | 8.2718 | uA | 5 to 20 | met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ff_cold_rc_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_rc_high` |
 | ff_cold_rc_high | vref_v | 1.149 |  | 1 to 1.2 | met (plan) | `signoff sim build/crossings/crossings.toml startup --corner ff_cold_rc_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_rc_high` |
 | tt | startup | 9.8626 | uA | 5 to 20 | met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner tt --samples 0 -j 1 --out build/crossings/startup.tt` |
 | tt | vref_v | 1.11 |  | 1 to 1.2 | met (plan) | `signoff sim build/crossings/crossings.toml startup --corner tt --samples 0 -j 1 --out build/crossings/startup.tt` |
-| ss_cold | startup | 7.8922 | uA | 5 to 20 | met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_cold --samples 0 -j 1 --out build/crossings/startup.ss_cold` |
+| ss_cold | startup | 7.8918 | uA | 5 to 20 | met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_cold --samples 0 -j 1 --out build/crossings/startup.ss_cold` |
 | ss_cold | vref_v | 1.173 |  | 1 to 1.2 | met (plan) | `signoff sim build/crossings/crossings.toml startup --corner ss_cold --samples 0 -j 1 --out build/crossings/startup.ss_cold` |
 | ss_hot | startup | 11.357 | uA | 5 to 20 | met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_hot --samples 0 -j 1 --out build/crossings/startup.ss_hot` |
 | ss_hot | vref_v | 1.064 |  | 1 to 1.2 | met (plan) | `signoff sim build/crossings/crossings.toml startup --corner ss_hot --samples 0 -j 1 --out build/crossings/startup.ss_hot` |
@@ -172,7 +172,7 @@ configuration with the three crossings added as corners.
 | ss_hot | undershoot_stretch | 10.273 | % of peak | at most 3 | missed on the schematic (stretch) | `signoff sim build/crossings/crossings.toml pulse --corner ss_hot --samples 0 -j 1 --out build/crossings/pulse.ss_hot` |
 | ss_hot | peak_factor | 0.1914 |  |  | no target | `signoff sim build/crossings/crossings.toml pulse --corner ss_hot --samples 0 -j 1 --out build/crossings/pulse.ss_hot` |
 | ff_hot | gain | 11.359 | mV/fC | 8.5 to 11.5 | met on the schematic | `signoff sim build/crossings/crossings.toml pulse --corner ff_hot --samples 0 -j 1 --out build/crossings/pulse.ff_hot` |
-| ff_hot | peaking | 0.79976 | us | 0.75 to 1.3 | met on the schematic | `signoff sim build/crossings/crossings.toml pulse --corner ff_hot --samples 0 -j 1 --out build/crossings/pulse.ff_hot` |
+| ff_hot | peaking | 0.79975 | us | 0.75 to 1.3 | met on the schematic | `signoff sim build/crossings/crossings.toml pulse --corner ff_hot --samples 0 -j 1 --out build/crossings/pulse.ff_hot` |
 | ff_hot | undershoot_stretch | 9.4394 | % of peak | at most 3 | missed on the schematic (stretch) | `signoff sim build/crossings/crossings.toml pulse --corner ff_hot --samples 0 -j 1 --out build/crossings/pulse.ff_hot` |
 | ff_hot | peak_factor | 0.1919 |  |  | no target | `signoff sim build/crossings/crossings.toml pulse --corner ff_hot --samples 0 -j 1 --out build/crossings/pulse.ff_hot` |
 
@@ -183,26 +183,26 @@ configuration with the three crossings added as corners.
 | ss_cold_rc_low | powerup_out | 1.1161 | V | 0.6 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/powerup.ss_cold_rc_low` |
 | ss_cold_rc_low | powerup_csao | 0.75468 | V | 0.5 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/powerup.ss_cold_rc_low` |
 | ss_cold_rc_low | settle_fast_ms | 4.717 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/powerup.ss_cold_rc_low` |
-| ss_cold_rc_low | settle_slow_ms | 4.33 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/powerup.ss_cold_rc_low` |
+| ss_cold_rc_low | settle_slow_ms | 4.331 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/powerup.ss_cold_rc_low` |
 | ff_hot_1v7 | powerup_out | 1.0368 | V | 0.6 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ff_hot_1v7 --samples 0 -j 1 --out build/crossings/powerup.ff_hot_1v7` |
 | ff_hot_1v7 | powerup_csao | 1.1136 | V | 0.5 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ff_hot_1v7 --samples 0 -j 1 --out build/crossings/powerup.ff_hot_1v7` |
 | ff_hot_1v7 | settle_fast_ms | 6.25 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ff_hot_1v7 --samples 0 -j 1 --out build/crossings/powerup.ff_hot_1v7` |
 | ff_hot_1v7 | settle_slow_ms | 5.63 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ff_hot_1v7 --samples 0 -j 1 --out build/crossings/powerup.ff_hot_1v7` |
 | ff_cold_rc_high | powerup_out | 1.1317 | V | 0.6 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ff_cold_rc_high --samples 0 -j 1 --out build/crossings/powerup.ff_cold_rc_high` |
 | ff_cold_rc_high | powerup_csao | 1.0491 | V | 0.5 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ff_cold_rc_high --samples 0 -j 1 --out build/crossings/powerup.ff_cold_rc_high` |
-| ff_cold_rc_high | settle_fast_ms | 6.404 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ff_cold_rc_high --samples 0 -j 1 --out build/crossings/powerup.ff_cold_rc_high` |
-| ff_cold_rc_high | settle_slow_ms | 5.778 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ff_cold_rc_high --samples 0 -j 1 --out build/crossings/powerup.ff_cold_rc_high` |
+| ff_cold_rc_high | settle_fast_ms | 6.403 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ff_cold_rc_high --samples 0 -j 1 --out build/crossings/powerup.ff_cold_rc_high` |
+| ff_cold_rc_high | settle_slow_ms | 5.777 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ff_cold_rc_high --samples 0 -j 1 --out build/crossings/powerup.ff_cold_rc_high` |
 | tt | powerup_out | 1.0938 | V | 0.6 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner tt --samples 0 -j 1 --out build/crossings/powerup.tt` |
 | tt | powerup_csao | 1.0178 | V | 0.5 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner tt --samples 0 -j 1 --out build/crossings/powerup.tt` |
-| tt | settle_fast_ms | 5.941 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner tt --samples 0 -j 1 --out build/crossings/powerup.tt` |
-| tt | settle_slow_ms | 5.369 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner tt --samples 0 -j 1 --out build/crossings/powerup.tt` |
+| tt | settle_fast_ms | 5.94 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner tt --samples 0 -j 1 --out build/crossings/powerup.tt` |
+| tt | settle_slow_ms | 5.368 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner tt --samples 0 -j 1 --out build/crossings/powerup.tt` |
 | ss_cold | powerup_out | 1.101 | V | 0.6 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ss_cold --samples 0 -j 1 --out build/crossings/powerup.ss_cold` |
 | ss_cold | powerup_csao | 0.76676 | V | 0.5 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ss_cold --samples 0 -j 1 --out build/crossings/powerup.ss_cold` |
 | ss_cold | settle_fast_ms | 6.586 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ss_cold --samples 0 -j 1 --out build/crossings/powerup.ss_cold` |
 | ss_cold | settle_slow_ms | 6.008 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ss_cold --samples 0 -j 1 --out build/crossings/powerup.ss_cold` |
 | ss_hot | powerup_out | 1.0556 | V | 0.6 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ss_hot --samples 0 -j 1 --out build/crossings/powerup.ss_hot` |
 | ss_hot | powerup_csao | 1.0135 | V | 0.5 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ss_hot --samples 0 -j 1 --out build/crossings/powerup.ss_hot` |
-| ss_hot | settle_fast_ms | 5.214 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ss_hot --samples 0 -j 1 --out build/crossings/powerup.ss_hot` |
+| ss_hot | settle_fast_ms | 5.215 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ss_hot --samples 0 -j 1 --out build/crossings/powerup.ss_hot` |
 | ss_hot | settle_slow_ms | 4.709 |  |  | no target | `signoff sim build/crossings/crossings.toml powerup --corner ss_hot --samples 0 -j 1 --out build/crossings/powerup.ss_hot` |
 | ff_hot | powerup_out | 1.086 | V | 0.6 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ff_hot --samples 0 -j 1 --out build/crossings/powerup.ff_hot` |
 | ff_hot | powerup_csao | 1.2978 | V | 0.5 to 1.5 | met on the schematic | `signoff sim build/crossings/crossings.toml powerup --corner ff_hot --samples 0 -j 1 --out build/crossings/powerup.ff_hot` |
