@@ -401,7 +401,7 @@ def csa_loop(folder):
     decibels, critical = measure.gain_margin(frequency, gain, wrap_first=True)
     emit("gm_db", decibels)
     emit("gm_mhz", critical / 1e6)
-    emit("a0", float(np.abs(output[0] / node_in[0])))
+    emit("a0", float(abs(open_loop)))
 
 
 CSA_PULSE_DEVICES = ("cascode", "sink", "input", "mirror", "hzsink", "stage2", "pullup")
