@@ -96,3 +96,15 @@ bias-dead-start:
 
 clean:
 	rm -rf build
+
+# ---- Datasheet ----
+
+.PHONY: datasheet
+
+# plots and tables of doc/datasheet.md from one sign-off run: RUN is its newpeak
+# folder (np_csa's is read beside it, or from CSA_RUN) and LABEL names the run
+RUN ?= build/signoff/newpeak
+LABEL ?=
+
+datasheet: setup
+	$(PYTHON) doc/datasheet.py "$(RUN)" --label "$(LABEL)" $(if $(CSA_RUN),--csa-run "$(CSA_RUN)")

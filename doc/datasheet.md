@@ -1,0 +1,168 @@
+# Newpeak charge readout channel
+
+Newpeak is one low-noise readout channel for a SKY130 radiation-detector ASIC. A charge-sensitive amplifier (np_csa) integrates the detector's charge on a 100 fF feedback capacitor, and a CR-(RC)^4 semi-Gaussian shaper (np_shaper, on three np_ota amplifiers) turns each step into a pulse of about 1 us peaking time whose height is the charge, at 10 mV/fC. A bias generator (np_bias) feeds every amplifier. An array of 15 unit capacitors inside np_csa injects a known charge on command, and a small sequencer (np_seq) fires it in a four-code burst, so that a production tester can read each die's gain as the slope of a four-point line. The analog blocks are SPICE netlists on the sky130A kit and the sequencer is SystemVerilog. The CSA core is drawn (doc/np_csa_layout.png).
+
+```
+ detector                 np_csa                           np_shaper
+ 10 pF || 1 nA    IN  +--------------------------+ CSAO +----------------------------+ OUT
+ current pulse ---+---| pfet input, folded       |------| Cd || Rpz -> SK1 -> SK2    |---->
+                  |   | cascode, 2nd stage       |      | (pole-zero)  K=3.07 K=1.68 |
+                  |   | Cf 100 fF || Rf 50 Mohm  |      +----------------------------+
+ TEST_STEP -------+---| 15 x 25 fF units + TGs   |               ^ VREF, VBN
+                      +--------------------------+
+ np_bias: CSA reference (Vgs/R) -> VBP VBPC; tracking reference (T/R) -> VBN VREF; start-up
+ np_seq (SystemVerilog): clk 2 MHz, rst_n, test_en -> SEL[3:0], one strobe per code
+```
+
+Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so OUT falls from its baseline by 10 mV/fC at the peak.
+
+## Pins and ports
+
+The IP's top is the subcircuit np_channel (netlist/np_channel.spice).
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.7 to 1.9 V | supply of every analog block |
+| VSS | supply | 0 V | ground and substrate |
+| IN | input | rests 43 to 62 mV above CSAO, 0.83 V (ss_cold) to 1.34 V (ff_hot) | detector input, DC coupled; takes positive charge and up to 1 nA of leakage current into the pin |
+| OUT | output | rests at 1.05 to 1.10 V, falls 10 mV/fC at the peak | shaped pulse; drives 0.5 pF (on-chip next stage) to 20 pF (pad and probe) |
+| TEST_STEP | input | 50 mV DC from 50 ohm or less | test level that a selected bit switches onto its units' far plates |
+| SEL0 to SEL3 | input | CMOS, 0 or VDD | injection bits of 1, 2, 4 and 8 units of 25 fF; a rising edge injects n Cu V(TEST_STEP) into IN, a falling edge the same charge of the opposite sign |
+
+The sequencer np_seq (rtl/np_seq.sv) is synchronous logic on one clock.
+
+| port | direction | level | function |
+|---|---|---|---|
+| clk | input | 2 MHz | burst clock; every output changes on its rising edge, except at reset |
+| rst_n | input | active low | asynchronous reset; released on the second rising clock edge after rst_n rises |
+| test_en | input | active high, asynchronous to clk | runs the burst while high; passes two synchronising flip-flops |
+| sel[3:0] | output | one-hot or 0 | drives SEL0 to SEL3 through buffers (the benches use sky130_fd_sc_hd__buf_2) |
+| busy | output | active high | high from the clock edge after the synchronised test_en rises until the edge after it falls |
+
+While test_en is high the sequencer repeats a burst of four slots of 32 clock cycles (16 us at 2 MHz). In slot k it holds sel[k] high for the first 16 cycles and low for the rest, so the codes 1, 2, 4 and 8 follow each other in that order. At 50 mV on TEST_STEP they inject 1.25, 2.5, 5 and 10 fC. You read the negative peak of OUT 0.8 to 1.25 us after each rising strobe and fit a line to the four peaks against the four charges. The strobe's falling edge, 8 us later, gives a positive pulse of about the same size, which you ignore. When test_en falls, every sel output is low from the third rising clock edge on.
+
+The charge of a code is n Cu V(TEST_STEP), where Cu is the unit capacitance on that die (25.0 fF at tt). A slope taken against the nominal charges is the gain times Cu over its nominal value. Cu and Cf are the same MIM layer and move together, so that slope hides Cf's process spread, which is most of the gain's. The channel bench divides by the charge of a replica unit at each corner, and so measures the true charge gain. On silicon you need the same correction, for example from a MIM capacitance monitor.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply VDD | 1.7 to 1.9 V |
+| temperature | -20 to 85 C |
+| detector | 10 pF in parallel with 1 nA of leakage (ENC, gain and every pulse row); 1 pF and 10 pF for the CSA's stability |
+| OUT load | 0.5 to 20 pF |
+| sequencer clock | 2 MHz |
+| TEST_STEP | 50 mV through 50 ohm, steady during the burst |
+| power-up | OUT and CSAO reach rest within 6.6 ms of a supply ramp of 1 us to 1 ms (powerup bench, all corners) |
+
+The results are simulated at four corners, each a combination of process, supply, temperature and the kit's resistor and capacitor corners:
+
+| corner | process | VDD | temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.7 V | -20 C | high |
+| ss_hot | ss | 1.7 V | 85 C | low |
+| ff_hot | ff | 1.9 V | 85 C | low |
+
+## Results
+
+Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 77256f6 on 2026-12-22 with an empty HOME (`signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml`). Each channel row simulates the drawn CSA core as extracted from its layout (capacitance only) with np_bias, np_ota and np_shaper as schematic netlists; the netlist column calls this "extracted CSA". The run's own values.csv writes "schematic" in its netlist column for every channel row, which does not tell this apart; the run's np_csa netlist is the extraction. The startup row simulates np_bias alone as a schematic. The csa_inject row and the DRC and LVS rows come from the np_csa run, which simulates the extracted core alone.
+
+The tt column gives the value at the typical corner (the least and the greatest where a row has several loads, detectors or mismatch samples there). The worst column is the value that the run's report gives as the row's worst, with where it was measured. A stretch row is printed and gates nothing. A row marked open is missed and is listed with its reasons and attempts in `signoff/pending`. Rows marked later run (the model's agreement and the sequencer's bench, reset test and flow) are judged by benches that this run did not hold, and their values come from a later run.
+
+<!-- generated: results -->
+Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpeak-77256f6 LABEL="ci 77256f6 2026-12-22"`; do not edit by hand.
+
+| row | limit | tt | worst (where) | netlist | status |
+|---|---|---|---|---|---|
+| enc | at most 250 e rms | 259.7 | 293.4 (ss_hot) | extracted CSA | open |
+| enc_stretch (stretch; tt only) | at most 180 e rms | 259.7 | 259.7 (tt) | extracted CSA | stretch |
+| gain | 8.5 to 11.5 mV/fC | 9.848 to 9.907 | 8.626 (ss_cold) | extracted CSA | met |
+| peaking | 0.75 to 1.3 us | 0.997 to 0.9984 | 0.7891 (ss_hot) | extracted CSA | met |
+| undershoot_stretch (stretch) | at most 3 % of peak | 8.694 | 10.27 (ss_hot) | extracted CSA | stretch |
+| inl | at most 1 % of full scale | 0.1883 | 0.316 (ss_cold) | extracted CSA | met |
+| inject | at most 5 % | 0.9263 | 1.819 (ss_cold) | extracted CSA | met |
+| power (tt only) | at most 1.3 mW | 1.272 | 1.272 (tt) | extracted CSA | met |
+| model_agreement (tt only) | at most 15 % |  |  | model | later run |
+| function_tt (tt only) | 8.5 to 11.5 mV/fC | 9.877 | 9.877 (tt) | extracted CSA | met |
+| function | 8.5 to 11.5 mV/fC | 9.877 | 11.45 (ss_hot) | extracted CSA | met |
+| csa_stability (cdet 1p, 10p) | at least 60 deg | 75.66 to 82.95 | 70.53 (ss_hot cdet=1p) | extracted CSA | met |
+| shaper_stability | at least 60 deg | 85.8 | 78.6 (ff_hot) | extracted CSA | met |
+| startup | 5 to 20 uA | 9.863 to 10.18 | 7.892 (ss_cold) | schematic np_bias alone | met |
+| gain_mismatch (16 samples) | 8.5 to 11.5 mV/fC | 9.621 to 10.14 | 9.621 (tt sample 7) | extracted CSA | met |
+| inject_mismatch (16 samples) | at most 5 % | 0.4423 to 1.136 | 1.136 (tt sample 1) | extracted CSA | met |
+| seq_bench (tt only) | at most 0 |  |  | RTL | later run |
+| seq_reset (tt only) | at most 0 |  |  | RTL | later run |
+| seq_route (tt only) | at most 0 |  |  | routed gates | later run |
+| seq_setup (tt only) | at least 0 ns |  |  | routed gates | later run |
+| seq_hold (tt only) | at least 0 ns |  |  | routed gates | later run |
+| powerup_out | 0.6 to 1.5 V | 1.094 | 1.101 (ss_cold) | extracted CSA | met |
+| powerup_csao | 0.5 to 1.5 V | 1.016 to 1.018 | 1.298 (ff_hot) | extracted CSA | met |
+| csa_inject | at most 5 % | 0.8332 | 1.785 (ss_cold) | extracted CSA (np_csa run) | met |
+| np_csa DRC | no violation | no violation |  | layout | met |
+| np_csa LVS | match | 169 devices and 13 ports match |  | layout | met |
+<!-- end generated: results -->
+
+The enc row is open at 259.7 e (tt) and 293.4 e (ss_hot) against 250 e. doc/failures/shaper-noise.md records four attempts and the analysis: the shaper's amplifiers would need about four times their current to reach their share, beyond the power row, and the CSA's share at the hot corners needs a reference whose current rises more with temperature. Both stretch rows are missed (ENC 259.7 e against 180 e, undershoot 8.3 to 10.3 % against 3 %). The drawn core measures 0.27 mm2.
+
+## Pulse shape
+
+![Pulse after 10 fC at the four corners](pulse_shape.png)
+
+OUT after a 10 fC charge at the four corners, with 20 pF at OUT, baseline removed and time counted from the charge's arrival. Extracted CSA with schematic shaper, from the pulse bench of run ci 77256f6 2026-12-22 (spec/pulse/CORNER/pulse.dat). The legend gives each corner's gain and peaking time; the undershoot after the peak is the stretch row's.
+
+## Gain from one test burst
+
+![Test burst and its four-point line](burst_gain.png)
+
+One burst of the sequencer at tt: OUT during the burst (left) and the four negative peaks against the replica charges with their fitted line (right). The slope is the function row's figure. Extracted CSA with schematic shaper, sequencer in Icarus through d_cosim, from the channel bench of run ci 77256f6 2026-12-22 (spec/channel/tt).
+
+## Noise
+
+ENC is the output noise from .noise (1 Hz to 1 GHz) divided by the peak response to one electron, with a 10 pF and 1 nA detector. The table splits it by block in quadrature; Rf and the leakage are the noise-only sources that the enc bench adds for the kit's silent resistor and the leakage's shot noise. Extracted CSA with schematic shaper, from the enc bench of run ci 77256f6 2026-12-22.
+
+<!-- generated: noise -->
+Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpeak-77256f6 LABEL="ci 77256f6 2026-12-22"`; do not edit by hand.
+
+| block (e rms) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| CSA | 161.2 | 134.2 | 206.6 | 201.7 |
+| Rf | 114.3 | 104.6 | 125.0 | 125.4 |
+| leakage | 67.3 | 75.3 | 59.2 | 59.6 |
+| differentiator | 25.3 | 25.0 | 25.6 | 25.5 |
+| Sallen-Key 1 | 106.9 | 104.8 | 111.3 | 110.1 |
+| Sallen-Key 2 | 88.1 | 91.6 | 82.0 | 83.0 |
+| reference buffer | 61.1 | 58.9 | 64.4 | 63.9 |
+| bias | 15.7 | 15.8 | 15.8 | 15.9 |
+| shaper, other | 0.0 | 0.0 | 0.0 | 0.0 |
+| bench sources | 7.3 | 6.1 | 9.0 | 9.0 |
+| **total** | **259.7** | **241.6** | **293.4** | **289.8** |
+<!-- end generated: noise -->
+
+![ENC by block at the four corners](enc_split.png)
+
+ENC by block at the four corners, from the same run and bench as the table above.
+
+![ENC against detector capacitance](enc_vs_cdet.png)
+
+ENC against detector capacitance, from the channel model, with transistor .noise points (`make model-sweeps`, which writes the plot and its CSV).
+
+![ENC against peaking time](enc_vs_peaking.png)
+
+ENC against peaking time, from the channel model, with transistor .noise points (`make model-sweeps`, which writes the plot and its CSV).
+
+## Layout
+
+![np_csa layout](np_csa_layout.png)
+
+The drawn CSA core (amplifier, Cf, Rf with its stepped shield and the injection array in common centroid), about 1.9 mm by 142 um. The plot is made by `make layout-plot` from build/gds/np_csa.gds, which `make layout` draws from layout/np_csa.py; layout/README.md describes the floor plan.
+
+## Regenerating this sheet
+
+The results and noise tables and the plots pulse_shape.png, burst_gain.png and enc_split.png are written by doc/datasheet.py from one run's folder:
+
+```
+make datasheet RUN=build/signoff/newpeak LABEL="local 2026-12-23"
+```
+
+RUN is the newpeak run folder, and the np_csa run folder is read beside it (or from CSA_RUN). The script reads spec/values.csv, report.json, netlists/np_csa.spice and the waveforms and post.log files of the pulse, channel and enc benches. It repeats post.py's steps for the pulse and the burst and stops with an error, writing nothing, when a file, column or figure is missing or when its figures differ from the run's own. The text outside the generated tables is written by hand for run ci 77256f6 2026-12-22.
