@@ -311,7 +311,7 @@ def result_row(row, values, report):
     elif item.get("status") == "pass":
         status = "met"
     elif item.get("pending"):
-        status = "open"
+        status = "open, signoff/pending"
     else:
         status = "missed"
     return [row_label(row), limit_text(row), spread(typical) if typical else "",

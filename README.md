@@ -31,6 +31,8 @@ Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so
 
 Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml` as `.ci/run` ran them on a clean clone on 2026-12-22. Every channel row simulates the drawn CSA core as extracted from its layout (capacitance only, `make layout`) with np_bias, np_ota and np_shaper as schematic netlists with estimated wire loads. newpeak's last line was SIGNOFF OPEN and np_csa's SIGNOFF PASS. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`, and `make channel` exits non-zero while any of them is missed.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pins, operating conditions and these results from the same run, with the pulse shape, the test burst's gain line and the noise split as plots.
+
 | row | limit | tt | worst (corner) | netlist | status |
 |---|---|---|---|---|---|
 | enc | at most 250 e rms | 259.7 | 293.4 (ss_hot) | extracted CSA, schematic shaper | open |

@@ -68,14 +68,14 @@ The results are simulated at four corners, each a combination of process, supply
 
 Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 77256f6 on 2026-12-22 with an empty HOME (`signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml`). Each channel row simulates the drawn CSA core as extracted from its layout (capacitance only) with np_bias, np_ota and np_shaper as schematic netlists; the netlist column calls this "extracted CSA". The run's own values.csv writes "schematic" in its netlist column for every channel row, which does not tell this apart; the run's np_csa netlist is the extraction. The startup row simulates np_bias alone as a schematic. The csa_inject row and the DRC and LVS rows come from the np_csa run, which simulates the extracted core alone.
 
-The tt column gives the value at the typical corner (the least and the greatest where a row has several loads, detectors or mismatch samples there). The worst column is the value that the run's report gives as the row's worst, with where it was measured. A stretch row is printed and gates nothing. A row marked open is missed and is listed with its reasons and attempts in `signoff/pending`. Rows marked later run (the model's agreement and the sequencer's bench, reset test and flow) are judged by benches that this run did not hold, and their values come from a later run.
+The tt column gives the value at the typical corner (the least and the greatest where a row has several loads, detectors or mismatch samples there). The worst column is the value that the run's report gives as the row's worst, with where it was measured. A stretch row is printed and gates nothing. A row marked open is missed and stands in `signoff/pending` with its reasons and attempts. Rows marked later run (the model's agreement and the sequencer's bench, reset test and flow) are judged by benches that this run did not hold, and their values come from a later run.
 
 <!-- generated: results -->
 Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpeak-77256f6 LABEL="ci 77256f6 2026-12-22"`; do not edit by hand.
 
 | row | limit | tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
-| enc | at most 250 e rms | 259.7 | 293.4 (ss_hot) | extracted CSA | open |
+| enc | at most 250 e rms | 259.7 | 293.4 (ss_hot) | extracted CSA | open, signoff/pending |
 | enc_stretch (stretch; tt only) | at most 180 e rms | 259.7 | 259.7 (tt) | extracted CSA | stretch |
 | gain | 8.5 to 11.5 mV/fC | 9.848 to 9.907 | 8.626 (ss_cold) | extracted CSA | met |
 | peaking | 0.75 to 1.3 us | 0.997 to 0.9984 | 0.7891 (ss_hot) | extracted CSA | met |
