@@ -275,7 +275,7 @@ def row_label(row):
     for key, choices in row.get("at", {}).items():
         choices = choices if isinstance(choices, list) else [choices]
         notes.append(f"{key} " + ", ".join(str(choice) for choice in choices))
-    return row["name"] + (f" ({'; '.join(notes)})" if notes else "")
+    return row["name"] + (f" ({', '.join(notes)})" if notes else "")
 
 
 def worst_where(entries, worst, name):
@@ -468,7 +468,7 @@ def build(run, csa_run, label, sheet_text):
     command = f'make datasheet RUN={run} LABEL="{label}"'
     if os.path.normpath(csa_run) != os.path.normpath(sibling_run(run)):
         command += f" CSA_RUN={csa_run}"
-    note = f"Generated from run {label} by `{command}`; do not edit by hand."
+    note = f"Generated from run {label} by `{command}`. Do not edit it by hand."
     sheet = replace_block(sheet_text, "results", f"{note}\n\n{results}")
     sheet = replace_block(sheet, "noise", f"{note}\n\n{noise_table(splits)}")
     return {PULSE_PNG: png(pulse_plot(curves, label)),

@@ -298,7 +298,7 @@ def test_result_row_marks_open_stretch_and_later_rows():
     model = {"name": "model_agreement", "figure": "model.enc_error_pct", "max": 15, "unit": "%"}
     assert datasheet.result_row(enc, values, report(figures, items))[-1] == "open, signoff/pending"
     stretched = datasheet.result_row(stretch, values, report(figures, items))
-    assert stretched[0] == "enc_stretch (stretch; tt only)" and stretched[-1] == "stretch"
+    assert stretched[0] == "enc_stretch (stretch, tt only)" and stretched[-1] == "stretch"
     assert datasheet.result_row(model, values, report(figures, items)) == [
         "model_agreement", "at most 15 %", "", "", "model", "later run"]
 

@@ -24,18 +24,18 @@ The IP's top is the subcircuit np_channel (netlist/np_channel.spice).
 |---|---|---|---|
 | VDD | supply | 1.7 to 1.9 V | supply of every analog block |
 | VSS | supply | 0 V | ground and substrate |
-| IN | input | rests 43 to 62 mV above CSAO, 0.83 V (ss_cold) to 1.34 V (ff_hot) | detector input, DC coupled; takes positive charge and up to 1 nA of leakage current into the pin |
-| OUT | output | rests at 1.05 to 1.10 V, falls 10 mV/fC at the peak | shaped pulse; drives 0.5 pF (on-chip next stage) to 20 pF (pad and probe) |
+| IN | input | rests 43 to 62 mV above CSAO, 0.83 V (ss_cold) to 1.34 V (ff_hot) | detector input, DC coupled, for positive charge and up to 1 nA of leakage current into the pin |
+| OUT | output | rests at 1.05 to 1.10 V, falls 10 mV/fC at the peak | shaped pulse into 0.5 pF (on-chip next stage) to 20 pF (pad and probe) |
 | TEST_STEP | input | 50 mV DC from 50 ohm or less | test level that a selected bit switches onto its units' far plates |
-| SEL0 to SEL3 | input | CMOS, 0 or VDD | injection bits of 1, 2, 4 and 8 units of 25 fF; a rising edge injects n Cu V(TEST_STEP) into IN, a falling edge the same charge of the opposite sign |
+| SEL0 to SEL3 | input | CMOS, 0 or VDD | injection bits of 1, 2, 4 and 8 units of 25 fF. A rising edge injects n Cu V(TEST_STEP) into IN, a falling edge the same charge of the opposite sign. |
 
 The sequencer np_seq (rtl/np_seq.sv) is synchronous logic on one clock.
 
 | port | direction | level | function |
 |---|---|---|---|
-| clk | input | 2 MHz | burst clock; every output changes on its rising edge, except at reset |
-| rst_n | input | active low | asynchronous reset; released on the second rising clock edge after rst_n rises |
-| test_en | input | active high, asynchronous to clk | runs the burst while high; passes two synchronising flip-flops |
+| clk | input | 2 MHz | burst clock, whose rising edge moves every output except at reset |
+| rst_n | input | active low | asynchronous reset, released on the second rising clock edge after rst_n rises |
+| test_en | input | active high, asynchronous to clk | runs the burst while high, through two synchronising flip-flops |
 | sel[3:0] | output | one-hot or 0 | drives SEL0 to SEL3 through buffers (the benches use sky130_fd_sc_hd__buf_2) |
 | busy | output | active high | high from the clock edge after the synchronised test_en rises until the edge after it falls |
 
@@ -49,7 +49,7 @@ The charge of a code is n Cu V(TEST_STEP), where Cu is the unit capacitance on t
 |---|---|
 | supply VDD | 1.7 to 1.9 V |
 | temperature | -20 to 85 C |
-| detector | 10 pF in parallel with 1 nA of leakage (ENC, gain and every pulse row); 1 pF and 10 pF for the CSA's stability |
+| detector | 10 pF in parallel with 1 nA of leakage (ENC, gain and every pulse row), and 1 pF as well for the CSA's stability |
 | OUT load | 0.5 to 20 pF |
 | sequencer clock | 2 MHz |
 | TEST_STEP | 50 mV through 50 ohm, steady during the burst |
@@ -66,17 +66,17 @@ The results are simulated at four corners, each a combination of process, supply
 
 ## Results
 
-Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 77256f6 on 2026-12-22 with an empty HOME (`signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml`). Each channel row simulates the drawn CSA core as extracted from its layout (capacitance only) with np_bias, np_ota and np_shaper as schematic netlists; the netlist column calls this "extracted CSA". The run's own values.csv writes "schematic" in its netlist column for every channel row, which does not tell this apart; the run's np_csa netlist is the extraction. The startup row simulates np_bias alone as a schematic. The csa_inject row and the DRC and LVS rows come from the np_csa run, which simulates the extracted core alone.
+Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 77256f6 on 2026-12-22 with an empty HOME (`signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml`). Each channel row simulates the drawn CSA core as extracted from its layout (capacitance only) with np_bias, np_ota and np_shaper as schematic netlists, which the netlist column calls "extracted CSA". The run's own values.csv writes "schematic" in its netlist column for every channel row, which does not tell this apart, but the run's np_csa netlist is the extraction. The startup row simulates np_bias alone as a schematic. The csa_inject row and the DRC and LVS rows come from the np_csa run, which simulates the extracted core alone.
 
 The tt column gives the value at the typical corner (the least and the greatest where a row has several loads, detectors or mismatch samples there). The worst column is the value that the run's report gives as the row's worst, with where it was measured. A stretch row is printed and gates nothing. A row marked open is missed and stands in `signoff/pending` with its reasons and attempts. Rows marked later run (the model's agreement and the sequencer's bench, reset test and flow) are judged by benches that this run did not hold, and their values come from a later run.
 
 <!-- generated: results -->
-Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpeak-77256f6 LABEL="ci 77256f6 2026-12-22"`; do not edit by hand.
+Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpeak-77256f6 LABEL="ci 77256f6 2026-12-22"`. Do not edit it by hand.
 
 | row | limit | tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
 | enc | at most 250 e rms | 259.7 | 293.4 (ss_hot) | extracted CSA | open, signoff/pending |
-| enc_stretch (stretch; tt only) | at most 180 e rms | 259.7 | 259.7 (tt) | extracted CSA | stretch |
+| enc_stretch (stretch, tt only) | at most 180 e rms | 259.7 | 259.7 (tt) | extracted CSA | stretch |
 | gain | 8.5 to 11.5 mV/fC | 9.848 to 9.907 | 8.626 (ss_cold) | extracted CSA | met |
 | peaking | 0.75 to 1.3 us | 0.997 to 0.9984 | 0.7891 (ss_hot) | extracted CSA | met |
 | undershoot_stretch (stretch) | at most 3 % of peak | 8.694 | 10.27 (ss_hot) | extracted CSA | stretch |
@@ -105,11 +105,17 @@ Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpe
 
 The enc row is open at 259.7 e (tt) and 293.4 e (ss_hot) against 250 e. doc/failures/shaper-noise.md records four attempts and the analysis: the shaper's amplifiers would need about four times their current to reach their share, beyond the power row, and the CSA's share at the hot corners needs a reference whose current rises more with temperature. Both stretch rows are missed (ENC 259.7 e against 180 e, undershoot 8.3 to 10.3 % against 3 %). The drawn core measures 0.27 mm2.
 
+## Limits of these figures
+
+The corners above are those of the sign-off. Each block's shortest bench was also run at the crossings of the specification's ranges (doc/crossings.md, `make crossings`, outside CI, extracted CSA except csa_pulse on the schematic). At ss, 1.7 V and -20 C with the kit's resistors and capacitors low, the peaking time is 0.735 us, below the 0.75 us limit, and the CSA's second stage leaves saturation by 85 mV after 50 fC. At ff, 1.7 V and 85 C the CSA's rise time is 55 ns against the design's 50 ns. These cases stand in `signoff/pending` as crossings.
+
+ngspice drops the temperature coefficient of the kit's res_xhigh_po body, so Rf keeps its 25 C value at -20 and 85 C in every bench. ENC already carries Rf's noise at the corner's temperature. By hand analysis (README, Limits of the simulation), silicon would add a pole-zero tail of about 2.3 % of the peak at -20 C and 3.5 % at 85 C, which only the undershoot sees. The power row excludes the sequencer's clock power, which ngspice does not simulate, and ENC is from .noise at rest, not from a transient.
+
 ## Pulse shape
 
 ![Pulse after 10 fC at the four corners](pulse_shape.png)
 
-OUT after a 10 fC charge at the four corners, with 20 pF at OUT, baseline removed and time counted from the charge's arrival. Extracted CSA with schematic shaper, from the pulse bench of run ci 77256f6 2026-12-22 (spec/pulse/CORNER/pulse.dat). The legend gives each corner's gain and peaking time; the undershoot after the peak is the stretch row's.
+OUT after a 10 fC charge at the four corners, with 20 pF at OUT, baseline removed and time counted from the charge's arrival. Extracted CSA with schematic shaper, from the pulse bench of run ci 77256f6 2026-12-22 (spec/pulse/CORNER/pulse.dat). The legend gives each corner's gain and peaking time. The overshoot above the baseline after the peak is what the undershoot stretch row measures, after 50 fC.
 
 ## Gain from one test burst
 
@@ -119,10 +125,10 @@ One burst of the sequencer at tt: OUT during the burst (left) and the four negat
 
 ## Noise
 
-ENC is the output noise from .noise (1 Hz to 1 GHz) divided by the peak response to one electron, with a 10 pF and 1 nA detector. The table splits it by block in quadrature; Rf and the leakage are the noise-only sources that the enc bench adds for the kit's silent resistor and the leakage's shot noise. Extracted CSA with schematic shaper, from the enc bench of run ci 77256f6 2026-12-22.
+ENC is the output noise from .noise (1 Hz to 1 GHz) divided by the peak response to one electron, with a 10 pF and 1 nA detector. The table splits it by block in quadrature. Rf and the leakage are the noise-only sources that the enc bench adds for the kit's silent resistor and the leakage's shot noise. Extracted CSA with schematic shaper, from the enc bench of run ci 77256f6 2026-12-22.
 
 <!-- generated: noise -->
-Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpeak-77256f6 LABEL="ci 77256f6 2026-12-22"`; do not edit by hand.
+Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpeak-77256f6 LABEL="ci 77256f6 2026-12-22"`. Do not edit it by hand.
 
 | block (e rms) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -155,7 +161,7 @@ ENC against peaking time, from the channel model, with transistor .noise points 
 
 ![np_csa layout](np_csa_layout.png)
 
-The drawn CSA core (amplifier, Cf, Rf with its stepped shield and the injection array in common centroid), about 1.9 mm by 142 um. The plot is made by `make layout-plot` from build/gds/np_csa.gds, which `make layout` draws from layout/np_csa.py; layout/README.md describes the floor plan.
+The drawn CSA core (amplifier, Cf, Rf with its stepped shield and the injection array in common centroid), about 1.9 mm by 142 um. The plot is made by `make layout-plot` from build/gds/np_csa.gds, which `make layout` draws from layout/np_csa.py. layout/README.md describes the floor plan.
 
 ## Regenerating this sheet
 
