@@ -26,7 +26,7 @@ The IP's top is the subcircuit np_channel (netlist/np_channel.spice).
 | VSS | supply | 0 V | ground and substrate |
 | IN | input | rests 43 to 62 mV above CSAO, 0.83 V (ss_cold) to 1.34 V (ff_hot) | detector input, DC coupled, for positive charge and up to 1 nA of leakage current into the pin |
 | OUT | output | rests at 1.05 to 1.10 V, falls 10 mV/fC at the peak | shaped pulse into 0.5 pF (on-chip next stage) to 20 pF (pad and probe) |
-| TEST_STEP | input | 50 mV DC from 50 ohm or less | test level that a selected bit switches onto its units' far plates |
+| TEST_STEP | input | 50 mV DC, simulated through 50 ohm | test level that a selected bit switches onto its units' far plates |
 | SEL0 to SEL3 | input | CMOS, 0 or VDD | injection bits of 1, 2, 4 and 8 units of 25 fF. A rising edge injects n Cu V(TEST_STEP) into IN, a falling edge the same charge of the opposite sign. |
 
 The sequencer np_seq (rtl/np_seq.sv) is synchronous logic on one clock.
@@ -53,7 +53,7 @@ The charge of a code is n Cu V(TEST_STEP), where Cu is the unit capacitance on t
 | OUT load | 0.5 to 20 pF |
 | sequencer clock | 2 MHz |
 | TEST_STEP | 50 mV through 50 ohm, steady during the burst |
-| power-up | OUT and CSAO reach rest within 6.6 ms of a supply ramp of 1 us to 1 ms (powerup bench, all corners) |
+| power-up | OUT and CSAO reach rest within 6.6 ms after supply ramps of 1 us and of 1 ms (powerup bench, all four corners) |
 
 The results are simulated at four corners, each a combination of process, supply, temperature and the kit's resistor and capacitor corners:
 
@@ -168,7 +168,7 @@ The drawn CSA core (amplifier, Cf, Rf with its stepped shield and the injection 
 The results and noise tables and the plots pulse_shape.png, burst_gain.png and enc_split.png are written by doc/datasheet.py from one run's folder:
 
 ```
-make datasheet RUN=build/signoff/newpeak LABEL="local 2026-12-23"
+make datasheet RUN=build/signoff/newpeak LABEL="..."
 ```
 
-RUN is the newpeak run folder, and the np_csa run folder is read beside it (or from CSA_RUN). The script reads spec/values.csv, report.json, netlists/np_csa.spice and the waveforms and post.log files of the pulse, channel and enc benches. It repeats post.py's steps for the pulse and the burst and stops with an error, writing nothing, when a file, column or figure is missing or when its figures differ from the run's own. The text outside the generated tables is written by hand for run ci 77256f6 2026-12-22.
+RUN is the newpeak run folder, and the np_csa run folder is read beside it (or from CSA_RUN). LABEL names the run in every plot and table note. The script reads the run's spec/values.csv, report.json, netlists/np_csa.spice and the waveforms and post.log files of the pulse, channel and enc benches, and the rows and limits from signoff/newpeak.toml and signoff/np_csa.toml with their locked files. It repeats post.py's steps for the pulse and the burst and stops with an error, writing nothing, when a file, column or figure is missing or when its figures differ from the run's own. The text outside the generated tables is written by hand for run ci 77256f6 2026-12-22.
