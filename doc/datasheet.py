@@ -220,11 +220,16 @@ def run_report(run):
     try:
         with open(path) as handle:
             report = json.load(handle)
-        report["figures"], report["checks"]["spec"]["items"]
     except OSError as error:
         raise MeasureError(f"no file {path}: {error}") from None
-    except (ValueError, KeyError, TypeError):
-        raise MeasureError(f"{path} is not a sign-off report with figures and spec items") from None
+    except ValueError:
+        report = None
+    try:
+        figures, items = report["figures"], report["checks"]["spec"]["items"]
+    except (KeyError, TypeError):
+        figures, items = None, None
+    if not isinstance(figures, dict) or not isinstance(items, list):
+        raise MeasureError(f"{path} is not a sign-off report with figures and spec items")
     return report
 
 

@@ -351,6 +351,12 @@ def test_run_report_fails_on_a_garbled_report(tmp_path):
         datasheet.run_report(str(tmp_path))
 
 
+def test_run_report_fails_without_spec_items(tmp_path):
+    write_log(str(tmp_path / "report.json"), ['{"figures": {}, "checks": {"drc": {}}}'])
+    with pytest.raises(MeasureError, match="not a sign-off report"):
+        datasheet.run_report(str(tmp_path))
+
+
 def test_check_extracted_fails_on_a_schematic_netlist(tmp_path):
     write_log(str(tmp_path / "netlists" / "np_csa.spice"), ["* np_csa", ".subckt np_csa IN"])
     with pytest.raises(MeasureError, match="not an extracted netlist"):
