@@ -281,8 +281,10 @@ def test_result_row_names_the_reports_worst_in_either_order(entries):
     assert line == ["gain", "8.5 to 11.5 mV/fC", "9.9", "8.7 (ss_cold)", "extracted CSA", "met"]
 
 
-def test_result_row_spreads_several_typical_values():
-    entries = [("tt", 9.85), ("tt", 9.91), ("ss_cold", 8.6)]
+@pytest.mark.parametrize("entries", [
+    [("tt", 9.85), ("tt", 9.91), ("ss_cold", 8.6)],
+    [("ss_cold", 8.6), ("tt", 9.91), ("tt", 9.85)]])
+def test_result_row_spreads_several_typical_values(entries):
     line = datasheet.result_row(row(), {"gain": entries},
                                 report({"spec.gain": 8.6}, [{"name": "gain", "status": "pass"}]))
     assert line[2] == "9.85 to 9.91"
