@@ -96,3 +96,17 @@ bias-dead-start:
 
 clean:
 	rm -rf build
+
+# ---- Sequencer: testbench, reset test and OpenROAD flow ----
+
+.PHONY: seq flow
+
+# testbench and reset test in Icarus, on the RTL and on its kit gates
+seq:
+	$(PYTHON) tb/run_seq.py bench --out build/seq/bench
+	$(PYTHON) tb/run_seq.py reset --out build/seq/reset
+
+# the stock OpenROAD flow from a clean folder: routing and slack at both corners
+flow:
+	rm -rf build/flow
+	$(PYTHON) flow/seq_flow.py --out build/flow
