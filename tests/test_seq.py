@@ -9,10 +9,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 import run_seq  # noqa: E402
 
-needs_tools = pytest.mark.skipif(
-    not all(shutil.which(tool) for tool in ("iverilog", "vvp", "yosys")) or not os.environ.get("PDK_ROOT"),
-    reason="Icarus, yosys or the kit is missing")
-
 # Slips in rtl/np_seq.sv, each with the text it replaces
 SLIPS = {
     "strobe_eight_cycles": ("assign strobe = ~count[SLOT_BITS - 1];", "assign strobe = ~count[SLOT_BITS - 2];"),
@@ -68,7 +64,6 @@ def test_read_figure_refuses_missing_repeated_or_garbled_figures(text):
         run_seq.read_figure(text, "failures")
 
 
-@needs_tools
 def test_bench_passes_the_rtl_and_its_gates(tmp_path):
     code, figures = run_test(project_copy(tmp_path), "bench")
     assert code == 0
@@ -77,7 +72,6 @@ def test_bench_passes_the_rtl_and_its_gates(tmp_path):
     assert figures["failures"] == 0
 
 
-@needs_tools
 @pytest.mark.parametrize("name", sorted(SLIPS))
 def test_bench_catches_each_slip_in_rtl_and_gates(tmp_path, name):
     code, figures = run_test(project_copy(tmp_path, SLIPS[name]), "bench")
@@ -86,14 +80,12 @@ def test_bench_catches_each_slip_in_rtl_and_gates(tmp_path, name):
     assert figures["failures_gates"] > 0
 
 
-@needs_tools
 def test_reset_test_passes_the_rtl_and_its_gates(tmp_path):
     code, figures = run_test(project_copy(tmp_path), "reset")
     assert code == 0
     assert figures["unknown_outputs"] == 0
 
 
-@needs_tools
 def test_reset_test_catches_a_register_left_out_of_reset(tmp_path):
     code, figures = run_test(project_copy(tmp_path, BUSY_WITHOUT_RESET), "reset")
     assert code == 0
@@ -101,9 +93,17 @@ def test_reset_test_catches_a_register_left_out_of_reset(tmp_path):
     assert figures["unknown_outputs_gates"] > 0
 
 
-@needs_tools
 @pytest.mark.parametrize("test", ["bench", "reset"])
 def test_rtl_that_does_not_compile_gives_no_figure(tmp_path, test):
     code, figures = run_test(project_copy(tmp_path, ("endmodule", "endmodul")), test)
     assert code != 0
     assert figures == {}
+
+
+def test_missing_kit_gives_no_figure(tmp_path):
+    folder = project_copy(tmp_path)
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, "tb/run_seq.py", "bench", "--out", "out"],
+                            cwd=folder, env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout

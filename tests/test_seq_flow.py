@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import pytest
@@ -66,3 +67,14 @@ def test_worst_slacks_keep_the_sign():
 def test_worst_slacks_refuse_missing_repeated_unconstrained_or_garbled_lines(text):
     with pytest.raises(seq_flow.FlowError):
         seq_flow.worst_slacks(text)
+
+
+@pytest.mark.parametrize("flow_home", [None, "nowhere"])
+def test_a_flow_that_cannot_run_gives_no_figure(tmp_path, flow_home):
+    env = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    if flow_home:
+        env["FLOW_HOME"] = str(tmp_path / flow_home)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "seq_flow.py"), "--out", str(tmp_path / "out")],
+                            env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
