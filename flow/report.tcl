@@ -9,6 +9,7 @@ read_liberty -corner fast $lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
 read_db $results/6_final.odb
 read_sdc $::env(NP_SDC)
 set_propagated_clock [all_clocks]
+write_sdc $::env(NP_TIMED_SDC)
 read_spef $results/6_final.spef
 
 # Report each corner alone, as sign-off would

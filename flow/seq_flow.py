@@ -22,6 +22,9 @@ ROUTE_METRICS = ("detailedroute__route__drc_errors", "detailedroute__antenna__vi
 # Above this, OpenSTA found no constrained path
 UNCONSTRAINED_NS = 1.0e6
 
+PERIOD_NS = 500.0
+DERATE = 0.05
+
 
 class FlowError(Exception):
     pass
@@ -38,6 +41,28 @@ def route_violations(metrics):
             raise FlowError(f"{key} is {value!r}, not a count")
         total += value
     return total
+
+
+def timing_terms(sdc):
+    """Clock period and early and late derates, from the SDC that OpenSTA timed with."""
+    period = re.findall(r"^create_clock\b.*-period\s+(\S+)", sdc, re.M)
+    early = re.findall(r"^set_timing_derate\s+-early\s+(\S+)\s*$", sdc, re.M)
+    late = re.findall(r"^set_timing_derate\s+-late\s+(\S+)\s*$", sdc, re.M)
+    for name, values in (("clock", period), ("early derate", early), ("late derate", late)):
+        if len(values) != 1:
+            raise FlowError(f"the timed SDC has {len(values)} {name} lines, not one")
+    try:
+        return float(period[0]), float(early[0]), float(late[0])
+    except ValueError:
+        raise FlowError("garbled period or derate in the timed SDC") from None
+
+
+def check_timing_terms(period, early, late):
+    """Refuse a run timed at another period or with less than the derate."""
+    if abs(period - PERIOD_NS) > 1e-6:
+        raise FlowError(f"clock period {period} ns, not {PERIOD_NS}")
+    if early > 1.0 - DERATE + 1e-9 or late < 1.0 + DERATE - 1e-9:
+        raise FlowError(f"derates {early} and {late} are less than {DERATE:.0%}")
 
 
 def worst_slacks(text):
@@ -117,10 +142,13 @@ def main():
 
         # Time the routed block at each corner alone with its extracted wires
         print("seq_flow: timing at the slow and fast corners", flush=True)
-        env.update(NP_RESULTS=results, NP_SDC=os.path.join(ROOT, "flow", "np_seq.sdc"))
+        timed_sdc = os.path.join(out, "timed.sdc")
+        env.update(NP_RESULTS=results, NP_SDC=os.path.join(ROOT, "flow", "np_seq.sdc"), NP_TIMED_SDC=timed_sdc)
         report_log = os.path.join(out, "report.log")
         run([tools["openroad"], "-no_init", "-exit", "-threads", str(THREADS),
              os.path.join(ROOT, "flow", "report.tcl")], report_log, cwd=out, env=env)
+        with open(timed_sdc) as handle:
+            check_timing_terms(*timing_terms(handle.read()))
         with open(report_log) as handle:
             worst, by_corner = worst_slacks(handle.read())
         with open(metrics_path) as handle:

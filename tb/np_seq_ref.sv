@@ -1,10 +1,6 @@
 // Reference model of the test sequencer
 `timescale 1ns / 1ps
 
-// One state a clock edge, written from the sequencer's timing table: a
-// two-stage reset release, a two-stage test_en synchroniser and registered
-// outputs. While the synchronised enable stays high, the cycle count since it
-// rose selects the slot (32 cycles each) and the strobe (its first 16 cycles).
 package np_seq_ref;
 
     localparam int SLOT_CYCLES = 32;
@@ -39,7 +35,9 @@ package np_seq_ref;
         endcase
     endfunction
 
-    // Advance one rising clock edge with rst_n high and test_en as sampled there
+    // Advance one rising clock edge with rst_n high and test_en as sampled there.
+    // The cycle count since the synchronised enable rose picks the slot and
+    // whether its strobe is on.
     function automatic state_t step(state_t state, logic test_en);
         state_t next;
         int position;

@@ -1,12 +1,6 @@
 // Reset test of the test sequencer
 `timescale 1ns / 1ps
 
-// Every case is its own copy of the sequencer, so each starts from power-up
-// with every register unknown. rst_n starts unknown and is then asserted
-// while clk and test_en are unknown, floating or held at either level; clk
-// then runs, test_en takes one level, rst_n is released, and test_en is
-// inverted halfway through. Each sample counts the bits of sel and busy that
-// are x or z.
 module np_seq_reset_tb;
 
     localparam real PERIOD = 500.0;
@@ -34,6 +28,7 @@ module np_seq_reset_tb;
     wire [3:0] sel [CASES];
     wire busy [CASES];
 
+    // Give each case its own sequencer, so that every register starts unknown
     genvar index;
     generate
         for (index = 0; index < CASES; index++) begin : cases
@@ -54,7 +49,7 @@ module np_seq_reset_tb;
         end
     endgenerate
 
-    // Count unknown bits of every case's outputs
+    // Count the bits of sel and busy that are x or z, over every case
     task automatic sample();
         logic [4:0] outputs;
         for (int i = 0; i < CASES; i++) begin
@@ -77,7 +72,7 @@ module np_seq_reset_tb;
             sample();
         end
 
-        // Run the clock, set test_en and release reset mid-cycle
+        // Run the clock, set test_en and release reset mid-cycle; invert test_en halfway
         @(negedge clock);
         #(10.0);
         running = 1'b1;

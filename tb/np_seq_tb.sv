@@ -55,7 +55,8 @@ module np_seq_tb;
 
     // ---- Reference model ----
 
-    // States gathered for the next list of candidates
+    // States gathered for the next list of candidates. Icarus takes no
+    // unpacked array as a task argument, so the tasks below work on these.
     state_t staged [MAX_CANDIDATES];
     int staged_count = 0;
 
@@ -115,6 +116,7 @@ module np_seq_tb;
 
         #(COMPARE_AFTER);
         staged_count = 0;
+        // Copy each state out first: Icarus cannot select a member of an array element
         for (int i = 0; i < candidate_count; i++) begin
             candidate = candidates[i];
             if (candidate.sel === sel && candidate.busy === busy)

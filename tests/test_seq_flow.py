@@ -78,3 +78,42 @@ def test_a_flow_that_cannot_run_gives_no_figure(tmp_path, flow_home):
                             env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+TIMED_SDC = """###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design np_seq
+###############################################################################
+# Timing Constraints
+###############################################################################
+create_clock -name clk -period 500.0000 [get_ports {clk}]
+set_output_delay 100.0000 -clock [get_clocks {clk}] -add_delay [get_ports {busy}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+"""
+
+
+def test_timing_terms_read_period_and_derates():
+    assert seq_flow.timing_terms(TIMED_SDC) == (500.0, 0.95, 1.05)
+    seq_flow.check_timing_terms(500.0, 0.95, 1.05)
+    seq_flow.check_timing_terms(500.0, 0.9, 1.1)
+
+
+@pytest.mark.parametrize("terms", [(250.0, 0.95, 1.05), (1000.0, 0.95, 1.05), (500.0, 1.05, 0.95),
+                                   (500.0, 0.975, 1.025), (500.0, 1.0, 1.0)])
+def test_check_timing_terms_refuses_another_period_or_a_smaller_derate(terms):
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.check_timing_terms(*terms)
+
+
+@pytest.mark.parametrize("sdc", [
+    TIMED_SDC.replace("set_timing_derate -late 1.0500\n", ""),
+    TIMED_SDC.replace("create_clock", "# create_clock"),
+    TIMED_SDC + "set_timing_derate -early 0.9000\n",
+    TIMED_SDC.replace("-early 0.9500", "-early zero"),
+    "",
+])
+def test_timing_terms_refuse_missing_repeated_or_garbled_lines(sdc):
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.timing_terms(sdc)
