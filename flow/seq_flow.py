@@ -30,6 +30,19 @@ class FlowError(Exception):
     pass
 
 
+def corner_libraries(config, pdk_root):
+    """The slow and fast Liberty files that the flow's config gives."""
+    libraries = {}
+    for corner in CORNERS:
+        found = re.findall(rf"^export\s+{corner.upper()}_LIB_FILES\s*=\s*(\S+)\s*$", config, re.M)
+        if len(found) != 1:
+            raise FlowError(f"the flow's config gives {len(found)} {corner} libraries, not one")
+        libraries[corner] = found[0].replace("$(PDK_ROOT)", pdk_root)
+        if not os.path.isfile(libraries[corner]):
+            raise FlowError(f"no {corner} library {libraries[corner]}")
+    return libraries
+
+
 def route_violations(metrics):
     """Violations that detailed routing left, from its metrics."""
     total = 0
@@ -142,8 +155,11 @@ def main():
 
         # Time the routed block at each corner alone with its extracted wires
         print("seq_flow: timing at the slow and fast corners", flush=True)
+        with open(os.path.join(ROOT, "flow", "config.mk")) as handle:
+            libraries = corner_libraries(handle.read(), os.environ["PDK_ROOT"])
         timed_sdc = os.path.join(out, "timed.sdc")
-        env.update(NP_RESULTS=results, NP_SDC=os.path.join(ROOT, "flow", "np_seq.sdc"), NP_TIMED_SDC=timed_sdc)
+        env.update(NP_RESULTS=results, NP_SDC=os.path.join(ROOT, "flow", "np_seq.sdc"), NP_TIMED_SDC=timed_sdc,
+                   NP_SLOW_LIB=libraries["slow"], NP_FAST_LIB=libraries["fast"])
         report_log = os.path.join(out, "report.log")
         run([tools["openroad"], "-no_init", "-exit", "-threads", str(THREADS),
              os.path.join(ROOT, "flow", "report.tcl")], report_log, cwd=out, env=env)

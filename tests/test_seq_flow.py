@@ -117,3 +117,21 @@ def test_check_timing_terms_refuses_another_period_or_a_smaller_derate(terms):
 def test_timing_terms_refuse_missing_repeated_or_garbled_lines(sdc):
     with pytest.raises(seq_flow.FlowError):
         seq_flow.timing_terms(sdc)
+
+
+def test_corner_libraries_come_from_the_flow_config(tmp_path):
+    for name in ("slow.lib", "fast.lib"):
+        (tmp_path / name).write_text("library (x) { }\n")
+    config = "export CORNERS = slow fast\nexport SLOW_LIB_FILES = $(PDK_ROOT)/slow.lib\nexport FAST_LIB_FILES = $(PDK_ROOT)/fast.lib\n"
+    libraries = seq_flow.corner_libraries(config, str(tmp_path))
+    assert libraries == {"slow": str(tmp_path / "slow.lib"), "fast": str(tmp_path / "fast.lib")}
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.corner_libraries(config.replace("FAST_LIB_FILES", "TYPICAL_LIB_FILES"), str(tmp_path))
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.corner_libraries(config.replace("fast.lib", "none.lib"), str(tmp_path))
+
+
+def test_corner_libraries_of_the_project_exist():
+    with open(os.path.join(ROOT, "flow", "config.mk")) as handle:
+        libraries = seq_flow.corner_libraries(handle.read(), os.environ["PDK_ROOT"])
+    assert "ss_" in libraries["slow"] and "ff_" in libraries["fast"]
