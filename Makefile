@@ -119,8 +119,8 @@ seq:
 	$(PYTHON) tb/run_seq.py reset --out build/seq/reset
 
 # the stock OpenROAD flow from a clean folder: routing and slack at both
-# corners; the flow's own picture of the routed block goes to the datasheet
+# corners; the flow's own picture of the routed block, shrunk, goes to the datasheet
 flow:
 	rm -rf build/flow
 	$(PYTHON) flow/seq_flow.py --out build/flow
-	cp build/flow/reports/sky130hd/np_seq/base/final_all.webp.png doc/np_seq_layout.png
+	$(PYTHON) -c "from PIL import Image; image = Image.open('build/flow/reports/sky130hd/np_seq/base/final_all.webp.png').convert('RGB'); image.thumbnail((560, 560)); image.quantize(64).save('doc/np_seq_layout.png', optimize=True)"
