@@ -96,3 +96,16 @@ bias-dead-start:
 
 clean:
 	rm -rf build
+
+# ---- Channel model ----
+.PHONY: model model-sweeps
+
+# the channel model beside the transistor .noise at the typical corner
+model: setup
+	$(SIGNOFF) sim signoff/newpeak.toml model --corner tt --samples 0
+
+# ENC against detector capacitance and peaking time at tt and ss_hot, model
+# and transistor points (outside CI, about 15 minutes):
+# doc/enc_vs_cdet.csv, doc/enc_vs_peaking.csv and their plots
+model-sweeps: setup
+	$(PYTHON) model/sweeps.py

@@ -138,15 +138,14 @@ def impulse_response(frequency, transfer, times, window=4e-6):
     top = frequency[np.nonzero(magnitude > 1e-4 * magnitude.max())[0][-1]]
     # A step of 1/(40 T) puts the response's alias 40 windows away.
     step = 1.0 / (40 * window)
-    fine = np.arange(max(frequency[0], step), top, step)
+    # midpoints from 0 Hz; below the grid's first point the transfer is taken as there
+    fine = np.arange(step / 2, top, step)
     phase = np.unwrap(np.angle(transfer))
     log_magnitude = np.interp(np.log(fine), np.log(frequency), np.log(magnitude))
     fine_phase = np.interp(np.log(fine), np.log(frequency), phase)
-    values = np.exp(log_magnitude + 1j * fine_phase)
-    weights = np.full(fine.size, step)
-    weights[0] = weights[-1] = step / 2
+    values = np.exp(log_magnitude + 1j * fine_phase) * step
     kernel = np.exp(2j * math.pi * np.outer(times, fine))
-    return 2 * np.real(kernel @ (values * weights))
+    return 2 * np.real(kernel @ values)
 
 
 def peak_per_electron(frequency, transfer, stop=4e-6, points=401):
@@ -159,7 +158,7 @@ def peak_per_electron(frequency, transfer, stop=4e-6, points=401):
     times = np.linspace(0, stop, points)
     response = impulse_response(frequency, transfer, times, stop)
     index = int(np.argmin(response))
-    if response[index] >= 0 or index in (0, points - 1):
+    if response[index] >= 0 or -response[index] < response.max() or index in (0, points - 1):
         raise MeasureError("no negative pulse in the channel's impulse response")
     pitch = times[1] - times[0]
     times = np.linspace(times[index] - pitch, times[index] + pitch, 41)
@@ -530,14 +529,21 @@ def spectra(path):
     table = measure.read_table(path)
     if "frequency" not in table or "onoise_spectrum" not in table:
         raise MeasureError(f"{path} lacks frequency or onoise_spectrum")
+    # ngspice joins onoise and a device's name with '.' or '_', and a part
+    # (1overf, id, thermal, ...) to its device the same way
+    columns = {name[len("onoise") + 1:]: name.lower() for name in names
+               if name[:len("onoise") + 1] in ("onoise.", "onoise_") and name != "onoise_spectrum"}
     devices = {}
-    known = {name[len("onoise."):] for name in names if name.startswith("onoise.")}
-    for name in known:
-        if any(name[:cut] in known for cut in range(1, len(name)) if name[cut] in "._"):
+    for name, column in columns.items():
+        if any(name[:cut] in columns for cut in range(1, len(name)) if name[cut] in "._"):
             continue
-        devices[name] = table[f"onoise.{name}"]
+        devices[name] = table[column]
     if not devices:
         raise MeasureError(f"{path} holds no device spectra")
+    summed = sum(density ** 2 for density in devices.values())
+    total = table["onoise_spectrum"] ** 2
+    if np.any(np.abs(summed - total) > 0.01 * total):
+        raise MeasureError(f"{path}: the device spectra do not add to onoise_spectrum")
     return table["frequency"], table["onoise_spectrum"], devices
 
 
