@@ -599,6 +599,10 @@ def run_model(folder, header, netlist, celsius, detector=DETECTOR_F, shaper=None
                   for node in device.nodes]
     in_volts = printed(values, "node IN", "csa")
     csao_volts = printed(values, "node CSAO", "csa")
+    low, high = post.CSAO_RANGE
+    if not low <= csao_volts <= high:
+        raise MeasureError(f"CSAO rests at {csao_volts:.3f} V in the CSA block, outside {low} to "
+                           f"{high} V: a false operating point")
     frequency, z_csa = complex_table(folder / "csa_ac.txt", "zr", "zi")
     noise_frequency, _, devices = spectra(folder / "csa_noise.txt")
     excluded = {f"xcsa.{element.name.lower()}" for element in skip}
