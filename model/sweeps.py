@@ -6,6 +6,7 @@ import datetime
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -59,15 +60,19 @@ def corner_files(corner):
     if not header.exists() or not cells.exists():
         raise channel.MeasureError(f"signoff left no header or cells for {corner}: see "
                                    f"{WORK}/signoff_{corner}.log")
+    # ngspice reads signoff's settings (numdgt, ngbehavior, ...) from the run folder
+    spiceinit = ROOT / out / "spice" / ".spiceinit"
     temperature = re.search(r"^\.temp\s+(\S+)", header.read_text(), re.M)
-    if not temperature:
-        raise channel.MeasureError(f"{header} sets no temperature")
-    return header, cells, float(temperature.group(1))
+    if not temperature or not spiceinit.exists():
+        raise channel.MeasureError(f"{header} sets no temperature, or signoff left no .spiceinit")
+    return header, cells, float(temperature.group(1)), spiceinit
 
 
 def point(corner, files, detector_pf, factor, transistors):
-    header, cells, celsius = files
+    header, cells, celsius, spiceinit = files
     folder = ROOT / WORK / corner / f"c{detector_pf:g}_x{factor:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
     shaper = None if factor == 1 else scaled_shaper(factor, ROOT / WORK)
     figures = channel.run_model(folder, header, cells, celsius, detector=detector_pf * 1e-12,
                                 shaper=shaper, transistors=transistors)
@@ -110,7 +115,8 @@ def plot(path, rows, x_name, x_label, title):
         measured = [row for row in points if row["enc_transistor_e"] != ""]
         axis.plot([row[x_name] for row in measured], [row["enc_transistor_e"] for row in measured],
                   "o", color=color, label=f"transistors, {corner}")
-    axis.axhline(250, color="gray", linestyle="--", linewidth=1, label="limit 250 e")
+    axis.axhline(250, color="gray", linestyle="--", linewidth=1,
+                 label="specification, 10 pF and 1 us: 250 e")
     axis.set_xlabel(x_label)
     axis.set_ylabel("ENC (e rms)")
     axis.set_title(title, fontsize=9)
@@ -125,7 +131,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default="tt,ss_hot")
     parser.add_argument("--cdet", default="1,2,5,10,15,20,30", help="detector capacitances (pF)")
-    parser.add_argument("--factors", default="0.4,0.5,0.75,1,1.5,2,2.5",
+    parser.add_argument("--factors", default="0.4,0.5,0.75,1,1.5,2,2.5,3",
                         help="the shaper's time constants against the design")
     parser.add_argument("--model-only", default="", help="capacitances without transistor points")
     args = parser.parse_args()
@@ -146,9 +152,9 @@ def main():
     write_csv(DOC / "enc_vs_peaking.csv", peaking_rows, command,
               "ENC against peaking time, 10 pF and 1 nA, shaper time constants scaled")
     plot(DOC / "enc_vs_cdet.png", cdet_rows, "cdet_pf", "detector capacitance (pF)",
-         f"ENC against detector capacitance (make model-sweeps, {when}; extracted CSA)")
+         f"ENC against Cdet, make model-sweeps {when}, extracted CSA")
     plot(DOC / "enc_vs_peaking.png", peaking_rows, "peaking_us", "peaking time (us)",
-         f"ENC against peaking time, 10 pF (make model-sweeps, {when}; extracted CSA)")
+         f"ENC against peaking time at 10 pF, make model-sweeps {when}, extracted CSA")
     print("sweeps: wrote doc/enc_vs_cdet.csv, doc/enc_vs_peaking.csv and their plots", flush=True)
 
 
