@@ -124,3 +124,16 @@ flow:
 	rm -rf build/flow
 	$(PYTHON) flow/seq_flow.py --out build/flow
 	$(PYTHON) -c "from PIL import Image; image = Image.open('build/flow/reports/sky130hd/np_seq/base/final_all.webp.png').convert('RGB'); image.thumbnail((560, 560)); image.quantize(64).save('doc/np_seq_layout.png', optimize=True)"
+
+# ---- Channel model ----
+.PHONY: model model-sweeps
+
+# the channel model beside the transistor .noise at the typical corner
+model: setup
+	$(SIGNOFF) sim signoff/newpeak.toml model --corner tt --samples 0
+
+# ENC against detector capacitance and peaking time at tt and ss_hot, model
+# and transistor points (outside CI, about 15 minutes):
+# doc/enc_vs_cdet.csv, doc/enc_vs_peaking.csv and their plots
+model-sweeps: setup
+	$(PYTHON) model/sweeps.py
