@@ -52,7 +52,12 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pin
 | powerup_out, powerup_csao (the project's rows) | OUT 0.6 to 1.5 V, CSAO 0.5 to 1.5 V | 1.09, 1.02 | CSAO 0.767 (ss_cold), 1.298 (ff_hot) | extracted CSA | met |
 | enc_stretch | at most 180 e (tt) | 259.7 | | extracted CSA | stretch, missed |
 | undershoot_stretch | at most 3 % | 8.69 | 10.27 (ss_hot) | extracted CSA | stretch, missed |
-| model_agreement, seq_* | | | | | not built yet |
+| model_agreement | at most 15 % (tt) | 0.39 | 0.53 (ff_hot) | model against extracted CSA | met |
+| seq_bench | no failure | 0 | | RTL and kit gates (Icarus) | met |
+| seq_reset | no unknown output | 0 | | RTL and kit gates (Icarus) | met |
+| seq_route | no violation | 0 | | routed sequencer (OpenROAD) | met |
+| seq_setup | at least 0 ns | 398.2 (slow) | | routed sequencer, 5 % derate | met |
+| seq_hold | at least 0 ns | 0.134 (fast) | | routed sequencer, 5 % derate | met |
 
 np_csa's drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic (LVS), 0.27 mm2 as drawn (`signoff run signoff/np_csa.toml`). Its layout is in doc/np_csa_layout.png and layout/README.md. Each block's shortest bench was also run at the crossings of the specification's ranges; doc/crossings.md has that table (`make crossings`, outside CI).
 
@@ -74,7 +79,7 @@ The case stays listed in `signoff/pending` as res_xhigh_po_tempco.
 
 ## Set-up and use
 
-You need the machine's sky130A kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the machine's sky130A kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog, yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (GNU time, which the flow runs its steps under, is installed by `.ci/run`) and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, two commands do all of the set-up, each installing the Python packages it needs first:
 
@@ -93,6 +98,11 @@ make test         # the unit tests of the project's own measurement and model co
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges; writes doc/crossings.md |
 | `make shaper-ideal` | the shaper's passive network with ideal amplifiers at the four corners (tests/cases/shaper_ideal.spice) |
 | `make layout-plot` | doc/np_csa_layout.png from the drawn core |
+| `make model` | the channel model beside the transistor .noise ENC at tt |
+| `make model-sweeps` | ENC against detector capacitance and peaking time at tt and ss_hot, model and transistor points (doc/enc_vs_cdet.csv and .png, doc/enc_vs_peaking.csv and .png; about 13 minutes) |
+| `make seq` | the sequencer's testbench and reset test in Icarus, on the RTL and on its kit gates |
+| `make flow` | the sequencer through the stock OpenROAD flow from a clean build/flow; refreshes doc/np_seq_layout.png |
+| `make datasheet RUN=... LABEL=...` | the datasheet's tables and plots from one sign-off run's folder |
 | `make bias-dead-start` | np_bias's tracking core forced off with the CSA reference running, at the kit's tt, ss and ff sections: the start-up must bring it up |
 
 ## Benches
@@ -113,4 +123,37 @@ Each bench is a plain ngspice deck in `bench/` that instantiates the whole chann
 | powerup | OUT and CSAO at rest after supply ramps of 1 us and 1 ms from 0 V, whole channel |
 | csa_inject | np_csa alone (np_bias and the shaper as schematic): each single-bit code against an equal external charge at CSAO |
 | csa_pulse | CSA saturation margins at rest, at 50 fC and at the strobe's return (outside the rows) |
+| model | the channel model's ENC terms from block benches at the corner (command bench, model/channel.py), beside the transistor ENC of the enc bench's circuit, rerun |
 | ota | the OTA on np_bias with the shaper's kit R and C: gain over its input and output range down to VREF - 0.36 V, bandwidth, follower and pad margins, noise |
+
+The sequencer has three command benches with no analog corner: seq_bench (a self-checking testbench around a reference model of the burst, tb/np_seq_tb.sv and tb/np_seq_ref.sv), seq_reset (40 reset cases with unknown inputs, tb/np_seq_reset_tb.sv), both in Icarus on the RTL and on a yosys netlist of sky130_fd_sc_hd gates, and seq_flow (flow/seq_flow.py, the stock OpenROAD flow at the kit's slow and fast libraries with a 5 % derate). Each compiles or runs in its own run folder and prints no figure when a step fails.
+
+## Channel model
+
+`model/channel.py` computes the ENC from block benches at each corner: the input pfet alone at the CSA's operating point (gm, gate capacitance, white and 1/f density), the capacitance on IN and the drawn Rf line's admittance, the CSA block's noise at CSAO and its transfer, and the shaper block's transfer and own noise. Each term is weighted by the channel's transfer (the product of the two blocks' AC runs) and divided by its peak response to one electron. The Rf term is 4kT Re{Y} of the line with the kit's temperature coefficient applied, since ngspice holds the res_xhigh_po body at its 25 C value.
+
+| term (e rms, tt, extracted CSA) | model |
+|---|---|
+| input device, thermal | 115.3 |
+| input device, 1/f | 62.5 |
+| Rf line | 114.8 |
+| leakage 2qI | 67.5 |
+| other CSA devices and the shaper | 178.8 |
+| total | 258.7 (transistors 259.7, 0.39 %) |
+
+These come from `signoff sim signoff/newpeak.toml model --corner tt --samples 0` on 2026-12-23 (24 s). At the other corners the model lies 0.3 to 0.5 % from the transistors. `make model-sweeps` recorded ENC against detector capacitance (doc/enc_vs_cdet.csv and .png) and against peaking time with the shaper's resistors scaled (doc/enc_vs_peaking.csv and .png), at tt and ss_hot. At tt ENC is 210 e at 1 pF, 227 e at 5 pF and 452 e at 30 pF, and it has its least value, 247.6 e, at 1.7 us peaking time, outside the peaking row.
+
+## Sequencer
+
+np_seq fires the injection burst from which a tester reads the four-point gain line. While test_en is high the burst repeats: four slots of 32 cycles of the 2 MHz clock, and in each slot one sel bit is high for its first 16 cycles, with codes 1, 2, 4 and 8 in order.
+
+| event | timing |
+|---|---|
+| rst_n low | sel and busy low at once |
+| test_en sampled high at edge n | busy high and sel = 0001 after edge n+2 |
+| strobe | 16 cycles (8 us) |
+| strobe spacing (slot) | 32 cycles (16 us) |
+| burst | 128 cycles (64 us), repeated while test_en is high |
+| test_en sampled low at edge n | sel and busy low after edge n+2 |
+
+Routed by the stock flow (`make flow`), the sequencer is 98 instances and 763 um2 of sky130_fd_sc_hd cells, with no routing violation, a worst setup slack of 398.2 ns (slow) and a worst hold slack of 0.134 ns (fast) at a 5 % derate (doc/np_seq_layout.png).
