@@ -149,6 +149,8 @@ Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpe
 
 ENC by block at the four corners, from the same run and bench as the table above.
 
+The channel model (model/channel.py, the model bench) builds the same ENC from block benches at each corner: the input pfet alone at the CSA's operating point, the capacitance on IN, the drawn Rf line's admittance, the CSA block's noise at CSAO and the shaper block's transfer and own noise. At tt its terms are 115.3 e for the input device's thermal noise, 62.5 e for its 1/f noise, 114.8 e for the Rf line, 67.5 e for the leakage and 178.8 e for the CSA's other devices and the shaper together, 258.7 e in all against 259.7 e from the transistors (model bench at tt, extracted CSA). The sweeps below come from the model with transistor points at the same settings.
+
 ![ENC against detector capacitance](enc_vs_cdet.png)
 
 ENC against detector capacitance, from the channel model, with transistor .noise points (`make model-sweeps`, which writes the plot and its CSV).
@@ -162,6 +164,10 @@ ENC against peaking time, from the channel model, with transistor .noise points 
 ![np_csa layout](np_csa_layout.png)
 
 The drawn CSA core (amplifier, Cf, Rf with its stepped shield and the injection array in common centroid), about 1.9 mm by 142 um. The plot is made by `make layout-plot` from build/gds/np_csa.gds, which `make layout` draws from layout/np_csa.py. layout/README.md describes the floor plan.
+
+![np_seq layout](np_seq_layout.png)
+
+The sequencer as routed by the kit's stock OpenROAD flow on sky130hd cells: 98 instances, 763 um2 of cells. The picture is the flow's own final report, shrunk by `make flow`.
 
 ## Regenerating this sheet
 
