@@ -40,8 +40,8 @@ BENCH_NETLISTS = {
     "csa_loop": CHANNEL_NETLIST, "loops": CHANNEL_NETLIST, "powerup": CHANNEL_NETLIST,
     "csa_inject": "extracted CSA (np_csa run)",
     "startup": "schematic np_bias alone",
-    "model": "model",
-    "seq_bench": "RTL", "seq_reset": "RTL", "seq_flow": "routed gates",
+    "model": "model, from block benches of the extracted CSA",
+    "seq_bench": "RTL and kit gates", "seq_reset": "RTL and kit gates", "seq_flow": "routed gates",
 }
 
 # Blocks of the ENC split, in post.py's grouping, with their names in the datasheet

@@ -302,7 +302,7 @@ def test_result_row_marks_open_stretch_and_later_rows():
     stretched = datasheet.result_row(stretch, values, report(figures, items))
     assert stretched[0] == "enc_stretch (stretch, tt only)" and stretched[-1] == "stretch"
     assert datasheet.result_row(model, values, report(figures, items)) == [
-        "model_agreement", "at most 15 %", "", "", "model", "later run"]
+        "model_agreement", "at most 15 %", "", "", "model, from block benches of the extracted CSA", "later run"]
 
 
 def test_result_row_marks_a_missed_row_that_is_not_pending():

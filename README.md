@@ -29,7 +29,7 @@ Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so
 
 ## Results
 
-Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml` as `.ci/run` ran them on a clean clone on 2026-12-22. Every channel row simulates the drawn CSA core as extracted from its layout (capacitance only, `make layout`) with np_bias, np_ota and np_shaper as schematic netlists with estimated wire loads. newpeak's last line was SIGNOFF OPEN and np_csa's SIGNOFF PASS. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`, and `make channel` exits non-zero while any of them is missed.
+Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml` as `.ci/run` ran them on a clean clone of commit CIHASH on 2026-12-23 with an empty HOME. Every channel row simulates the drawn CSA core as extracted from its layout (capacitance only, `make layout`) with np_bias, np_ota and np_shaper as schematic netlists with estimated wire loads. newpeak's last line was SIGNOFF OPEN and np_csa's SIGNOFF PASS. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`, and `make channel` exits non-zero while any of them is missed. The model and sequencer rows come from command benches: the model's figures are those of model/channel.py from block benches of the extracted CSA, and the sequencer's those of Icarus and the OpenROAD flow.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pins, operating conditions and these results from the same run, with the pulse shape, the test burst's gain line and the noise split as plots.
 
@@ -52,7 +52,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pin
 | powerup_out, powerup_csao (the project's rows) | OUT 0.6 to 1.5 V, CSAO 0.5 to 1.5 V | 1.09, 1.02 | CSAO 0.767 (ss_cold), 1.298 (ff_hot) | extracted CSA | met |
 | enc_stretch | at most 180 e (tt) | 259.7 | | extracted CSA | stretch, missed |
 | undershoot_stretch | at most 3 % | 8.69 | 10.27 (ss_hot) | extracted CSA | stretch, missed |
-| model_agreement | at most 15 % (tt) | 0.39 | 0.53 (ff_hot) | model against extracted CSA | met |
+| model_agreement | at most 15 % (tt) | 0.39 | | model against extracted CSA | met |
+| model_agreement_corners (the project's row) | at most 15 % | 0.39 | MODELWORST | model against extracted CSA | met |
 | seq_bench | no failure | 0 | | RTL and kit gates (Icarus) | met |
 | seq_reset | no unknown output | 0 | | RTL and kit gates (Icarus) | met |
 | seq_route | no violation | 0 | | routed sequencer (OpenROAD) | met |

@@ -71,7 +71,7 @@ Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 7
 The tt column gives the value at the typical corner (the least and the greatest where a row has several loads, detectors or mismatch samples there). The worst column is the value that the run's report gives as the row's worst, with where it was measured. A stretch row is printed and gates nothing. A row marked open is missed and stands in `signoff/pending` with its reasons and attempts. Rows marked later run (the model's agreement and the sequencer's bench, reset test and flow) are judged by benches that this run did not hold, and their values come from a later run.
 
 <!-- generated: results -->
-Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpeak-77256f6 LABEL="ci 77256f6 2026-12-22"`. Do not edit it by hand.
+Generated from run ci 88c293d 2026-12-23 by `make datasheet RUN=/work/runs/newpeak-88c293d LABEL="ci 88c293d 2026-12-23"`. Do not edit it by hand.
 
 | row | limit | tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpe
 | inl | at most 1 % of full scale | 0.1883 | 0.316 (ss_cold) | extracted CSA | met |
 | inject | at most 5 % | 0.9263 | 1.819 (ss_cold) | extracted CSA | met |
 | power (tt only) | at most 1.3 mW | 1.272 | 1.272 (tt) | extracted CSA | met |
-| model_agreement (tt only) | at most 15 % |  |  | model | later run |
+| model_agreement (tt only) | at most 15 % | 0.3941 | 0.3941 (tt) | model | met |
 | function_tt (tt only) | 8.5 to 11.5 mV/fC | 9.877 | 9.877 (tt) | extracted CSA | met |
 | function | 8.5 to 11.5 mV/fC | 9.877 | 11.45 (ss_hot) | extracted CSA | met |
 | csa_stability (cdet 1p, 10p) | at least 60 deg | 75.66 to 82.95 | 70.53 (ss_hot cdet=1p) | extracted CSA | met |
@@ -91,11 +91,11 @@ Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpe
 | startup | 5 to 20 uA | 9.863 to 10.18 | 7.892 (ss_cold) | schematic np_bias alone | met |
 | gain_mismatch (16 samples) | 8.5 to 11.5 mV/fC | 9.621 to 10.14 | 9.621 (tt sample 7) | extracted CSA | met |
 | inject_mismatch (16 samples) | at most 5 % | 0.4423 to 1.136 | 1.136 (tt sample 1) | extracted CSA | met |
-| seq_bench (tt only) | at most 0 |  |  | RTL | later run |
-| seq_reset (tt only) | at most 0 |  |  | RTL | later run |
-| seq_route (tt only) | at most 0 |  |  | routed gates | later run |
-| seq_setup (tt only) | at least 0 ns |  |  | routed gates | later run |
-| seq_hold (tt only) | at least 0 ns |  |  | routed gates | later run |
+| seq_bench (tt only) | at most 0 | 0 | 0 (tt) | RTL | met |
+| seq_reset (tt only) | at most 0 | 0 | 0 (tt) | RTL | met |
+| seq_route (tt only) | at most 0 | 0 | 0 (tt) | routed gates | met |
+| seq_setup (tt only) | at least 0 ns | 398.2 | 398.2 (tt) | routed gates | met |
+| seq_hold (tt only) | at least 0 ns | 0.1338 | 0.1338 (tt) | routed gates | met |
 | powerup_out | 0.6 to 1.5 V | 1.094 | 1.101 (ss_cold) | extracted CSA | met |
 | powerup_csao | 0.5 to 1.5 V | 1.016 to 1.018 | 1.298 (ff_hot) | extracted CSA | met |
 | csa_inject | at most 5 % | 0.8332 | 1.785 (ss_cold) | extracted CSA (np_csa run) | met |
@@ -128,7 +128,7 @@ One burst of the sequencer at tt: OUT during the burst (left) and the four negat
 ENC is the output noise from .noise (1 Hz to 1 GHz) divided by the peak response to one electron, with a 10 pF and 1 nA detector. The table splits it by block in quadrature. Rf and the leakage are the noise-only sources that the enc bench adds for the kit's silent resistor and the leakage's shot noise. Extracted CSA with schematic shaper, from the enc bench of run ci 77256f6 2026-12-22.
 
 <!-- generated: noise -->
-Generated from run ci 77256f6 2026-12-22 by `make datasheet RUN=/work/runs/newpeak-77256f6 LABEL="ci 77256f6 2026-12-22"`. Do not edit it by hand.
+Generated from run ci 88c293d 2026-12-23 by `make datasheet RUN=/work/runs/newpeak-88c293d LABEL="ci 88c293d 2026-12-23"`. Do not edit it by hand.
 
 | block (e rms) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
