@@ -29,7 +29,7 @@ Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so
 
 ## Results
 
-Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml` as `.ci/run` ran them on a clean clone of commit CIHASH on 2026-12-23 with an empty HOME. Every channel row simulates the drawn CSA core as extracted from its layout (capacitance only, `make layout`) with np_bias, np_ota and np_shaper as schematic netlists with estimated wire loads. newpeak's last line was SIGNOFF OPEN and np_csa's SIGNOFF PASS. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`, and `make channel` exits non-zero while any of them is missed. The model and sequencer rows come from command benches: the model's figures are those of model/channel.py from block benches of the extracted CSA, and the sequencer's those of Icarus and the OpenROAD flow.
+Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml` as `.ci/run` ran them on a clean clone of commit 45fc999 on 2026-12-23 with an empty HOME. Every channel row simulates the drawn CSA core as extracted from its layout (capacitance only, `make layout`) with np_bias, np_ota and np_shaper as schematic netlists with estimated wire loads. newpeak's last line was SIGNOFF OPEN and np_csa's SIGNOFF PASS. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`, and `make channel` exits non-zero while any of them is missed. The model and sequencer rows come from command benches: the model's figures are those of model/channel.py from block benches of the extracted CSA, and the sequencer's those of Icarus and the OpenROAD flow.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pins, operating conditions and these results from the same run, with the pulse shape, the test burst's gain line and the noise split as plots.
 
@@ -53,7 +53,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pin
 | enc_stretch | at most 180 e (tt) | 259.7 | | extracted CSA | stretch, missed |
 | undershoot_stretch | at most 3 % | 8.69 | 10.27 (ss_hot) | extracted CSA | stretch, missed |
 | model_agreement | at most 15 % (tt) | 0.39 | | model against extracted CSA | met |
-| model_agreement_corners (the project's row) | at most 15 % | 0.39 | MODELWORST | model against extracted CSA | met |
+| model_agreement_corners (the project's row) | at most 15 % | 0.39 | 0.53 (ff_hot) | model against extracted CSA | met |
 | seq_bench | no failure | 0 | | RTL and kit gates (Icarus) | met |
 | seq_reset | no unknown output | 0 | | RTL and kit gates (Icarus) | met |
 | seq_route | no violation | 0 | | routed sequencer (OpenROAD) | met |
@@ -142,7 +142,7 @@ The sequencer has three command benches with no analog corner: seq_bench (a self
 | other CSA devices and the shaper | 178.8 |
 | total | 258.7 (transistors 259.7, 0.39 %) |
 
-These come from `signoff sim signoff/newpeak.toml model --corner tt --samples 0` on 2026-12-23 (24 s). At the other corners the model lies 0.3 to 0.5 % from the transistors. `make model-sweeps` recorded ENC against detector capacitance (doc/enc_vs_cdet.csv and .png) and against peaking time with the shaper's resistors scaled (doc/enc_vs_peaking.csv and .png), at tt and ss_hot. At tt ENC is 210 e at 1 pF, 227 e at 5 pF and 452 e at 30 pF, and it has its least value, 247.6 e, at 1.7 us peaking time, outside the peaking row.
+These come from the model bench in the sign-off run named under Results (about 30 s a corner). The model gives 240.9 e at ss_cold, 292.0 e at ss_hot and 288.3 e at ff_hot, 0.29 to 0.53 % below the transistors. `make model-sweeps` recorded ENC against detector capacitance (doc/enc_vs_cdet.csv and .png) and against peaking time with the shaper's resistors scaled (doc/enc_vs_peaking.csv and .png), at tt and ss_hot. At tt ENC is 210 e at 1 pF, 227 e at 5 pF and 452 e at 30 pF, and it has its least value, 247.6 e, at 1.7 us peaking time, outside the peaking row.
 
 ## Sequencer
 
@@ -157,4 +157,4 @@ np_seq fires the injection burst from which a tester reads the four-point gain l
 | burst | 128 cycles (64 us), repeated while test_en is high |
 | test_en sampled low at edge n | sel and busy low after edge n+2 |
 
-Routed by the stock flow (`make flow`), the sequencer is 98 instances and 763 um2 of sky130_fd_sc_hd cells, with no routing violation, a worst setup slack of 398.2 ns (slow) and a worst hold slack of 0.134 ns (fast) at a 5 % derate (doc/np_seq_layout.png).
+In the sign-off run named under Results (seq_flow, which runs the stock flow as `make flow` does), the routed sequencer is 98 instances and 763 um2 of sky130_fd_sc_hd cells, with no routing violation, a worst setup slack of 398.2 ns (slow) and a worst hold slack of 0.134 ns (fast) at a 5 % derate (doc/np_seq_layout.png).

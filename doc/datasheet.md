@@ -66,12 +66,12 @@ The results are simulated at four corners, each a combination of process, supply
 
 ## Results
 
-Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 77256f6 on 2026-12-22 with an empty HOME (`signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml`). Each channel row simulates the drawn CSA core as extracted from its layout (capacitance only) with np_bias, np_ota and np_shaper as schematic netlists, which the netlist column calls "extracted CSA". The run's own values.csv writes "schematic" in its netlist column for every channel row, which does not tell this apart, but the run's np_csa netlist is the extraction. The startup row simulates np_bias alone as a schematic. The csa_inject row and the DRC and LVS rows come from the np_csa run, which simulates the extracted core alone.
+Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 45fc999 on 2026-12-23 with an empty HOME (`signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml`). Each channel row simulates the drawn CSA core as extracted from its layout (capacitance only) with np_bias, np_ota and np_shaper as schematic netlists, which the netlist column calls "extracted CSA". The run's own values.csv writes "schematic" in its netlist column for every channel row, which does not tell this apart, but the run's np_csa netlist is the extraction. The startup row simulates np_bias alone as a schematic. The csa_inject row and the DRC and LVS rows come from the np_csa run, which simulates the extracted core alone.
 
-The tt column gives the value at the typical corner (the least and the greatest where a row has several loads, detectors or mismatch samples there). The worst column is the value that the run's report gives as the row's worst, with where it was measured. A stretch row is printed and gates nothing. A row marked open is missed and stands in `signoff/pending` with its reasons and attempts. Rows marked later run (the model's agreement and the sequencer's bench, reset test and flow) are judged by benches that this run did not hold, and their values come from a later run.
+The tt column gives the value at the typical corner (the least and the greatest where a row has several loads, detectors or mismatch samples there). The worst column is the value that the run's report gives as the row's worst, with where it was measured. A stretch row is printed and gates nothing. A row marked open is missed and stands in `signoff/pending` with its reasons and attempts. The model's rows compare the channel model, built from block benches of the extracted CSA, with the transistor ENC at the same corner. The sequencer's rows come from Icarus on the RTL and its kit gates and from the stock OpenROAD flow at the kit's slow and fast libraries with a 5 % derate.
 
 <!-- generated: results -->
-Generated from run ci 88c293d 2026-12-23 by `make datasheet RUN=/work/runs/newpeak-88c293d LABEL="ci 88c293d 2026-12-23"`. Do not edit it by hand.
+Generated from run ci 45fc999 2026-12-23 by `make datasheet RUN=/work/runs/newpeak-45fc999 LABEL="ci 45fc999 2026-12-23"`. Do not edit it by hand.
 
 | row | limit | tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Generated from run ci 88c293d 2026-12-23 by `make datasheet RUN=/work/runs/newpe
 | inl | at most 1 % of full scale | 0.1883 | 0.316 (ss_cold) | extracted CSA | met |
 | inject | at most 5 % | 0.9263 | 1.819 (ss_cold) | extracted CSA | met |
 | power (tt only) | at most 1.3 mW | 1.272 | 1.272 (tt) | extracted CSA | met |
-| model_agreement (tt only) | at most 15 % | 0.3941 | 0.3941 (tt) | model | met |
+| model_agreement (tt only) | at most 15 % | 0.3941 | 0.3941 (tt) | model, from block benches of the extracted CSA | met |
 | function_tt (tt only) | 8.5 to 11.5 mV/fC | 9.877 | 9.877 (tt) | extracted CSA | met |
 | function | 8.5 to 11.5 mV/fC | 9.877 | 11.45 (ss_hot) | extracted CSA | met |
 | csa_stability (cdet 1p, 10p) | at least 60 deg | 75.66 to 82.95 | 70.53 (ss_hot cdet=1p) | extracted CSA | met |
@@ -91,13 +91,14 @@ Generated from run ci 88c293d 2026-12-23 by `make datasheet RUN=/work/runs/newpe
 | startup | 5 to 20 uA | 9.863 to 10.18 | 7.892 (ss_cold) | schematic np_bias alone | met |
 | gain_mismatch (16 samples) | 8.5 to 11.5 mV/fC | 9.621 to 10.14 | 9.621 (tt sample 7) | extracted CSA | met |
 | inject_mismatch (16 samples) | at most 5 % | 0.4423 to 1.136 | 1.136 (tt sample 1) | extracted CSA | met |
-| seq_bench (tt only) | at most 0 | 0 | 0 (tt) | RTL | met |
-| seq_reset (tt only) | at most 0 | 0 | 0 (tt) | RTL | met |
+| seq_bench (tt only) | at most 0 | 0 | 0 (tt) | RTL and kit gates | met |
+| seq_reset (tt only) | at most 0 | 0 | 0 (tt) | RTL and kit gates | met |
 | seq_route (tt only) | at most 0 | 0 | 0 (tt) | routed gates | met |
 | seq_setup (tt only) | at least 0 ns | 398.2 | 398.2 (tt) | routed gates | met |
 | seq_hold (tt only) | at least 0 ns | 0.1338 | 0.1338 (tt) | routed gates | met |
 | powerup_out | 0.6 to 1.5 V | 1.094 | 1.101 (ss_cold) | extracted CSA | met |
 | powerup_csao | 0.5 to 1.5 V | 1.016 to 1.018 | 1.298 (ff_hot) | extracted CSA | met |
+| model_agreement_corners | at most 15 % | 0.3941 | 0.5282 (ff_hot) | model, from block benches of the extracted CSA | met |
 | csa_inject | at most 5 % | 0.8332 | 1.785 (ss_cold) | extracted CSA (np_csa run) | met |
 | np_csa DRC | no violation | no violation |  | layout | met |
 | np_csa LVS | match | 169 devices and 13 ports match |  | layout | met |
@@ -115,20 +116,20 @@ ngspice drops the temperature coefficient of the kit's res_xhigh_po body, so Rf 
 
 ![Pulse after 10 fC at the four corners](pulse_shape.png)
 
-OUT after a 10 fC charge at the four corners, with 20 pF at OUT, baseline removed and time counted from the charge's arrival. Extracted CSA with schematic shaper, from the pulse bench of run ci 77256f6 2026-12-22 (spec/pulse/CORNER/pulse.dat). The legend gives each corner's gain and peaking time. The overshoot above the baseline after the peak is what the undershoot stretch row measures, after 50 fC.
+OUT after a 10 fC charge at the four corners, with 20 pF at OUT, baseline removed and time counted from the charge's arrival. Extracted CSA with schematic shaper, from the pulse bench of run ci 45fc999 2026-12-23 (spec/pulse/CORNER/pulse.dat). The legend gives each corner's gain and peaking time. The overshoot above the baseline after the peak is what the undershoot stretch row measures, after 50 fC.
 
 ## Gain from one test burst
 
 ![Test burst and its four-point line](burst_gain.png)
 
-One burst of the sequencer at tt: OUT during the burst (left) and the four negative peaks against the replica charges with their fitted line (right). The slope is the function row's figure. Extracted CSA with schematic shaper, sequencer in Icarus through d_cosim, from the channel bench of run ci 77256f6 2026-12-22 (spec/channel/tt).
+One burst of the sequencer at tt: OUT during the burst (left) and the four negative peaks against the replica charges with their fitted line (right). The slope is the function row's figure. Extracted CSA with schematic shaper, sequencer in Icarus through d_cosim, from the channel bench of run ci 45fc999 2026-12-23 (spec/channel/tt).
 
 ## Noise
 
-ENC is the output noise from .noise (1 Hz to 1 GHz) divided by the peak response to one electron, with a 10 pF and 1 nA detector. The table splits it by block in quadrature. Rf and the leakage are the noise-only sources that the enc bench adds for the kit's silent resistor and the leakage's shot noise. Extracted CSA with schematic shaper, from the enc bench of run ci 77256f6 2026-12-22.
+ENC is the output noise from .noise (1 Hz to 1 GHz) divided by the peak response to one electron, with a 10 pF and 1 nA detector. The table splits it by block in quadrature. Rf and the leakage are the noise-only sources that the enc bench adds for the kit's silent resistor and the leakage's shot noise. Extracted CSA with schematic shaper, from the enc bench of run ci 45fc999 2026-12-23.
 
 <!-- generated: noise -->
-Generated from run ci 88c293d 2026-12-23 by `make datasheet RUN=/work/runs/newpeak-88c293d LABEL="ci 88c293d 2026-12-23"`. Do not edit it by hand.
+Generated from run ci 45fc999 2026-12-23 by `make datasheet RUN=/work/runs/newpeak-45fc999 LABEL="ci 45fc999 2026-12-23"`. Do not edit it by hand.
 
 | block (e rms) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -177,4 +178,4 @@ The results and noise tables and the plots pulse_shape.png, burst_gain.png and e
 make datasheet RUN=build/signoff/newpeak LABEL="..."
 ```
 
-RUN is the newpeak run folder, and the np_csa run folder is read beside it (or from CSA_RUN). LABEL names the run in every plot and table note. The script reads the run's spec/values.csv, report.json, netlists/np_csa.spice and the waveforms and post.log files of the pulse, channel and enc benches, and the rows and limits from signoff/newpeak.toml and signoff/np_csa.toml with their locked files. It repeats post.py's steps for the pulse and the burst and stops with an error, writing nothing, when a file, column or figure is missing or when its figures differ from the run's own. The text outside the generated tables is written by hand for run ci 77256f6 2026-12-22.
+RUN is the newpeak run folder, and the np_csa run folder is read beside it (or from CSA_RUN). LABEL names the run in every plot and table note. The script reads the run's spec/values.csv, report.json, netlists/np_csa.spice and the waveforms and post.log files of the pulse, channel and enc benches, and the rows and limits from signoff/newpeak.toml and signoff/np_csa.toml with their locked files. It repeats post.py's steps for the pulse and the burst and stops with an error, writing nothing, when a file, column or figure is missing or when its figures differ from the run's own. The text outside the generated tables is written by hand for run ci 45fc999 2026-12-23.
