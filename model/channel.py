@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import enc  # noqa: E402
 import measure  # noqa: E402
 import post  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -45,16 +46,11 @@ SIMULATION_TIMEOUT = 900
 # ---- Equations ----
 
 def integrate(frequency, values):
-    """Trapezoid integral over a rising frequency grid."""
-    frequency = np.asarray(frequency, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if frequency.ndim != 1 or frequency.size < 2 or values.shape != frequency.shape:
-        raise MeasureError("need matching frequency and value arrays of two points or more")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency must rise strictly")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("non-finite noise density")
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(frequency)))
+    """Trapezoid integral over a rising frequency grid (model/enc.py's), failing as a measurement."""
+    try:
+        return enc.integrate_log(frequency, values)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
 
 
 def enc_of_current(frequency, current_density_sq, transfer, volts_per_electron):
@@ -516,12 +512,6 @@ def run_deck(folder, name, text):
     return values
 
 
-def printed(values, key, name):
-    if key not in values:
-        raise MeasureError(f"{name} printed no '{key}'")
-    return values[key]
-
-
 def spectra(path):
     """Per-device output noise spectra (V/rtHz) of an ngspice noise1 table."""
     with open(path) as handle:
@@ -595,10 +585,10 @@ def run_model(folder, header, netlist, celsius, detector=DETECTOR_F, shaper=None
     # CSA block: operating point, transfer to CSAO and its other devices' noise
     values = run_deck(folder, "csa", csa_deck(header, netlist, elements, ports, device, skip,
                                               detector))
-    node_volts = [printed(values, f"node {csa_node(node, ports)}", "csa")
+    node_volts = [post.need(values, f"node {csa_node(node, ports)}", "csa")
                   for node in device.nodes]
-    in_volts = printed(values, "node IN", "csa")
-    csao_volts = printed(values, "node CSAO", "csa")
+    in_volts = post.need(values, "node IN", "csa")
+    csao_volts = post.need(values, "node CSAO", "csa")
     low, high = post.CSAO_RANGE
     if not low <= csao_volts <= high:
         raise MeasureError(f"CSAO rests at {csao_volts:.3f} V in the CSA block, outside {low} to "
@@ -617,8 +607,8 @@ def run_model(folder, header, netlist, celsius, detector=DETECTOR_F, shaper=None
 
     # input device alone at that operating point
     values = run_deck(folder, "device", device_deck(header, netlist, device, node_volts))
-    gm = printed(values, "device gm", "device")
-    cgg = abs(printed(values, "device cgg", "device"))
+    gm = post.need(values, "device gm", "device")
+    cgg = abs(post.need(values, "device cgg", "device"))
     table = measure.read_table(folder / "device_noise.txt", ["frequency", "inoise_spectrum"])
     density_sq = table["inoise_spectrum"] ** 2
     white = white_level(table["frequency"], density_sq)
@@ -627,7 +617,7 @@ def run_model(folder, header, netlist, celsius, detector=DETECTOR_F, shaper=None
     # passives: capacitance on IN and the Rf line's admittance
     values = run_deck(folder, "passives", passives_deck(header, netlist, elements, network,
                                                         reached, inputs, in_volts, csao_volts))
-    sheet = printed(values, "sheet ohm", "passives")
+    sheet = post.need(values, "sheet ohm", "passives")
     table = measure.read_table(folder / "passives_ac.txt", ["frequency", "cr", "ci", "yr", "yi"])
     omega = 2 * math.pi * CAPACITANCE_HZ
     c_wiring = float(np.interp(math.log(CAPACITANCE_HZ), np.log(table["frequency"]),

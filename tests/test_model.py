@@ -7,6 +7,7 @@ import pytest
 
 import channel
 import enc
+import post
 from measure import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -277,7 +278,7 @@ def test_a_transfer_table_missing_a_column_fails(tmp_path):
 
 def test_a_missing_printed_figure_fails():
     with pytest.raises(MeasureError):
-        channel.printed({"device gm": 1.0}, "device cgg", "device")
+        post.need({"device gm": 1.0}, "device cgg", "device")
 
 
 def test_a_channel_run_without_its_noise_table_fails(tmp_path):
