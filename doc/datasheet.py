@@ -485,7 +485,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Newpeak datasheet plots and tables")
     parser.add_argument("run", help="the newpeak sign-off run folder (build/signoff/newpeak)")
     parser.add_argument("--csa-run", help="the np_csa run folder; default: beside RUN")
-    parser.add_argument("--label", required=True, help='the run\'s name, e.g. "ci 77256f6 2026-12-22"')
+    parser.add_argument("--label", required=True, help='the run\'s name, e.g. "ci 45fc999 2026-12-23"')
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs")
     parser.add_argument("--sheet", default=os.path.join(ROOT, "doc", "datasheet.md"))
     args = parser.parse_args(argv[1:])

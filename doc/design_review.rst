@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working cases by hand (R1 to R8). A second reading of the plan added four cases (C1 to C4). The first whole channel was reviewed by reading and running it (D1 to D12), and one more reviewer with no part in the plan checked its revised budgets by hand (B1 to B5). The changes made to the architecture after that (Rpz on res_high_po, two references in np_bias, the drawn core) were reviewed by one reviewer who had only the specification and the changed plan (E1 onwards). Each case is listed with its severity, the fix or the reason for none, the bench or test that covers it, and its result at this step with the run that made it. "sign-off run" means ``signoff run signoff/newpeak.toml`` (and ``signoff/np_csa.toml`` for the drawn core) as ``.ci/run`` ran it on a clean clone on 2026-12-22; its channel figures simulate the drawn CSA core extracted from its layout, with np_bias, np_ota and np_shaper as schematic netlists.
+The plan was reviewed before design work by reviewers who had no part in it, working cases by hand (R1 to R8). A second reading of the plan added four cases (C1 to C4). The first whole channel was reviewed by reading and running it (D1 to D12), and one more reviewer with no part in the plan checked its revised budgets by hand (B1 to B5). The changes made to the architecture after that (Rpz on res_high_po, two references in np_bias, the drawn core) were reviewed by one reviewer who had only the specification and the changed plan (E1 onwards). Each case is listed with its severity, the fix or the reason for none, the bench or test that covers it, and its result at this step with the run that made it. "sign-off run" means ``signoff run signoff/newpeak.toml`` (and ``signoff/np_csa.toml`` for the drawn core) as ``.ci/run`` ran it on a clean clone of 77256f6 on 2026-12-23 (UTC); its channel figures simulate the drawn CSA core extracted from its layout, with np_bias, np_ota and np_shaper as schematic netlists.
 
 .. list-table::
    :header-rows: 1
