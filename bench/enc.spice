@@ -16,6 +16,8 @@ IQ 0 IN dc 0 ac 1 pulse(0 0.2u 2u 0.5n 0.5n 4.5n 1)
 VSTEP STEPS 0 0.05
 RSTEP STEPS TEST_STEP 50
 XDUT VDD 0 IN OUT TEST_STEP 0 0 0 0 np_channel
+
+* OUT's load: the pad and probe first, then the on-chip next stage
 COUT OUT 0 20p
 
 * noise that the kit models and a DC source leave out
@@ -113,7 +115,16 @@ XNBF1 xdut.vbn xdut.xshaper.vbnf np_noise_xhigh w=0.35 l=339
 .control
 set wr_singlescale
 set wr_vecnames
+
+* pad and probe: 20 pF on OUT
 tran 5n 8u
+
+* supply resistor and its temperature, for the supply-noise sensitivity;
+* the device holds its temperature only once an analysis has run
+let rsup_temp = @rsup[temp]
+let rsup_ohm = @rsup[resistance]
+echo "temp_c = $&rsup_temp" > enc_supply.txt
+echo "rsup_ohm = $&rsup_ohm" >> enc_supply.txt
 wrdata enc_pulse.dat v(OUT)
 noise v(OUT) IQ dec 20 1 1g 1
 setplot noise2
@@ -129,5 +140,22 @@ print all > enc_band_mid.txt
 noise v(OUT) IQ dec 20 2meg 1g 1
 setplot noise8
 print all > enc_band_high.txt
+
+* on-chip next stage: 0.5 pF on OUT
+alter cout 0.5p
+tran 5n 8u
+wrdata enc_pulse_chip.dat v(OUT)
+noise v(OUT) IQ dec 20 1 1g 1
+setplot noise10
+print all > enc_parts_chip.txt
+noise v(OUT) IQ dec 20 1 100k 1
+setplot noise12
+print all > enc_band_low_chip.txt
+noise v(OUT) IQ dec 20 100k 2meg 1
+setplot noise14
+print all > enc_band_mid_chip.txt
+noise v(OUT) IQ dec 20 2meg 1g 1
+setplot noise16
+print all > enc_band_high_chip.txt
 .endc
 .end

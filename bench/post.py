@@ -350,28 +350,70 @@ def group_shares(parts):
     return shares
 
 
-def enc(folder):
-    table = measure.read_table(os.path.join(folder, "enc_pulse.dat"), ["time", "v(out)"])
+# OUT's load range: the pad and probe (20 pF) and the on-chip next stage
+# (0.5 pF); the deck writes the second load's files with the suffix
+ENC_LOADS = [("pad", "", 20.0), ("chip", "_chip", 0.5)]
+BOLTZMANN = 1.380649e-23
+SUPPLY_RESISTOR = "rsup"
+
+
+def supply_density_nv(folder):
+    """Thermal noise density of the bench's supply resistor (nV/rtHz) at the run's temperature."""
+    path = os.path.join(folder, "enc_supply.txt")
+    values = scalars(path)
+    kelvin = need(values, "temp_c", path) + 273.15
+    ohms = need(values, "rsup_ohm", path)
+    if not 150 < kelvin < 450 or not 0 < ohms < 100:
+        raise MeasureError(f"{path}: temperature {kelvin} K or supply resistor {ohms} ohm out of range")
+    return (4 * BOLTZMANN * kelvin * ohms) ** 0.5 * 1e9
+
+
+def enc_at_load(folder, suffix):
+    """ENC of one load with its split by group and band, as (figures, enc_e, supply share)."""
+    figures = {}
+    table = measure.read_table(os.path.join(folder, f"enc_pulse{suffix}.dat"), ["time", "v(out)"])
     check_baseline(table["time"], table["v(out)"])
     amplitude = measure.pulse_response(table["time"], table["v(out)"], ENC_ARRIVAL)[1]
     per_electron = amplitude / (ENC_CHARGE_FC / measure.ELECTRON_FC)
-    total, parts = noise_parts(os.path.join(folder, "enc_parts.txt"))
+    total, parts = noise_parts(os.path.join(folder, f"enc_parts{suffix}.txt"))
     for group, share in group_shares(parts).items():
-        emit(f"enc_{group}_e", share ** 0.5 / per_electron)
+        figures[f"enc_{group}_e"] = share ** 0.5 / per_electron
 
     # the split by band, each band by group too
     band_sum = 0.0
     for band, name in ENC_BANDS:
-        band_total, band_parts = noise_parts(os.path.join(folder, name))
+        stem, extension = os.path.splitext(name)
+        band_total, band_parts = noise_parts(os.path.join(folder, stem + suffix + extension))
         band_sum += band_total ** 2
-        emit(f"enc_band_{band}_e", band_total / per_electron)
+        figures[f"enc_band_{band}_e"] = band_total / per_electron
         for group, share in group_shares(band_parts).items():
-            emit(f"enc_{group}_{band}_e", share ** 0.5 / per_electron)
+            figures[f"enc_{group}_{band}_e"] = share ** 0.5 / per_electron
     if abs(band_sum - total ** 2) > ENC_BAND_TOLERANCE * total ** 2:
         raise MeasureError(f"the bands add to {band_sum ** 0.5:.4g} V, the whole run gives "
                            f"{total:.4g} V")
-    emit("uv_per_electron", per_electron * 1e6)
-    emit("enc_e", total / per_electron)
+    if SUPPLY_RESISTOR not in parts:
+        raise MeasureError(f"enc_parts{suffix}.txt lacks the supply resistor {SUPPLY_RESISTOR}")
+    figures["uv_per_electron"] = per_electron * 1e6
+    figures["enc_e"] = total / per_electron
+    return figures, total / per_electron, parts[SUPPLY_RESISTOR] / per_electron
+
+
+def enc(folder):
+    density = supply_density_nv(folder)
+    runs = {load: enc_at_load(folder, suffix) for load, suffix, _ in ENC_LOADS}
+    for load, (figures, _, supply) in runs.items():
+        for name, value in figures.items():
+            emit(f"{name[:-2]}_{load}_e" if name.endswith("_e") else f"{name}_{load}", value)
+        emit(f"vdd_sensitivity_{load}_e_per_nv", supply / density)
+
+    # the worse load is the figure, with its split under the plain names
+    worst = max(runs, key=lambda load: runs[load][1])
+    for name, value in runs[worst][0].items():
+        if name != "enc_e":
+            emit(name, value)
+    emit("enc_worst_load_pf", {load: picofarads for load, _, picofarads in ENC_LOADS}[worst])
+    emit("vdd_sensitivity_e_per_nv", max(supply / density for _, _, supply in runs.values()))
+    emit("enc_e", runs[worst][1])
 
 
 def csa_return_ratio(output, admittance, current=1.0):

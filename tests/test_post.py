@@ -335,17 +335,26 @@ ENC_DEVICES = {
 }
 
 
-def write_enc_run(folder, amplitude=10e-3, bands=ENC_DEVICES):
+def write_enc_load(folder, suffix, amplitude, bands, scale=1.0):
     time = np.arange(0, 8e-6, 2e-9)
-    write_table(folder / "enc_pulse.dat",
+    write_table(folder / f"enc_pulse{suffix}.dat",
                 {"time": time, "v(out)": 1.1 + crrc4(time, post.ENC_ARRIVAL, amplitude)})
     whole = {}
     for band, parts in ENC_DEVICES.items():
         for name, value in parts.items():
-            whole[name] = math.hypot(whole.get(name, 0.0), value)
-    write_noise(folder / "enc_parts.txt", whole)
+            whole[name] = math.hypot(whole.get(name, 0.0), value * scale)
+    write_noise(folder / f"enc_parts{suffix}.txt", whole)
     for band, name in post.ENC_BANDS:
-        write_noise(folder / name, bands[band])
+        stem, extension = name.rsplit(".", 1)
+        write_noise(folder / f"{stem}{suffix}.{extension}",
+                    {device: value * scale for device, value in bands[band].items()})
+
+
+def write_enc_run(folder, amplitude=10e-3, bands=ENC_DEVICES, chip_scale=0.5,
+                  temp_c=27.0, rsup_ohm=0.5):
+    write_enc_load(folder, "", amplitude, bands)
+    write_enc_load(folder, "_chip", amplitude, ENC_DEVICES, chip_scale)
+    write(folder / "enc_supply.txt", [f"temp_c = {temp_c}", f"rsup_ohm = {rsup_ohm}"])
 
 
 def test_enc_split_by_block_and_band(tmp_path, capsys):
@@ -368,6 +377,65 @@ def test_enc_split_by_block_and_band(tmp_path, capsys):
     assert values["enc_shaper_other_e"] == [0.0]
 
 
+def test_enc_takes_the_worse_load_in_both_orders(tmp_path, capsys):
+    per_electron = 10e-3 * measure.ELECTRON_FC
+    total = math.sqrt(sum(v ** 2 for parts in ENC_DEVICES.values() for v in parts.values()))
+    # the chip load noisier than the pad, then quieter
+    for scale, load_pf in ((3.0, 0.5), (0.5, 20.0)):
+        write_enc_run(tmp_path, chip_scale=scale)
+        values = figures(capsys, post.enc, tmp_path)
+        assert values["enc_pad_e"] == pytest.approx([total / per_electron], rel=1e-3)
+        assert values["enc_chip_e"] == pytest.approx([scale * total / per_electron], rel=1e-3)
+        assert values["enc_e"] == pytest.approx([max(scale, 1) * total / per_electron],
+                                                rel=1e-3)
+        assert values["enc_worst_load_pf"] == [load_pf]
+        # the plain split belongs to the worse load
+        assert values["enc_csa_mid_e"] == pytest.approx(
+            [max(scale, 1) * 12e-6 / per_electron], rel=1e-3)
+        assert values["enc_csa_mid_chip_e"] == pytest.approx([scale * 12e-6 / per_electron],
+                                                            rel=1e-3)
+
+
+def test_enc_supply_sensitivity(tmp_path, capsys):
+    # the 0.5 ohm resistor at 27 C makes 0.0910 nV/rtHz; 1 uV of it at OUT is
+    # 1e-6 / 1.602e-6 = 0.624 e, so the sensitivity is 6.86 e per nV/rtHz
+    write_enc_run(tmp_path)
+    values = figures(capsys, post.enc, tmp_path)
+    density = math.sqrt(4 * 1.380649e-23 * 300.15 * 0.5) * 1e9
+    assert density == pytest.approx(0.0910, rel=1e-3)
+    expected = 1e-6 / (10e-3 * measure.ELECTRON_FC) / density
+    assert values["vdd_sensitivity_pad_e_per_nv"] == pytest.approx([expected], rel=1e-3)
+    assert values["vdd_sensitivity_chip_e_per_nv"] == pytest.approx([expected / 2], rel=1e-3)
+    assert values["vdd_sensitivity_e_per_nv"] == pytest.approx([expected], rel=1e-3)
+    # a hot run: the same share of a noisier resistor is a smaller sensitivity
+    write_enc_run(tmp_path, temp_c=85.0)
+    hot = figures(capsys, post.enc, tmp_path)
+    assert hot["vdd_sensitivity_e_per_nv"] == pytest.approx(
+        [expected * math.sqrt(300.15 / 358.15)], rel=1e-3)
+
+
+def test_enc_refuses_a_missing_or_garbled_supply_record(tmp_path):
+    write_enc_run(tmp_path)
+    (tmp_path / "enc_supply.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.enc(str(tmp_path))
+    write(tmp_path / "enc_supply.txt", ["temp_c = 27", "rsup_ohm = half"])
+    with pytest.raises(MeasureError):
+        post.enc(str(tmp_path))
+    write(tmp_path / "enc_supply.txt", ["temp_c = 27"])
+    with pytest.raises(MeasureError):
+        post.enc(str(tmp_path))
+
+
+def test_enc_refuses_a_run_without_the_supply_resistor(tmp_path):
+    write_enc_run(tmp_path)
+    text = (tmp_path / "enc_parts.txt").read_text().splitlines()
+    (tmp_path / "enc_parts.txt").write_text(
+        "\n".join(line for line in text if "rsup" not in line) + "\n")
+    with pytest.raises(MeasureError):
+        post.enc(str(tmp_path))
+
+
 def test_enc_refuses_bands_that_miss_the_whole_run(tmp_path):
     bands = dict(ENC_DEVICES)
     bands["high"] = {"rsup": 1e-6}
@@ -376,11 +444,12 @@ def test_enc_refuses_bands_that_miss_the_whole_run(tmp_path):
         post.enc(str(tmp_path))
 
 
-def test_enc_refuses_a_missing_band(tmp_path):
-    write_enc_run(tmp_path)
-    (tmp_path / "enc_band_high.txt").unlink()
-    with pytest.raises(MeasureError):
-        post.enc(str(tmp_path))
+def test_enc_refuses_a_missing_band_at_either_load(tmp_path):
+    for name in ("enc_band_high.txt", "enc_band_low_chip.txt", "enc_pulse_chip.dat"):
+        write_enc_run(tmp_path)
+        (tmp_path / name).unlink()
+        with pytest.raises(MeasureError):
+            post.enc(str(tmp_path))
 
 
 def test_every_enc_group_prefix_names_a_real_instance():
