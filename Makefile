@@ -44,8 +44,16 @@ layout-plot: build/gds/np_csa.gds
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# the channel at the typical corner: gain, peaking time and ENC
-channel: setup rtl
+# the merged extraction of the drawn core, which every channel bench simulates
+EXTRACTED := build/extracted/np_csa_merged.spice
+
+$(EXTRACTED): build/gds/np_csa.gds layout/extract.toml layout/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml np_csa
+	$(PYTHON) layout/merge_fingers.py
+
+# the channel at the typical corner: gain, peaking time and ENC, on the
+# drawn core that it builds first
+channel: setup rtl $(EXTRACTED)
 	$(SIGNOFF) sim signoff/newpeak.toml pulse --corner tt --samples 0
 	$(SIGNOFF) sim signoff/newpeak.toml enc --corner tt --samples 0
 
