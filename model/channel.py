@@ -42,6 +42,9 @@ CAPACITANCE_HZ = 1e6
 
 SIMULATION_TIMEOUT = 900
 
+# OUT's load range: the pad and probe, and the on-chip next stage
+LOADS = [("pad", 20e-12), ("chip", 0.5e-12)]
+
 
 # ---- Equations ----
 
@@ -333,8 +336,8 @@ def header_lines(header, netlist):
     return [f".include {header}", f".include {netlist}"]
 
 
-def channel_deck(header, netlist, detector=DETECTOR_F, shaper=None):
-    """The enc bench's circuit and noise-only sources, with a run that gives the total."""
+def channel_deck(header, netlist, detector=DETECTOR_F, shaper=None, load=LOADS[0][1]):
+    """The enc bench's circuit and noise-only sources at one OUT load, with a run that gives the total."""
     text = (ROOT / "bench" / "enc.spice").read_text()
     body = text.split(".control")[0]
     title, body = body.split("\n", 1)
@@ -345,6 +348,9 @@ def channel_deck(header, netlist, detector=DETECTOR_F, shaper=None):
     body, count = re.subn(r"^CDET IN 0 \S+", f"CDET IN 0 {detector:.6g}", body, flags=re.M)
     if count != 1:
         raise MeasureError("bench/enc.spice has no detector line 'CDET IN 0 ...'")
+    body, count = re.subn(r"^COUT OUT 0 \S+", f"COUT OUT 0 {load:.6g}", body, flags=re.M)
+    if count != 1:
+        raise MeasureError("bench/enc.spice has no load line 'COUT OUT 0 ...'")
     return "\n".join([
         "* Newpeak channel ENC from .noise (the enc bench's circuit)",
         *header_lines(header, netlist), body,
@@ -457,21 +463,37 @@ def passives_deck(header, netlist, elements, network, reached, inputs, in_volts,
     return "\n".join(lines)
 
 
-def shaper_deck(header, netlist, csao_volts, shaper=None):
-    """np_shaper on np_bias, driven at CSAO from the CSA's rest level, OUT on the pad."""
-    shaper = shaper or ROOT / "netlist" / "np_shaper.spice"
-    ports, elements = subckt_elements(pathlib.Path(shaper).read_text(), "np_shaper_net")
-    twin_ports = {"CSAO": "CSAO", "O1": "xshaper.o1", "OUT": "OUT", "VREFB": "xshaper.vrefb",
-                  "VSS": "0", "P1": "xshaper.p1", "N1": "xshaper.n1", "P2": "xshaper.p2",
-                  "N2": "xshaper.n2", "VREF": "VREF", "VBN": "VBN", "VREFF": "xshaper.vreff",
-                  "VBNF": "xshaper.vbnf"}
+SHAPER_PORTS = {"VDD": "VDD", "VSS": "0", "CSAO": "CSAO", "OUT": "OUT", "VREF": "VREF",
+                "VBN": "VBN"}
 
-    def rename(node):
+
+def shaper_twins(text):
+    """Noise twins of every res_xhigh_po body of np_shaper and of the subcircuits it places."""
+    ports, elements = subckt_elements(text, "np_shaper")
+
+    def top_node(node):
         for port in ports:
             if same(node, port):
-                return twin_ports[port.upper()]
-        return f"xshaper.xnet.{node}"
+                return SHAPER_PORTS[port.upper()]
+        return f"xshaper.{node}"
 
+    lines = noise_twins(elements, "shaper", top_node)
+    names = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.M | re.I))
+    for instance in elements:
+        if instance.kind != "X" or instance.model not in {name.lower() for name in names}:
+            continue
+        inner_ports, inner = subckt_elements(text, instance.model)
+        outer = {port.upper(): top_node(node) for port, node in zip(inner_ports, instance.nodes)}
+        prefix = f"xshaper.{instance.name.lower()}"
+        lines += noise_twins(inner, f"shaper_{instance.name}",
+                             lambda node, outer=outer, prefix=prefix:
+                             outer.get(node.upper(), f"{prefix}.{node}"))
+    return lines
+
+
+def shaper_deck(header, netlist, csao_volts, shaper=None, load=LOADS[0][1]):
+    """np_shaper on np_bias, driven at CSAO from the CSA's rest level, with its load on OUT."""
+    shaper = shaper or ROOT / "netlist" / "np_shaper.spice"
     return "\n".join([
         "* Newpeak shaper block noise",
         *header_lines(header, netlist),
@@ -479,8 +501,8 @@ def shaper_deck(header, netlist, csao_volts, shaper=None):
         "VSUP VDDS 0 {vdd}", "RSUP VDDS VDD 0.5",
         "XBIAS VDD 0 VBP VBPC VBN VBNC VREF np_bias",
         f"VCSAO CSAO 0 dc {csao_volts:.6g} ac 1",
-        "XSHAPER VDD 0 CSAO OUT VREF VBN np_shaper", "COUT OUT 0 20p",
-        *noise_twins(elements, "shaper", rename),
+        f"XSHAPER VDD 0 CSAO OUT VREF VBN np_shaper", f"COUT OUT 0 {load:.6g}",
+        *shaper_twins(pathlib.Path(shaper).read_text()),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "op",
         "ac dec 50 1 1g",
@@ -627,38 +649,57 @@ def run_model(folder, header, netlist, celsius, detector=DETECTOR_F, shaper=None
                              rf_admittance.imag)) / omega
     capacitance = detector + cgg + c_wiring + c_line
 
-    # shaper block: transfer from CSAO and its own noise at OUT
-    run_deck(folder, "shaper", shaper_deck(header, netlist, csao_volts, shaper))
-    shaper_frequency, h_shaper = complex_table(folder / "shaper_ac.txt", "hr", "hi")
-    h_shaper = on_grid(frequency, shaper_frequency, h_shaper)
-    _, parts = post.noise_parts(str(folder / "shaper_parts.txt"))
-    shaper_sq = sum(value ** 2 for name, value in parts.items()
-                    if device_path(name).startswith(("xshaper.", "xbias.", "xnshaper_")))
+    # shaper block at each OUT load: transfer from CSAO and its own noise at OUT
+    model_enc = {}
+    for load, farads in LOADS:
+        run_deck(folder, f"shaper_{load}", shaper_deck(header, netlist, csao_volts, shaper,
+                                                       farads))
+        shaper_frequency, h_shaper = complex_table(folder / "shaper_ac.txt", "hr", "hi")
+        h_shaper = on_grid(frequency, shaper_frequency, h_shaper)
+        _, parts = post.noise_parts(str(folder / "shaper_parts.txt"))
+        shaper_sq = sum(value ** 2 for name, value in parts.items()
+                        if device_path(name).startswith(("xshaper.", "xbias.", "xnshaper_")))
 
-    # the channel's transfer and its peak response to one electron
-    transfer = z_csa * h_shaper
-    volts_per_electron, peaking = peak_per_electron(frequency, transfer)
-    other_sq = integrate(frequency, other_csao * np.abs(h_shaper) ** 2) + shaper_sq
-    terms = enc_terms(frequency, transfer, volts_per_electron, capacitance, white, flicker,
-                      rf_admittance, celsius, sheet, LEAKAGE_A, other_sq)
-    figures.update({f"enc_{name}_e": value for name, value in terms.items()})
-    figures["enc_e"] = total_enc(terms)
+        # the channel's transfer and its peak response to one electron
+        transfer = z_csa * h_shaper
+        volts_per_electron, peaking = peak_per_electron(frequency, transfer)
+        other_sq = integrate(frequency, other_csao * np.abs(h_shaper) ** 2) + shaper_sq
+        terms = enc_terms(frequency, transfer, volts_per_electron, capacitance, white, flicker,
+                          rf_admittance, celsius, sheet, LEAKAGE_A, other_sq)
+        model_enc[load] = total_enc(terms)
+        figures[f"enc_{load}_e"] = model_enc[load]
+        if load == max(model_enc, key=model_enc.get):
+            worst = {f"enc_{name}_e": value for name, value in terms.items()}
+            worst.update({"uv_per_electron": volts_per_electron * 1e6,
+                          "peaking_us": peaking * 1e6})
+
+    # the worse load's terms are the model's figures
+    figures.update(worst)
+    figures["enc_e"] = max(model_enc.values())
     figures.update({
         "gm_ms": gm * 1e3, "cgg_pf": cgg * 1e12, "cin_wiring_pf": c_wiring * 1e12,
         "cin_rf_line_pf": c_line * 1e12, "cin_total_pf": capacitance * 1e12,
         "white_nv": math.sqrt(white) * 1e9,
         "gamma": white * gm / (4 * BOLTZMANN * (celsius + KELVIN)),
         "flicker_coefficient_v2": flicker[0], "flicker_exponent": flicker[1],
-        "rf_mohm": 1e-6 * xhigh_ratio(celsius, sheet) / float(rf_admittance.real[0]),
-        "uv_per_electron": volts_per_electron * 1e6, "peaking_us": peaking * 1e6})
+        "rf_mohm": 1e-6 * xhigh_ratio(celsius, sheet) / float(rf_admittance.real[0])})
 
+    # the transistors at each load; the row judges the larger distance
     if transistors:
-        run_deck(folder, "channel", channel_deck(header, netlist, detector, shaper))
-        enc_transistor, per_electron, transistor_peaking = transistor_enc(folder)
-        figures["enc_transistor_e"] = enc_transistor
-        figures["transistor_uv_per_electron"] = per_electron * 1e6
-        figures["transistor_peaking_us"] = transistor_peaking * 1e6
-        figures["enc_error_pct"] = error_pct(figures["enc_e"], enc_transistor)
+        errors, transistor = [], {}
+        for load, farads in LOADS:
+            run_deck(folder, f"channel_{load}", channel_deck(header, netlist, detector, shaper,
+                                                             farads))
+            enc_transistor, per_electron, transistor_peaking = transistor_enc(folder)
+            transistor[load] = enc_transistor
+            figures[f"enc_transistor_{load}_e"] = enc_transistor
+            figures[f"enc_error_{load}_pct"] = error_pct(model_enc[load], enc_transistor)
+            errors.append(figures[f"enc_error_{load}_pct"])
+            if load == max(transistor, key=transistor.get):
+                figures["transistor_uv_per_electron"] = per_electron * 1e6
+                figures["transistor_peaking_us"] = transistor_peaking * 1e6
+        figures["enc_transistor_e"] = max(transistor.values())
+        figures["enc_error_pct"] = max(errors)
     return figures
 
 

@@ -331,3 +331,43 @@ def test_scaled_shaper_scales_the_time_resistors_only(tmp_path):
     assert "XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=191.3" in text
     same = sweeps.scaled_shaper(1, tmp_path).read_text()
     assert "XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=75.00" in same
+
+
+def test_channel_deck_sets_each_out_load():
+    pad = channel.channel_deck("header.spice", "cells.spice", load=20e-12)
+    chip = channel.channel_deck("header.spice", "cells.spice", load=0.5e-12)
+    assert "COUT OUT 0 2e-11" in pad and "COUT OUT 0 5e-13" in chip
+    assert "COUT OUT 0 20p" not in chip
+
+
+def test_channel_deck_without_a_load_line_fails(monkeypatch, tmp_path):
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    text = (channel.ROOT / "bench" / "enc.spice").read_text()
+    (bench / "enc.spice").write_text(text.replace("COUT OUT 0 20p", "CLOAD OUT 0 20p"))
+    monkeypatch.setattr(channel, "ROOT", tmp_path)
+    with pytest.raises(MeasureError):
+        channel.channel_deck("header.spice", "cells.spice")
+
+
+SHAPER_TEXT = """* shaper with a nested network
+.subckt np_shaper VDD VSS CSAO OUT VREF VBN
+XA VDD VSS P N OUT VBF np_ota
+XTOP VREF VF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XNET CSAO OUT VF VBF VSS np_shaper_net
+.ends np_shaper
+.subckt np_shaper_net IN O REF BF VSS
+XR1 IN M VSS sky130_fd_pr__res_high_po w=1 l=10
+XRX REF BF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339
+XRY BF INNER VSS sky130_fd_pr__res_xhigh_po w=0.35 l=200
+.ends np_shaper_net
+"""
+
+
+def test_shaper_twins_follow_ports_into_the_nested_network():
+    lines = channel.shaper_twins(SHAPER_TEXT)
+    assert lines == [
+        "XNshaper_XTOP VREF xshaper.VF np_noise_xhigh w=0.35 l=100.0",
+        "XNshaper_XNET_XRX xshaper.VF xshaper.VBF np_noise_xhigh w=0.35 l=339.0",
+        "XNshaper_XNET_XRY xshaper.VBF xshaper.xnet.INNER np_noise_xhigh w=0.35 l=200.0",
+    ]
