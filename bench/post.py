@@ -199,14 +199,64 @@ def channel(folder):
     emit("burst_gain_mv_fc", slope)
 
 
+# Each reference's unit current at rest, read through a replica of its output
+# diode: the start-up row's window of 5 to 20 uA, which the four corners fill
+# from 7.9 uA (ss_cold) to 12.5 uA (ff_hot). A dead or stalled reference
+# reads near zero.
+IREF_RANGE = (5e-6, 20e-6)
+
+# Blocks of the power bench's block-by-block copy, and how far their sum may
+# stand from the channel's own supply current before the copy is not the
+# channel
+POWER_BLOCKS = ("bias", "csa", "shaper")
+POWER_SPLIT_TOLERANCE = 0.02
+
+
+def check_level(name, value, low, high, scale=1.0, unit="V"):
+    """Fail on a level outside low to high: the run is not at the channel's operating point."""
+    if not low <= value <= high:
+        raise MeasureError(f"{name} is {value * scale:.4g} {unit}, outside {low * scale:g} to "
+                           f"{high * scale:g} {unit}: the channel is not at its operating point")
+    return value
+
+
 def power(folder):
     path = os.path.join(folder, "power.dat")
-    table = measure.read_table(path, ["time", "i(vsup)"])
-    current = -measure.average(table["time"], table["i(vsup)"], *POWER_WINDOW)
+    columns = ["time", "i(vsup)", "v(out)", "v(xdut.csao)", "i(vrept_meter)", "i(vrepc_meter)"]
+    columns += [f"i(v{block}_meter)" for block in POWER_BLOCKS]
+    table = measure.read_table(path, columns)
+    time = table["time"]
+
+    def rest(column):
+        return measure.average(time, table[column], *POWER_WINDOW)
+
+    # the channel must be alive before its power counts
+    out = check_level("OUT", rest("v(out)"), *BASELINE_RANGE)
+    csao = check_level("CSAO", rest("v(xdut.csao)"), *CSAO_RANGE)
+    iref_track = check_level("the tracking reference's current", rest("i(vrept_meter)"),
+                             *IREF_RANGE, 1e6, "uA")
+    iref_csa = check_level("the CSA reference's current", rest("i(vrepc_meter)"),
+                           *IREF_RANGE, 1e6, "uA")
+
+    current = -rest("i(vsup)")
     values = scalars(os.path.join(folder, "supply.txt"))
     vdd = need(values, "vdd_v", os.path.join(folder, "supply.txt"))
     if current <= 0:
         raise MeasureError("supply current is not positive")
+
+    # each block's share, from the block-by-block copy
+    blocks = {block: rest(f"i(v{block}_meter)") for block in POWER_BLOCKS}
+    split = sum(blocks.values())
+    if abs(split - current) > POWER_SPLIT_TOLERANCE * current:
+        raise MeasureError(f"the blocks draw {split * 1e6:.1f} uA in all, the channel "
+                           f"{current * 1e6:.1f} uA: the block-by-block copy is not the channel")
+
+    emit("out_v", out)
+    emit("csao_v", csao)
+    emit("iref_track_ua", iref_track * 1e6)
+    emit("iref_csa_ua", iref_csa * 1e6)
+    for block, share in blocks.items():
+        emit(f"idd_{block}_ua", share * 1e6)
     emit("idd_ua", current * 1e6)
     emit("power_mw", current * vdd * 1e3)
 
@@ -285,6 +335,112 @@ def loops(folder):
         emit(f"gm_{name}_mhz", critical / 1e6)
         phase_margins.append(margin)
         gain_margins.append(decibels)
+    emit("min_pm_deg", min(phase_margins))
+    emit("min_gm_db", min(gain_margins))
+
+
+# Start-up ripple: each reference's replica current over each ramp's last
+# window, which the deck's step marks hold to a step of 2 ns. A step longer
+# than RIPPLE_MAX_STEP there could pass an oscillation of tens of MHz unseen.
+STARTUP_WINDOWS = {"fast": (180e-6, 200e-6), "slow": (1.18e-3, 1.2e-3)}
+STARTUP_REPLICAS = {("csa", "fast"): "i(vcrepf_meter)", ("csa", "slow"): "i(vcreps_meter)",
+                    ("track", "fast"): "i(vrepf_meter)", ("track", "slow"): "i(vreps_meter)"}
+RIPPLE_MAX_STEP = 2.5e-9
+
+
+def startup(folder):
+    path = os.path.join(folder, "startup_ripple.dat")
+    table = measure.read_table(path, ["time"] + list(STARTUP_REPLICAS.values()))
+    time = table["time"]
+    ripples, steps = [], []
+    for (reference, ramp), column in STARTUP_REPLICAS.items():
+        mask = measure.span(time, *STARTUP_WINDOWS[ramp])
+        step = float(np.max(np.diff(time[mask])))
+        if step > RIPPLE_MAX_STEP:
+            raise MeasureError(f"the run steps {step * 1e9:.3g} ns in the {ramp} ramp's last "
+                               f"window, over {RIPPLE_MAX_STEP * 1e9:g} ns: too coarse for ripple")
+        ripple = float(np.ptp(table[column][mask]))
+        emit(f"ripple_{reference}_{ramp}_ua", ripple * 1e6)
+        ripples.append(ripple)
+        steps.append(step)
+    emit("ripple_step_ns", max(steps) * 1e9)
+    emit("ripple_ua", max(ripples) * 1e6)
+
+
+# Bias loops: each reference's loop with OUT at 0.5 pF and with the pad's 20 pF
+BIAS_LOOPS = ("csa_ref", "track", "csa_ref_pad", "track_pad")
+
+
+def lost_gain_margin(frequency, gain, first_fall):
+    """Gain margin (dB, negative) of a loop whose lag passes 180 deg while |T| is
+    still above 1 and has not come back at the first unity crossing: -20 log10
+    |T| where the lag last rises through 180 deg below that crossing.
+    """
+    lag = measure.phase_lag(gain)
+    rises = np.nonzero((lag[:-1] < 180) & (lag[1:] >= 180) & (frequency[1:] <= first_fall))[0]
+    if not rises.size:
+        raise MeasureError("the loop's lag never rises through 180 deg below its unity crossing")
+    index = int(rises[-1])
+    weight = (180 - lag[index]) / (lag[index + 1] - lag[index])
+    log_f = np.log(frequency[index:index + 2])
+    log_t = np.log(np.abs(gain[index:index + 2]))
+    critical = np.exp(log_f[0] + weight * (log_f[1] - log_f[0]))
+    log_at = log_t[0] + weight * (log_t[1] - log_t[0])
+    return float(-20 * log_at / np.log(10)), float(critical)
+
+
+def loop_margins(frequency, gain):
+    """Phase margin (None without a unity crossing), crossing count, gain margin (dB)
+    and the frequencies of the two, for one loop.
+
+    A loop whose |T| stays below 1 at every frequency, such as a beta
+    multiplier's positive loop, has no phase margin; its gain margin is taken
+    as -20 log10 of its largest |T|, which the margin at any critical
+    crossing can only exceed. A loop whose |T| never falls back below 1 in the
+    band fails.
+    """
+    crossings = measure.unity_crossings(frequency, gain)
+    magnitude = np.abs(gain)
+    if crossings:
+        margin, crossing = measure.phase_margin(frequency, gain)
+        if margin < 0 and not measure.critical_crossings(frequency, gain):
+            decibels, critical = lost_gain_margin(frequency, gain, crossings[0][0])
+        else:
+            decibels, critical = measure.gain_margin(frequency, gain)
+        return margin, crossing, len(crossings), decibels, critical
+    if np.max(magnitude) >= 1:
+        raise MeasureError("loop gain never falls through 1 in the band")
+    peak = int(np.argmax(magnitude))
+    return None, None, 0, float(-20 * np.log10(magnitude[peak])), float(frequency[peak])
+
+
+def bias_loop(folder):
+    path = os.path.join(folder, "bias_op.txt")
+    values = scalars(path)
+    iref_track = check_level("the tracking reference's current",
+                             need(values, "iref_track_a", path), *IREF_RANGE, 1e6, "uA")
+    iref_csa = check_level("the CSA reference's current",
+                           need(values, "iref_csa_a", path), *IREF_RANGE, 1e6, "uA")
+    check_level("OUT", need(values, "out_v", path), *BASELINE_RANGE)
+    check_level("CSAO", need(values, "csao_v", path), *CSAO_RANGE)
+    emit("iref_track_ua", iref_track * 1e6)
+    emit("iref_csa_ua", iref_csa * 1e6)
+
+    phase_margins, gain_margins = [], []
+    for name in BIAS_LOOPS:
+        frequency, gain = loop_gain(folder, name)
+        margin, crossing, count, decibels, critical = loop_margins(frequency, gain)
+        emit(f"t0_{name}", float(gain[0].real))
+        emit(f"crossings_{name}", count)
+        if margin is not None:
+            emit(f"pm_{name}_deg", margin)
+            emit(f"ugf_{name}_mhz", crossing / 1e6)
+            phase_margins.append(margin)
+        emit(f"gm_{name}_db", decibels)
+        emit(f"gm_{name}_mhz", critical / 1e6)
+        gain_margins.append(decibels)
+    if not phase_margins:
+        raise MeasureError("no bias loop crosses unity gain: no phase margin to give")
     emit("min_pm_deg", min(phase_margins))
     emit("min_gm_db", min(gain_margins))
 
@@ -443,7 +599,8 @@ def csa_inject(folder):
 COMMANDS = {"pulse": pulse, "linearity": linearity, "inject": inject,
             "channel": channel, "power": power, "loops": loops, "enc": enc,
             "csa_loop": csa_loop, "csa_pulse": csa_pulse, "csa_inject": csa_inject,
-            "powerup": powerup}
+            "powerup": powerup, "bias_loop": bias_loop,
+            "startup": startup}
 
 
 def main(argv):

@@ -61,16 +61,25 @@ ecreps creps 0 vbps 0 1
 vcreps_meter creps_d creps 0
 xcreps creps_d vbps vdds_in vdds_in sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* step marks
+* Pulse trains on a dummy node over each ramp's last 20 us: their edges hold
+* the step to 2 ns there, so an oscillation of tens of MHz shows in the
+* ripple read from those windows.
+vmarkf markf 0 pulse(0 1 180u 2n 2n 2n 8n 2500)
+rmarkf markf 0 1k
+vmarks marks 0 pulse(0 1 1.18m 2n 2n 2n 8n 2500)
+rmarks marks 0 1k
+
 * start-up kick replicas
 * Copy each kick device of the slow copy at its own terminal voltages.
-ecsd csd 0 xs.cp 0 1
+ecsd csd 0 xs.xnet.cp 0 1
 vcs_meter csd csd_d 0
 ecss css 0 xs.cg 0 1
-xcsk csd_d xs.csu css 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-etsd tsd 0 xs.tp 0 1
+xcsk csd_d xs.xnet.csu css 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+etsd tsd 0 xs.xnet.tp 0 1
 vts_meter tsd tsd_d 0
 etss tss 0 xs.ta 0 1
-xtsk tsd_d xs.tsu tss 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsk tsd_d xs.xnet.tsu tss 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
 set num_threads=1
@@ -97,6 +106,9 @@ let tc_slow = mark
 
 * run both ramps
 tran 20n 1.2m 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata startup_ripple.dat i(vrepf_meter) i(vcrepf_meter) i(vreps_meter) i(vcreps_meter)
 
 * measure each ramp once settled
 meas tran iref_fast avg i(vrepf_meter) from=180u to=200u

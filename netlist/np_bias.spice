@@ -13,11 +13,19 @@
 * VBNC 0.5 uA, VREF 2.5 uA, start-up sense 0.5 uA.
 
 .subckt np_bias VDD VSS VBP VBPC VBN VBNC VREF
+XNET VDD VSS VBP VBPC VBN VBNC VREF CG CG TA TA np_bias_net
+.ends np_bias
+
+* np_bias's devices, with each reference's loop node in two halves so that
+* the loop bench can open either loop with a probe: CGO is the drains of xcp1
+* and xcn1, CG the rest of cg; TAO is xtp1's drain with the xtn1 diode, TA
+* the rest of ta. np_bias ties each pair.
+.subckt np_bias_net VDD VSS VBP VBPC VBN VBNC VREF CGO CG TAO TA
 
 * CSA reference: I = Vgs(xcn1) / Rc
-xcp1 cg cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp1 cgo cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ copy of the cp diode into xcn1
-xcn1 cg cs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcn1 cgo cs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + $ its Vgs across Rc sets the current
 xcp2 cp cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ lvt diode leaves xcn2 0.4 V or more at 1.7 V
@@ -48,16 +56,16 @@ xcs2 csu cg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 xcs3 cp csu cg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ kick from cp into cg, off once running
 
-* tracking reference: I = n UT ln(8) / Rt
-xtp1 ta tp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tracking reference: I = n UT ln(16) / Rt
+xtp1 tao tp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ copy of the tp diode; L=2 for its output resistance
-xtn1 ta ta VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtn1 tao tao VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 + $ unit device, 0.25 uA a square: weak inversion like the amplifiers' pairs
 xtp2 tp tp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ diode of the tracking mirror, 2.5 uA
-xtn2 tp ta ts VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ $ K = 8
-xtr ts VSS VSS sky130_fd_pr__res_high_po w=1 l=91
+xtn2 tp ta ts VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ $ K = 16: the positive loop gain, about 1/(1 + ln K), stays 10 dB under 1
+xtr ts VSS VSS sky130_fd_pr__res_high_po w=1 l=118.4
 + $ Rt, the shaper's resistor type, sets 2.5 uA at tt
 
 * VBN, the amplifiers' bias unit
@@ -104,4 +112,4 @@ cwcp cp VSS 5f $ short local node
 cwta ta VSS 5f $ short local node
 cwtp tp VSS 5f $ short local node
 
-.ends np_bias
+.ends np_bias_net

@@ -253,19 +253,58 @@ def test_channel_slope_against_the_replica_charge(tmp_path, capsys):
     assert values["burst_offset_mv"] == pytest.approx([3.0], abs=0.05)
 
 
-def test_power_of_a_known_current(tmp_path, capsys):
+def write_power(folder, **levels):
+    """A power run at rest: 706 uA from the supply, split 32, 465 and 209 uA."""
     time = np.linspace(0, 10e-6, 1001)
-    write_table(tmp_path / "power.dat", {"time": time, "i(vsup)": np.full_like(time, -0.5e-3)})
-    (tmp_path / "supply.txt").write_text("vdd_v = 1.8\n")
+    columns = {"i(vsup)": -706e-6, "v(out)": 1.09, "v(xdut.csao)": 1.01,
+               "i(vrept_meter)": 9.9e-6, "i(vrepc_meter)": 10.2e-6,
+               "i(vbias_meter)": 32e-6, "i(vcsa_meter)": 465e-6, "i(vshaper_meter)": 209e-6}
+    columns.update(levels)
+    table = {"time": time}
+    table.update({name: np.full_like(time, value) for name, value in columns.items()
+                  if value is not None})
+    write_table(folder / "power.dat", table)
+    (folder / "supply.txt").write_text("vdd_v = 1.8\n")
+
+
+def test_power_of_a_live_channel(tmp_path, capsys):
+    write_power(tmp_path)
     values = figures(capsys, post.power, tmp_path)
-    assert values["idd_ua"] == pytest.approx([500.0])
-    assert values["power_mw"] == pytest.approx([0.9])
+    assert values["idd_ua"] == pytest.approx([706.0])
+    assert values["power_mw"] == pytest.approx([706e-6 * 1.8e3])
+    assert values["idd_bias_ua"] == pytest.approx([32.0])
+    assert values["idd_csa_ua"] == pytest.approx([465.0])
+    assert values["idd_shaper_ua"] == pytest.approx([209.0])
+    assert values["iref_track_ua"] == pytest.approx([9.9])
+    assert values["iref_csa_ua"] == pytest.approx([10.2])
+    assert values["out_v"] == pytest.approx([1.09])
+    assert values["csao_v"] == pytest.approx([1.01])
 
 
-def test_power_refuses_a_current_of_the_wrong_sign(tmp_path):
-    time = np.linspace(0, 10e-6, 1001)
-    write_table(tmp_path / "power.dat", {"time": time, "i(vsup)": np.full_like(time, 0.5e-3)})
-    (tmp_path / "supply.txt").write_text("vdd_v = 1.8\n")
+@pytest.mark.parametrize("levels", [
+    {"i(vsup)": 0.5e-3},                                   # current of the wrong sign
+    {"i(vrept_meter)": 2e-9, "i(vrepc_meter)": 3e-9},      # dead bias
+    {"i(vrept_meter)": 2e-9},                              # tracking reference dead
+    {"i(vrepc_meter)": 31e-6},                             # CSA reference run away
+    {"v(xdut.csao)": 1.8},                                 # CSAO at its rail
+    {"v(out)": 0.02},                                      # OUT latched low
+    {"i(vshaper_meter)": 100e-6},                          # the copy is not the channel
+    {"i(vrepc_meter)": None},                              # a missing column
+])
+def test_power_refuses_a_channel_that_is_not_alive(tmp_path, levels):
+    write_power(tmp_path, **levels)
+    with pytest.raises(MeasureError):
+        post.power(str(tmp_path))
+
+
+def test_power_refuses_a_garbled_run(tmp_path):
+    write_power(tmp_path)
+    text = (tmp_path / "power.dat").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "power.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError):
+        post.power(str(tmp_path))
+    (tmp_path / "power.dat").unlink()
     with pytest.raises(MeasureError):
         post.power(str(tmp_path))
 
@@ -527,3 +566,218 @@ def test_csa_loop_refuses_a_csa_that_does_not_invert(tmp_path):
     write_csa_loop(tmp_path, -5e4)
     with pytest.raises(MeasureError):
         post.csa_loop(str(tmp_path))
+
+
+# ---- bias loops and start-up ripple ----
+
+def positive_loop(frequency, gain=0.3, pole=5e6):
+    """A beta multiplier's loop: T = -gain / (1 + s / pole), |T| below 1."""
+    return -gain / (1 + 2j * frequency / pole)
+
+
+def write_bias_op(folder, **levels):
+    values = {"iref_track_a": 9.9e-6, "iref_csa_a": 10.2e-6, "out_v": 1.09, "csao_v": 1.01}
+    values.update(levels)
+    write(folder / "bias_op.txt", [f"{name} = {value}" for name, value in values.items()
+                                   if value is not None])
+
+
+def write_bias_loops(folder, loops):
+    frequency = np.logspace(1, 9, 801)
+    for name in post.BIAS_LOOPS:
+        write_loop(folder, name, frequency, loops[name](frequency))
+    return frequency
+
+
+def test_bias_loop_of_known_loops(tmp_path, capsys):
+    write_bias_op(tmp_path)
+    loops = {"csa_ref": three_pole_loop, "csa_ref_pad": three_pole_loop,
+             "track": positive_loop, "track_pad": positive_loop}
+    frequency = write_bias_loops(tmp_path, loops)
+    values = figures(capsys, post.bias_loop, tmp_path)
+    margin, crossing = measure.phase_margin(frequency, three_pole_loop(frequency))
+    assert 30 < margin < 45
+    assert values["pm_csa_ref_deg"] == pytest.approx([margin], abs=0.05)
+    assert values["ugf_csa_ref_mhz"] == pytest.approx([crossing / 1e6], rel=1e-3)
+    # 180 deg of lag at sqrt(1 MHz x 3 MHz + ...): |T| = 1/4 there, 12.04 dB
+    assert values["gm_csa_ref_db"] == pytest.approx([20 * math.log10(4)], abs=0.05)
+    assert values["t0_csa_ref"] == pytest.approx([1000], rel=1e-3)
+    # the positive loop: no unity crossing, no phase margin, |T| = 0.3 at most
+    assert "pm_track_deg" not in values
+    assert values["crossings_track"] == [0.0]
+    assert values["t0_track"] == pytest.approx([-0.3], rel=1e-4)
+    assert values["gm_track_db"] == pytest.approx([-20 * math.log10(0.3)], abs=0.01)
+    assert values["min_pm_deg"] == pytest.approx([margin], abs=0.05)
+    assert values["min_gm_db"] == pytest.approx([-20 * math.log10(0.3)], abs=0.01)
+    assert values["iref_track_ua"] == pytest.approx([9.9])
+    assert values["iref_csa_ua"] == pytest.approx([10.2])
+
+
+def strong_loop(frequency):
+    return three_pole_loop(frequency, 1000, (1e3, 10e6, 30e6))
+
+
+@pytest.mark.parametrize("weak", ["csa_ref", "csa_ref_pad"])
+def test_bias_loop_least_phase_margin_in_either_order(tmp_path, capsys, weak):
+    write_bias_op(tmp_path)
+    loops = {"csa_ref": strong_loop, "csa_ref_pad": strong_loop,
+             "track": lambda f: positive_loop(f, 0.1), "track_pad": lambda f: positive_loop(f, 0.1)}
+    loops[weak] = three_pole_loop
+    frequency = write_bias_loops(tmp_path, loops)
+    values = figures(capsys, post.bias_loop, tmp_path)
+    weak_pm = measure.phase_margin(frequency, three_pole_loop(frequency))[0]
+    strong_pm = measure.phase_margin(frequency, strong_loop(frequency))[0]
+    assert strong_pm > weak_pm + 20
+    assert values[f"pm_{weak}_deg"] == pytest.approx([weak_pm], abs=0.05)
+    assert values["min_pm_deg"] == pytest.approx([weak_pm], abs=0.05)
+    # the loop with the least phase margin also has the least gain margin here
+    assert values["min_gm_db"] == pytest.approx([20 * math.log10(4)], abs=0.05)
+
+
+@pytest.mark.parametrize("track_gain, least", [(0.5, "track"), (0.1, "csa_ref")])
+def test_bias_loop_least_gain_margin_in_either_order(tmp_path, capsys, track_gain, least):
+    write_bias_op(tmp_path)
+    loops = {"csa_ref": three_pole_loop, "csa_ref_pad": strong_loop,
+             "track": lambda f: positive_loop(f, track_gain),
+             "track_pad": lambda f: positive_loop(f, track_gain)}
+    write_bias_loops(tmp_path, loops)
+    values = figures(capsys, post.bias_loop, tmp_path)
+    expected = {"track": -20 * math.log10(0.5), "csa_ref": 20 * math.log10(4)}[least]
+    assert values["min_gm_db"] == pytest.approx([expected], abs=0.05)
+    assert values[f"gm_{least}_db"] == pytest.approx([expected], abs=0.05)
+
+
+def test_bias_loop_gives_an_oscillating_loop_negative_margins(tmp_path, capsys):
+    # three poles with 1e5 of gain: the lag passes 180 deg at 1.2 MHz where
+    # |T| is still above 1, and the phase margin is negative
+    write_bias_op(tmp_path)
+    loops = {name: strong_loop for name in post.BIAS_LOOPS}
+    loops["csa_ref"] = lambda f: three_pole_loop(f, 1e5)
+    frequency = write_bias_loops(tmp_path, loops)
+    values = figures(capsys, post.bias_loop, tmp_path)
+    unstable = three_pole_loop(frequency, 1e5)
+    assert values["min_pm_deg"][0] < -20
+    # at 180 deg of lag (sqrt(1 MHz x 3 MHz) x 1.15 or so) |T| is 1e5 / 1000 / 4 = 25
+    lag = measure.phase_lag(unstable)
+    index = int(np.argmin(np.abs(lag - 180)))
+    assert values["gm_csa_ref_db"] == pytest.approx(
+        [-20 * math.log10(abs(unstable[index]))], abs=0.2)
+    assert values["min_gm_db"] == values["gm_csa_ref_db"]
+    assert values["min_gm_db"][0] < -25
+
+
+@pytest.mark.parametrize("levels", [
+    {"iref_track_a": 1e-9},      # tracking reference dead
+    {"iref_csa_a": 1e-9},        # CSA reference dead
+    {"csao_v": 1.79},            # CSAO at its rail
+    {"out_v": None},             # a missing level
+])
+def test_bias_loop_refuses_a_false_operating_point(tmp_path, levels):
+    write_bias_op(tmp_path, **levels)
+    loops = {name: three_pole_loop for name in post.BIAS_LOOPS}
+    write_bias_loops(tmp_path, loops)
+    with pytest.raises(MeasureError):
+        post.bias_loop(str(tmp_path))
+
+
+def test_bias_loop_refuses_a_missing_or_garbled_loop(tmp_path):
+    write_bias_op(tmp_path)
+    loops = {name: three_pole_loop for name in post.BIAS_LOOPS}
+    write_bias_loops(tmp_path, loops)
+    (tmp_path / "loop_track_pad_i.dat").unlink()
+    with pytest.raises(MeasureError):
+        post.bias_loop(str(tmp_path))
+    write_bias_loops(tmp_path, loops)
+    (tmp_path / "loop_csa_ref_v.dat").write_text("frequency tv_re tv_im\n10 1 nan\n20 1 0\n")
+    with pytest.raises(MeasureError):
+        post.bias_loop(str(tmp_path))
+
+
+def test_bias_loop_refuses_a_loop_that_never_falls_through_1(tmp_path):
+    write_bias_op(tmp_path)
+    loops = {name: three_pole_loop for name in post.BIAS_LOOPS}
+    loops["track"] = lambda f: -3.0 + 0 * f
+    write_bias_loops(tmp_path, loops)
+    with pytest.raises(MeasureError):
+        post.bias_loop(str(tmp_path))
+
+
+def test_the_probe_recovers_a_known_positive_loop(tmp_path):
+    from test_noise_bench import copy_case, run_deck
+    # the known loop's VCCS turned over and cut to 50 uS: T = -0.49 at DC
+    text = copy_case("known_loop.spice", tmp_path, {"G1 A 0 FB 0 1m": "G1 0 A FB 0 50u"})
+    run_deck(text, tmp_path)
+    table = measure.read_table(tmp_path / "loop.dat")
+    frequency = table["frequency"]
+    loop = measure.middlebrook(table["tv_re"] + 1j * table["tv_im"],
+                               table["ti_re"] + 1j * table["ti_im"])
+    s = 2j * np.pi * frequency
+    feedback = 1 / (1 / 10e3 + s * 10e-12)
+    output = 1 / (1 / 1e6 + s * 1e-9)
+    load = 10e3 + feedback
+    exact = -50e-6 / (1 / output + 1 / load) * feedback / load
+    assert np.max(np.abs(loop / exact - 1)) < 1e-4
+    margin = post.loop_margins(frequency, loop)
+    assert margin[0] is None and margin[2] == 0
+    assert margin[3] == pytest.approx(-20 * math.log10(abs(exact[0])), abs=0.01)
+    assert abs(exact[0]) == pytest.approx(50e-6 * 1e6 * 20e3 / 1.02e6 / 2, rel=1e-3)
+
+
+def write_startup(folder, ripples=None, step=1e-9):
+    """Replica currents of a start-up run: 10 uA, a 30 MHz ripple of the given
+    peak-to-peak (uA) in each ramp's last window, coarse steps elsewhere."""
+    ripples = ripples or {}
+    pieces = [np.arange(0, 180e-6, 1e-6)]
+    pieces.append(np.arange(180e-6, 200e-6 + step / 2, step))
+    pieces.append(np.arange(201e-6, 1.18e-3, 1e-6))
+    pieces.append(np.arange(1.18e-3, 1.2e-3 + step / 2, step))
+    time = np.concatenate(pieces)
+    columns = {"time": time}
+    for (reference, ramp), column in post.STARTUP_REPLICAS.items():
+        start, stop = post.STARTUP_WINDOWS[ramp]
+        swing = ripples.get((reference, ramp), 0.0) * 1e-6 / 2
+        inside = (time >= start) & (time <= stop)
+        columns[column] = 10e-6 + np.where(inside, swing * np.sin(2 * np.pi * 30e6 * time
+                                                                  + 0.3), 0.0)
+    write_table(folder / "startup_ripple.dat", columns)
+
+
+def test_startup_ripple_of_a_quiet_reference(tmp_path, capsys):
+    write_startup(tmp_path)
+    values = figures(capsys, post.startup, tmp_path)
+    assert values["ripple_ua"] == pytest.approx([0.0], abs=1e-9)
+    assert values["ripple_step_ns"] == pytest.approx([1.0], rel=1e-3)
+
+
+@pytest.mark.parametrize("ripples, worst", [
+    ({("csa", "fast"): 77.0, ("track", "slow"): 26.0}, 77.0),
+    ({("csa", "fast"): 26.0, ("track", "slow"): 77.0}, 77.0),
+    ({("csa", "slow"): 0.3, ("track", "fast"): 0.8}, 0.8),
+])
+def test_startup_ripple_worst_in_either_order(tmp_path, capsys, ripples, worst):
+    write_startup(tmp_path, ripples)
+    values = figures(capsys, post.startup, tmp_path)
+    # a 30 MHz sine read at 1 ns: its peaks within 1 - cos(pi x 30 MHz x 1 ns) = 0.4 %
+    assert values["ripple_ua"] == pytest.approx([worst], rel=5e-3)
+    for (reference, ramp), ripple in ripples.items():
+        assert values[f"ripple_{reference}_{ramp}_ua"] == pytest.approx([ripple], rel=5e-3)
+
+
+def test_startup_refuses_a_coarse_step(tmp_path):
+    write_startup(tmp_path, step=5e-9)
+    with pytest.raises(MeasureError):
+        post.startup(str(tmp_path))
+
+
+def test_startup_refuses_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(MeasureError):
+        post.startup(str(tmp_path))
+    write_startup(tmp_path)
+    lines = (tmp_path / "startup_ripple.dat").read_text().splitlines()
+    (tmp_path / "startup_ripple.dat").write_text(
+        "\n".join([lines[0].replace("i(vcreps_meter)", "i(vother)")] + lines[1:]) + "\n")
+    with pytest.raises(MeasureError):
+        post.startup(str(tmp_path))
+    (tmp_path / "startup_ripple.dat").write_text("\n".join(lines[:200]) + "\n")
+    with pytest.raises(MeasureError):
+        post.startup(str(tmp_path))
