@@ -9,10 +9,10 @@ RSUP VDDS VDD 0.5
 
 * np_bias as np_bias ties it, with a probe in each reference's loop
 * The CSA reference's loop opens between the drains of xcp1 and xcn1 and the
-* rest of cg (5 pF, the follower's gate, the start-up sense), which cuts its
-* negative loop through xcn1 and its positive one through the cp mirror
-* alike. The tracking reference's opens between xtp1's drain with the xtn1
-* diode and xtn2's gate.
+* rest of cg (5 pF, the follower's gate, the start-up's sense and kick). That
+* cuts its negative loop through xcn1 and its positive one through the cp
+* mirror alike, so that no loop stays closed behind the probe. The tracking
+* reference's opens between xtp1's drain with the xtn1 diode and xtn2's gate.
 XBIAS VDD 0 VBP VBPC VBN VBNC VREF CGO CG TAO TA np_bias_net
 XPC CGO CG np_loop_probe
 XPT TAO TA np_loop_probe
