@@ -10,8 +10,8 @@ CVREF VREF 0 20p
 CVBN VBN 0 2p
 
 * CSA reference at its operating point, tracking core and its sense off
-.ic v(xb.cg)=0.992 v(xb.cp)=1.194 v(xb.cs)=0.432 v(xb.csu)=0.006 v(vbp)=0.540 v(vbpc)=0.968
-.ic v(xb.ta)=0 v(xb.tp)=1.8 v(xb.ts)=0 v(xb.tsn)=0 v(vbn)=0.6 v(vbnc)=0 v(xb.tsu)=0 v(vref)=0
+.ic v(xb.cg)=0.992 v(xb.xnet.cp)=1.194 v(xb.xnet.cs)=0.432 v(xb.xnet.csu)=0.006 v(vbp)=0.540 v(vbpc)=0.968
+.ic v(xb.ta)=0 v(xb.xnet.tp)=1.8 v(xb.xnet.ts)=0 v(xb.xnet.tsn)=0 v(vbn)=0.6 v(vbnc)=0 v(xb.xnet.tsu)=0 v(vref)=0
 
 .control
 set num_threads=1
