@@ -112,19 +112,20 @@ Each bench is a plain ngspice deck in `bench/` that instantiates the whole chann
 
 | bench | figures |
 |---|---|
-| enc | ENC from .noise over the peak response to 1 fC, split by block and by band (below 100 kHz, 100 kHz to 2 MHz, above 2 MHz); adds the noise that the kit leaves out (each res_xhigh_po body's 4kT/R with the kit's temperature coefficient, and the leakage's 2qI) |
+| enc | ENC from .noise over the peak response to 1 fC at both ends of OUT's load range (20 pF, then 0.5 pF; the figure is the worse), each split by block and by band (below 100 kHz, 100 kHz to 2 MHz, above 2 MHz); adds the noise that the kit leaves out (each res_xhigh_po body's 4kT/R with the kit's temperature coefficient, and the leakage's 2qI); the supply's noise sensitivity in e per nV/rtHz, from the share of the bench's 0.5 ohm supply resistor |
 | pulse | gain and peaking time at both ends of OUT's load range, CSAO step, peak factor, undershoot after 50 fC |
 | linearity | eight charges from 1 to 50 fC, INL in % of full scale |
 | inject | each single-bit code against an equal external charge n Cu V(TEST_STEP), Cu from a replica at the corner |
-| power | supply current and power at rest from a transient |
+| power | supply current and power at rest from a transient; no figure unless OUT, CSAO and both reference currents rest in their windows; each block's current from a copy of the channel block by block |
 | channel | the sequencer in Icarus (d_cosim) fires its burst through kit buffers; slope of the four-point gain line against replica charges |
 | csa_loop | CSA phase and gain margin at every crossing with a 1 pF and a 10 pF detector, open-loop gain |
 | loops | phase and gain margin at every crossing of the reference buffer and both Sallen-Key sections (Middlebrook's double injection), OUT at 0.5 pF and 20 pF |
-| startup | both reference currents after fast and slow supply ramps, with their real loads |
+| startup | both reference currents after fast and slow supply ramps, with their real loads, and each reference's ripple, peak to peak, over the last 20 us of each ramp |
 | powerup | OUT and CSAO at rest after supply ramps of 1 us and 1 ms from 0 V, whole channel |
 | csa_inject | np_csa alone (np_bias and the shaper as schematic): each single-bit code against an equal external charge at CSAO |
 | csa_pulse | CSA saturation margins at rest, at 50 fC and at the strobe's return (outside the rows) |
-| model | the channel model's ENC terms from block benches at the corner (command bench, model/channel.py), beside the transistor ENC of the enc bench's circuit, rerun |
+| model | the channel model's ENC terms from block benches at the corner (command bench, model/channel.py) at both ends of OUT's load range, beside the transistor ENC of the enc bench's circuit, rerun at each load |
+| bias_loop | phase and gain margin of the CSA reference's loop and of the tracking reference's loop (Middlebrook's double injection), with the channel on the bias lines and OUT at 0.5 pF and 20 pF |
 | ota | the OTA on np_bias with the shaper's kit R and C: gain over its input and output range down to VREF - 0.36 V, bandwidth, follower and pad margins, noise |
 
 The sequencer has three command benches with no analog corner: seq_bench (a self-checking testbench around a reference model of the burst, tb/np_seq_tb.sv and tb/np_seq_ref.sv), seq_reset (40 reset cases with unknown inputs, tb/np_seq_reset_tb.sv), both in Icarus on the RTL and on a yosys netlist of sky130_fd_sc_hd gates, and seq_flow (flow/seq_flow.py, the stock OpenROAD flow at the kit's slow and fast libraries with a 5 % derate). Each compiles or runs in its own run folder and prints no figure when a step fails.
