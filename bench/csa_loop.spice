@@ -89,7 +89,7 @@ cwshrep20 sh20 0 60f
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 100 10 1g
+ac dec 100 0.1 1g
 let csao_re = real(v(CSAO))
 let csao_im = imag(v(CSAO))
 let in_re = real(v(IN))

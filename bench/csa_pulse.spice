@@ -41,7 +41,7 @@ save v(in) v(csao) i(vdda) v(xdut.hz)
 + @m.xdut.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmin.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmmo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmmo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xmmo.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmmo.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xmhz.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmhz.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xm2p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm2p.msky130_fd_pr__pfet_01v8[vdsat]
@@ -49,7 +49,7 @@ tran 2n 150u 0 20n
 let mn = abs(@m.xdut.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
 let ms = abs(@m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat])
 let mi = abs(@m.xdut.xmin.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmin.msky130_fd_pr__pfet_01v8[vdsat])
-let mo = abs(@m.xdut.xmmo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmmo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mo = abs(@m.xdut.xmmo.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmmo.msky130_fd_pr__pfet_01v8[vdsat])
 let mh = abs(@m.xdut.xmhz.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmhz.msky130_fd_pr__nfet_01v8[vdsat])
 let ma = abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat])
 let mu = abs(@m.xdut.xm2p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm2p.msky130_fd_pr__pfet_01v8[vdsat])

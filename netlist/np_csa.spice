@@ -1,4 +1,7 @@
 * np_csa charge-sensitive amplifier
+* Folded cascode: pfet input into a degenerated fold-node sink, a pfet mirror
+* whose diode closes through a follower, a common-source second stage with
+* Miller compensation. Supply current at tt, 1.8 V, at rest: 465 uA (csa_pulse).
 
 .subckt np_csa VDD VSS IN CSAO TEST_STEP SEL0 SEL1 SEL2 SEL3 VBP VBPC VBN VBNC
 
@@ -33,7 +36,7 @@ xcpf pcg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 $ 20 pF, corner near 200 
 * sink reference
 xmsrp sinkr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, a copy of the VBP diode (W=2 at 5 uA)
 xmsr sinkr sinkr sinks1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one sink finger as diode
-xrsr sinks1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=161 $ 76 kOhm, 0.4 V like the sink
+xrsr sinks1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=274 $ 130 kOhm, 0.7 V like the sink
 
 * sink gate filter
 xrsf1 sinkr sf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
@@ -71,12 +74,18 @@ xrsf32 sf31 sinkg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment
 xcsf sinkg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22 $ 40 pF, corner near 50 Hz
 
 * fold-node sink
-xmsink fold sinkg sinks VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 420 uA, long for low gm per current
-xrsink sinks VSS VSS sky130_fd_pr__res_high_po w=5.73 l=17.2 $ 1.05 kOhm, 0.4 V degeneration cuts its noise
+xmsink fold sinkg sinks VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 405 uA (tt), long for low gm per current
+xrsink sinks VSS VSS sky130_fd_pr__res_high_po w=5.73 l=27.8 $ 1.7 kOhm, 0.6 to 0.69 V: its 4kT/R falls as I/V
 
-* pfet mirror at the fold node
-xmmd fold fold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode at the fold node; lvt leaves the sink 0.75 V or more
-xmmo hz fold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 to 1 copy, the inversion the two-stage loop needs
+* pfet mirror at the fold node, its diode closed through a follower
+* The follower shifts the mirror's gate one nfet Vgs below the fold node, so
+* the fold node rests Vsg - Vgs (0.5 to 0.6 V) below VDD instead of one Vsg,
+* and the sink gets those volts as degeneration. KCL at the fold node sets
+* the diode's current, so the follower's noise does not reach the copy.
+xmmd fold mg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 uA diode; Vov near 0.4 V for low gm per current
+xmmo hz mg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 to 1 copy, the inversion the two-stage loop needs
+xmf VDD fold mg VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower; its pole must stay well above the fold pole
+xmfs mg VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 uA from VBN, for the follower pole; its noise is held off by the diode loop
 
 * high-impedance node sink reference
 xmhrp hzr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, a copy of the VBP diode (W=2 at 5 uA)
@@ -103,15 +112,15 @@ xrhf16 hf15 hzg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment o
 xchf hzg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 11 pF, corner near 400 Hz
 
 * high-impedance node sink
-xmhz hz hzg hzs VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 22 uA; 128 um2 for low 1/f
-xrhz hzs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=16 $ 8 kOhm, 0.17 V degeneration
+xmhz hz hzg hzs VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 11 uA: its noise and the mirror's go straight into the signal
+xrhz hzs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=32 $ 16 kOhm, 0.17 V degeneration
 
 * second stage
 xm2 CSAO hz VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ common source, strong pull-down; gm near 0.25 mS
 xm2p CSAO VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 19 uA pull-up, L=2 for gain
 
 * Miller compensation
-xrz hz cz VSS sky130_fd_pr__res_high_po w=0.69 l=30 $ 15 kOhm, zero near the fold pole
+xrz hz cz VSS sky130_fd_pr__res_high_po w=0.69 l=50 $ 25 kOhm, zero near the fold pole of the 11 uA diode
 xcc cz CSAO sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF sets the loop crossing
 
 * feedback capacitor
