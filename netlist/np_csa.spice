@@ -1,7 +1,8 @@
 * np_csa charge-sensitive amplifier
 * Folded cascode: pfet input into a degenerated fold-node sink, a pfet mirror
 * whose diode closes through a follower, a common-source second stage with
-* Miller compensation. Supply current at tt, 1.8 V, at rest: 465 uA (csa_pulse).
+* Miller compensation. Supply current at rest (csa_pulse): 468 uA at tt, 1.8 V;
+* 545 uA at ss_hot, where the sink's reference follows VBN's tracking law.
 
 .subckt np_csa VDD VSS IN CSAO TEST_STEP SEL0 SEL1 SEL2 SEL3 VBP VBPC VBN VBNC
 
@@ -34,9 +35,19 @@ xrpf16 pf15 pcg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment o
 xcpf pcg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 $ 20 pF, corner near 200 Hz
 
 * sink reference
-xmsrp sinkr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, a copy of the VBP diode (W=2 at 5 uA)
-xmsr sinkr sinkr sinks1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one sink finger as diode
-xrsr sinks1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=274 $ 130 kOhm, 0.7 V like the sink
+* The reference resistor takes most of its current from a copy of VBN,
+* whose tracking law (T/R) lifts the sink's current about 16 % at ss_hot
+* over tt and 31 % at ff_hot, where the input's gm/Id is lowest; power is
+* set at tt. The resistor's node sits near 0.6 V, so these copies stay
+* saturated at 1.7 V, which the copy feeding the diode near VDD does not
+* need to be: it only matches the diode's density to the sink's.
+xmtn ptd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.4 uA, half the VBN diode
+xmtd ptd ptd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-Vov diode, 1.1 uA a finger
+xmsrp sinkr ptd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger feeds the diode
+xmsr sinkr sinkr sinks1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a sink finger, at the sink's density
+xmtc sinks1 ptd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two fingers straight into the resistor
+xmsrq sinks1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.6 uA of the flatter CSA reference, for ss_cold
+xrsr sinks1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=254 $ 120 kOhm, 0.6 V like the sink
 
 * sink gate filter
 xrsf1 sinkr sf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
@@ -74,8 +85,8 @@ xrsf32 sf31 sinkg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment
 xcsf sinkg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22 $ 40 pF, corner near 50 Hz
 
 * fold-node sink
-xmsink fold sinkg sinks VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 405 uA (tt), long for low gm per current
-xrsink sinks VSS VSS sky130_fd_pr__res_high_po w=5.73 l=27.8 $ 1.7 kOhm, 0.6 to 0.69 V: its 4kT/R falls as I/V
+xmsink fold sinkg sinks VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 405 uA (tt), 467 uA (ss_hot); long for low gm per current
+xrsink sinks VSS VSS sky130_fd_pr__res_high_po w=5.73 l=24.3 $ 1.5 kOhm, 0.5 to 0.68 V: its 4kT/R falls as I/V
 
 * pfet mirror at the fold node, its diode closed through a follower
 * The follower shifts the mirror's gate one nfet Vgs below the fold node, so

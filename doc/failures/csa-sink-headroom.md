@@ -44,3 +44,10 @@ already leaves 61.8 deg at ss_cold (1 pF) on the extracted core; more
 degeneration needs the fold node higher, and the input cascode's margin at
 ff_hot and the sink's margin at 50 fC at ss_hot (39 mV, schematic) hold it
 where it is.
+
+The sink's current now rises with heat (CSA: input current at the hot
+corners): 471 uA at ss_hot against 406 uA at tt, with 1.5 kOhm of
+degeneration at 0.6 V there. On the extracted core the sink, the branch and
+the input device together give the CSA's share as 188.4 e at ss_hot (198.5 e
+before). The input device, 163.5 e of it, is now the larger part; its gm/Id
+and the sink device's own thermal noise were not revisited.
