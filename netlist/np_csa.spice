@@ -85,7 +85,7 @@ xrsf32 sf31 sinkg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment
 xcsf sinkg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22 $ 40 pF, corner near 50 Hz
 
 * fold-node sink
-xmsink fold sinkg sinks VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 405 uA (tt), 467 uA (ss_hot); long for low gm per current
+xmsink fold sinkg sinks VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 405 uA (tt), 471 uA (ss_hot); long for low gm per current
 xrsink sinks VSS VSS sky130_fd_pr__res_high_po w=5.73 l=24.3 $ 1.5 kOhm, 0.5 to 0.68 V: its 4kT/R falls as I/V
 
 * pfet mirror at the fold node, its diode closed through a follower

@@ -101,3 +101,13 @@ ff_hot. The reference amplifier's own gain reads about 1.2 % low, so only the
 spread between corners is the CSA's. The spread between tt and the hot corners, 1.3 %, adds to Cf's own
 x0.873 to x1.155 in the gain window; the shaper's gain resistors have to
 centre it.
+
+## Rows with this core
+
+`signoff sim signoff/newpeak.toml BENCH --corner C --samples 0`, extracted
+core: gain 8.66 to 11.48 mV/fC (ss_cold 8.664, ss_hot 11.388 to 11.482,
+ff_hot 11.387 to 11.477, tt 9.90 to 9.96); peaking 0.786 (ss_hot) to 1.232 us
+(ss_cold); INL at most 0.31 % (ss_cold); injection error at most 1.81 %
+(ss_cold); CSAO after power-up 0.771 (ss_cold) to 1.283 V (ff_hot); power
+1.277 mW at tt. `signoff run signoff/np_csa.toml` passes DRC, LVS and
+csa_inject (at most 1.51 %, ss_cold).
