@@ -23,7 +23,7 @@ INJECT_UNITS = [1, 2, 4, 8]
 INJECT_EXTERNAL_FIRST = 2.0025e-6
 INJECT_PITCH = 16e-6
 POWER_WINDOW = (8e-6, 10e-6)
-SHAPER_GAIN = 3.066 * 1.68
+SHAPER_GAIN = 3.0 * 1.707
 ENC_ARRIVAL = 2.0025e-6
 ENC_CHARGE_FC = 1.0
 
@@ -268,7 +268,7 @@ def loop_gain(folder, name):
     return frequency, measure.middlebrook(tv, ti)
 
 
-LOOPS = ("buffer", "sk1", "sk2", "sk2_pad")
+LOOPS = ("diff", "sk", "out", "diff_pad", "sk_pad", "out_pad")
 
 
 def loops(folder):
@@ -293,17 +293,19 @@ ENC_GROUPS = [
     ("rf", ("xnrf",)),
     ("leakage", ("xnleak",)),
     ("csa", ("xdut.xcsa.", "xnsf", "xnpf", "xnhf")),
-    ("differentiator", ("xdut.xshaper.xnet.xrd.", "xdut.xshaper.xnet.xrpz")),
-    ("sk1", ("xdut.xshaper.xnet.xr1.", "xdut.xshaper.xnet.xr2.", "xdut.xshaper.xnet.xra1.",
-             "xdut.xshaper.xnet.xrb1.", "xdut.xshaper.xa1.")),
-    ("sk2", ("xdut.xshaper.xnet.xr3.", "xdut.xshaper.xnet.xr4.", "xdut.xshaper.xnet.xra2.",
-             "xdut.xshaper.xnet.xrb2.", "xdut.xshaper.xa2.")),
-    ("buffer", ("xdut.xshaper.xbuf.", "xdut.xshaper.xnet.xrvf", "xdut.xshaper.xnet.xrbf",
-                "xdut.xshaper.xnet.xrsn.", "xnvf", "xnbf")),
+    ("differentiator", ("xdut.xshaper.xa1.", "xdut.xshaper.xnet.xrpz", "xdut.xshaper.xnet.xrs.",
+                        "xdut.xshaper.xnet.xrfb1.")),
+    ("sallen_key", ("xdut.xshaper.xa2.", "xdut.xshaper.xnet.xr1.", "xdut.xshaper.xnet.xr2.")),
+    ("output_stage", ("xdut.xshaper.xa3.", "xdut.xshaper.xnet.xrin3.",
+                      "xdut.xshaper.xnet.xrfb3.")),
+    ("reference", ("xdut.xshaper.xnet.xrvf", "xdut.xshaper.xnet.xrbf", "xnvf", "xnbf")),
     ("bias", ("xdut.xbias.",)),
     # what the shaper holds besides the groups above
     ("shaper_other", ("xdut.xshaper.",)),
 ]
+
+# The shaper's own share: every amplifier, resistor and the reference path
+SHAPER_GROUPS = ("differentiator", "sallen_key", "output_stage", "reference", "shaper_other")
 
 # Bands of the split: the integrated noise of each .noise run over its span
 ENC_BANDS = [("low", "enc_band_low.txt"), ("mid", "enc_band_mid.txt"),
@@ -350,14 +352,21 @@ def group_shares(parts):
     return shares
 
 
+def shaper_share(shares):
+    """Squared output noise of the shaper's groups together."""
+    return sum(shares[group] for group in SHAPER_GROUPS)
+
+
 def enc(folder):
     table = measure.read_table(os.path.join(folder, "enc_pulse.dat"), ["time", "v(out)"])
     check_baseline(table["time"], table["v(out)"])
     amplitude = measure.pulse_response(table["time"], table["v(out)"], ENC_ARRIVAL)[1]
     per_electron = amplitude / (ENC_CHARGE_FC / measure.ELECTRON_FC)
     total, parts = noise_parts(os.path.join(folder, "enc_parts.txt"))
-    for group, share in group_shares(parts).items():
+    shares = group_shares(parts)
+    for group, share in shares.items():
         emit(f"enc_{group}_e", share ** 0.5 / per_electron)
+    emit("enc_shaper_e", shaper_share(shares) ** 0.5 / per_electron)
 
     # the split by band, each band by group too
     band_sum = 0.0
@@ -365,8 +374,10 @@ def enc(folder):
         band_total, band_parts = noise_parts(os.path.join(folder, name))
         band_sum += band_total ** 2
         emit(f"enc_band_{band}_e", band_total / per_electron)
-        for group, share in group_shares(band_parts).items():
+        band_shares = group_shares(band_parts)
+        for group, share in band_shares.items():
             emit(f"enc_{group}_{band}_e", share ** 0.5 / per_electron)
+        emit(f"enc_shaper_{band}_e", shaper_share(band_shares) ** 0.5 / per_electron)
     if abs(band_sum - total ** 2) > ENC_BAND_TOLERANCE * total ** 2:
         raise MeasureError(f"the bands add to {band_sum ** 0.5:.4g} V, the whole run gives "
                            f"{total:.4g} V")

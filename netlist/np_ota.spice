@@ -5,10 +5,10 @@
 * weak inversion from VBN, whose tracking current goes as T/R, and the
 * Miller capacitor is MIM, so the gain-bandwidth follows the shaper's R*C.
 
-.subckt np_ota VDD VSS INP INN OUT VBN
+.subckt np_ota VDD VSS INP INN OUT VBN units=4 cc=59 rz=15 rzw=1 sink=16
 
 * tail
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four bias units, 40 uA for noise
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m={units} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four bias units, 40 uA for noise
 
 * input pair
 XM1 XC INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak inversion at 20 uA for gm and noise
@@ -29,26 +29,25 @@ XM3 D D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=4 m=16 ad=1.45 as=1.45 pd=10.5
 XM4 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=4 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XM3
 
 * output source
-XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.5 L=1 m=6 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 17 uA with XM7: output gm near 0.4 mS, above the 0.2 mS of the reference buffer's resistive load
+XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.5 L=1 m=6 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ W/L 21 at 20 uA: X rests near D
 
 * output sink
-XM7 OUT SG VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 m=10 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ ten times XM9, sinks up to 100 uA; small for a fast gate
-
-* sink drive
-XM8 P X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.5 L=1 m=3 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ half XM6: with XMB it sets 17 uA at rest in XM6 and XM7
-XMB P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit, 10 uA
-XM12 P P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes 10 uA less the XM8 copy
-XM13 SG P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies XM12
-XM9 SG SG VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one XM7 finger as diode
+* XM7 is a current source at DC and follows X through XCAC above the bias
+* corner, so the output pushes and pulls with no low-current mirror in the
+* signal path.
+XMPS SB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ third copy of XMPB, about 1.2 uA
+XM9 SB SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one XM7 finger as diode
+XRSG SB SG VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 0.93 Mohm with XCAC: corner near 85 kHz
+XCAC X SG sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, X's swing reaches SG undivided
+XM7 OUT SG VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 m={sink} ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sink copies of XM9: about 20 uA at rest, far more when X rises
 
 * compensation
-XRZ X CZ VSS sky130_fd_pr__res_high_po w=1 l=15 $ about 5 kOhm, zero near the output pole
-XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7 pF, for the second section's 20 pF pad at ff_hot
+XRZ X CZ VSS sky130_fd_pr__res_high_po w={rzw} l={rz} $ about 5 kOhm, zero near the output pole
+XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc} $ 7 pF, for the second section's 20 pF pad at ff_hot
 * estimated wire loads
 CWX X VSS 10f $ Miller node: XM4, XM6, XM8 and the compensation
 CWD D VSS 10f $ mirror gates across the pair
 CWT TAIL VSS 10f $ common source of the pair's 64 fingers
-CWP P VSS 5f $ short
-CWSG SG VSS 5f $ XM9 to XM7's ten fingers
+CWSG SG VSS 5f $ XRSG and XCAC to XM7's fingers
 CWO OUT VSS 20f $ output to the section's network
 .ends np_ota
