@@ -15,9 +15,9 @@ XBIAS VDD 0 VBP VBPC VBN VBNC VREF np_bias
 XCSA VDD 0 IN CSAO TEST_STEP 0 0 0 0 VBP VBPC VBN VBNC np_csa
 
 * the shaper as np_shaper builds it, with a probe at each amplifier output
-XA1 VDD 0 VREFF N1 A1O VBNF np_ota units={a1_units} cc={a1_cc} rz={a1_rz} rzw={a1_rzw}
-XA2 VDD 0 P2 O2 A2O VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} rzw={a2_rzw}
-XA3 VDD 0 VREFF N3 A3O VBNF np_ota units={a3_units} cc={a3_cc} rz={a3_rz} rzw={a3_rzw}
+XA1 VDD 0 VREFF N1 A1O VBNF np_ota units={a1_units} cc={a1_cc} rz={a1_rz} rzw={a1_rzw} sink={a1_sink}
+XA2 VDD 0 P2 O2 A2O VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} rzw={a2_rzw} sink={a2_sink}
+XA3 VDD 0 VREFF N3 A3O VBNF np_ota units={a3_units} cc={a3_cc} rz={a3_rz} rzw={a3_rzw} sink={a3_sink}
 XNET CSAO O1 O2 OUT 0 N1 P2 N3 VREF VBN VREFF VBNF np_shaper_net
 XP1 A1O O1 np_loop_probe
 XP2 A2O O2 np_loop_probe

@@ -36,10 +36,10 @@ XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.5 L=1 m=6 ad=1.015 as=1.015 pd
 * corner, so the output pushes and pulls with no low-current mirror in the
 * signal path.
 XMPS SB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ third copy of XMPB, about 1.2 uA
-XM9 SB SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one XM7 finger as diode
+XM9 SB SB VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ one XM7 finger as diode
 XRSG SB SG VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 0.93 Mohm with XCAC: corner near 85 kHz
 XCAC X SG sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, X's swing reaches SG undivided
-XM7 OUT SG VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 m={sink} ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sink copies of XM9: about 20 uA at rest, far more when X rises
+XM7 OUT SG VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=1 m={sink} ad=0.487 as=0.487 pd=3.94 ps=3.94 $ sink copies of XM9: about 20 uA at rest, far more when X rises
 
 * compensation
 XRZ X CZ VSS sky130_fd_pr__res_high_po w={rzw} l={rz} $ about 5 kOhm, zero near the output pole

@@ -11,14 +11,14 @@
 * Supply current at tt, 1.8 V: XA1 59 uA, XA2 59 uA, XA3 89 uA.
 
 * amplifier sizes, shared with the loop bench
-.param a1_units=3 a1_cc=43.4 a1_rz=1 a1_rzw=1
-.param a2_units=3 a2_cc=61.5 a2_rz=1 a2_rzw=1
-.param a3_units=6 a3_cc=137.7 a3_rz=1 a3_rzw=1
+.param a1_units=4 a1_cc=38.6 a1_rz=6.5 a1_rzw=1 a1_sink=12
+.param a2_units=3 a2_cc=61.5 a2_rz=6.5 a2_rzw=1 a2_sink=12
+.param a3_units=6 a3_cc=111.6 a3_rz=1 a3_rzw=1 a3_sink=24
 
 .subckt np_shaper VDD VSS CSAO OUT VREF VBN
-XA1 VDD VSS VREFF N1 O1 VBNF np_ota units={a1_units} cc={a1_cc} rz={a1_rz} rzw={a1_rzw}
-XA2 VDD VSS P2 O2 O2 VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} rzw={a2_rzw}
-XA3 VDD VSS VREFF N3 OUT VBNF np_ota units={a3_units} cc={a3_cc} rz={a3_rz} rzw={a3_rzw}
+XA1 VDD VSS VREFF N1 O1 VBNF np_ota units={a1_units} cc={a1_cc} rz={a1_rz} rzw={a1_rzw} sink={a1_sink}
+XA2 VDD VSS P2 O2 O2 VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} rzw={a2_rzw} sink={a2_sink}
+XA3 VDD VSS VREFF N3 OUT VBNF np_ota units={a3_units} cc={a3_cc} rz={a3_rz} rzw={a3_rzw} sink={a3_sink}
 
 XNET CSAO O1 O2 OUT VSS N1 P2 N3 VREF VBN VREFF VBNF np_shaper_net
 .ends np_shaper
@@ -48,21 +48,21 @@ XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=95.04      ; 31.25 kohm
 XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_high_po w=1 l=95.04       ; 31.25 kohm
 XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_high_po w=1 l=95.04       ; 31.25 kohm
 XRPZ4 PZ3 S1 VSS sky130_fd_pr__res_high_po w=1 l=95.04        ; 125 kohm in all
-XRS S1 N1 VSS sky130_fd_pr__res_high_po w=1 l=16.12           ; 5.62 kohm, (Rs || Rpz) Cd = tau
-XRFB1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=50.71         ; 16.85 kohm
-XCFB1 O1 N1 sky130_fd_pr__cap_mim_m3_1 w=30.04 l=30.04 m=7     ; 12.76 pF, Rfb1 Cfb1 = tau
+XRS S1 N1 VSS sky130_fd_pr__res_high_po w=1 l=13.62           ; 4.80 kohm, (Rs || Rpz) Cd = tau
+XRFB1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=43.19         ; 14.41 kohm
+XCFB1 O1 N1 sky130_fd_pr__cap_mim_m3_1 w=30.13 l=30.13 m=7     ; 12.84 pF, Rfb1 Cfb1 = tau
 
 * unity-gain Sallen-Key section
 * Equal R and equal C give Q = 0.5: two poles at 1/(R C). Its amplifier's
 * noise counts 1.5 times in band at most, with no divider.
-XR1 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=31.93           ; 10.75 kohm
-XR2 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=31.93           ; 10.75 kohm
+XR1 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=27.31           ; 9.25 kohm
+XR2 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=27.31           ; 9.25 kohm
 XC1 M2 O2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11            ; 20 pF feedback
 XC2 P2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11           ; 20 pF
 
 * inverting output stage, gain G3 = 1.707
-XRIN3 O2 N3 VSS sky130_fd_pr__res_high_po w=1 l=18.22         ; 6.30 kohm, sets the channel's gain
-XRFB3 OUT N3 VSS sky130_fd_pr__res_high_po w=1 l=31.93         ; 10.75 kohm
+XRIN3 O2 N3 VSS sky130_fd_pr__res_high_po w=1 l=15.29         ; 5.35 kohm, sets the channel's gain
+XRFB3 OUT N3 VSS sky130_fd_pr__res_high_po w=1 l=27.31         ; 9.25 kohm
 XCFB3 OUT N3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11          ; 20 pF, Rfb3 Cfb3 = tau
 
 * estimated wire loads
@@ -76,5 +76,5 @@ CWP2 P2 VSS 20f      ; R2 to C2 and the OTA gate, short
 CWO2 O2 VSS 50f      ; XA2 output to C1 and Rin3 across the array
 CWN3 N3 VSS 30f      ; virtual ground: Rin3, Rfb3, Cfb3, the OTA gate
 CWOUT OUT VSS 100f    ; XA3 output to Cfb3, Rfb3 and the pad driver
-XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 .ends np_shaper_net
