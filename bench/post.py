@@ -23,7 +23,8 @@ INJECT_UNITS = [1, 2, 4, 8]
 INJECT_EXTERNAL_FIRST = 2.0025e-6
 INJECT_PITCH = 16e-6
 POWER_WINDOW = (8e-6, 10e-6)
-SHAPER_GAIN = 3.0 * 1.73
+# K1 times the passive network's own gain (X's long Rd Cd), with K2 = 1
+SHAPER_GAIN = 1.89 * 2.518
 ENC_ARRIVAL = 2.0025e-6
 ENC_CHARGE_FC = 1.0
 
@@ -268,7 +269,7 @@ def loop_gain(folder, name):
     return frequency, measure.middlebrook(tv, ti)
 
 
-LOOPS = ("diff", "sk", "out", "diff_pad", "sk_pad", "out_pad")
+LOOPS = ("buffer", "sk1", "sk2", "buffer_pad", "sk1_pad", "sk2_pad")
 
 
 def loops(folder):
@@ -293,19 +294,19 @@ ENC_GROUPS = [
     ("rf", ("xnrf",)),
     ("leakage", ("xnleak",)),
     ("csa", ("xdut.xcsa.", "xnsf", "xnpf", "xnhf")),
-    ("differentiator", ("xdut.xshaper.xa1.", "xdut.xshaper.xnet.xrpz", "xdut.xshaper.xnet.xrs.",
-                        "xdut.xshaper.xnet.xrfb1.")),
-    ("sallen_key", ("xdut.xshaper.xa2.", "xdut.xshaper.xnet.xr1.", "xdut.xshaper.xnet.xr2.")),
-    ("output_stage", ("xdut.xshaper.xa3.", "xdut.xshaper.xnet.xrin3.",
-                      "xdut.xshaper.xnet.xrfb3.")),
-    ("reference", ("xdut.xshaper.xnet.xrvf", "xdut.xshaper.xnet.xrbf", "xnvf", "xnbf")),
+    ("differentiator", ("xdut.xshaper.xnet.xrd.", "xdut.xshaper.xnet.xrpz")),
+    ("sk1", ("xdut.xshaper.xnet.xr1.", "xdut.xshaper.xnet.xr2.", "xdut.xshaper.xnet.xra1.",
+             "xdut.xshaper.xnet.xrb1.", "xdut.xshaper.xa1.")),
+    ("sk2", ("xdut.xshaper.xnet.xr3.", "xdut.xshaper.xnet.xr4.", "xdut.xshaper.xa2.")),
+    ("buffer", ("xdut.xshaper.xbuf.", "xdut.xshaper.xnet.xrvf", "xdut.xshaper.xnet.xrbf",
+                "xdut.xshaper.xnet.xrsn.", "xnvf", "xnbf")),
     ("bias", ("xdut.xbias.",)),
     # what the shaper holds besides the groups above
     ("shaper_other", ("xdut.xshaper.",)),
 ]
 
 # The shaper's own share: every amplifier, resistor and the reference path
-SHAPER_GROUPS = ("differentiator", "sallen_key", "output_stage", "reference", "shaper_other")
+SHAPER_GROUPS = ("differentiator", "sk1", "sk2", "buffer", "shaper_other")
 
 # Bands of the split: the integrated noise of each .noise run over its span
 ENC_BANDS = [("low", "enc_band_low.txt"), ("mid", "enc_band_mid.txt"),

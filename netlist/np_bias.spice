@@ -92,8 +92,8 @@ xts3 tp tsu ta VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 * VREF
 xvp VREF tp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ equal to the tracking reference, 2.5 uA: its rise with heat offsets the diode's fall
-xvd VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ $ low density, Vsg 1.1 V; body on its source in a well of its own
+xvd VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ Vsg 1.19 to 1.31 V over the corners, the second section's input floor; body on its source in a well of its own
 
 * estimated wire loads
 cwvbp VBP VSS 20f $ runs to the CSA
