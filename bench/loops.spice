@@ -15,9 +15,9 @@ XBIAS VDD 0 VBP VBPC VBN VBNC VREF np_bias
 XCSA VDD 0 IN CSAO TEST_STEP 0 0 0 0 VBP VBPC VBN VBNC np_csa
 
 * the shaper as np_shaper builds it, with a probe at each amplifier output
-XBUF VDD 0 VREFF VREFB BUFO VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink}
-XA1 VDD 0 P1 N1 A1O VBNF np_ota units={a1_units} cc={a1_cc} rz={a1_rz} sink={a1_sink}
-XA2 VDD 0 P2 OUT A2O VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink}
+XBUF VDD 0 VREFF VREFB BUFO VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
+XA1 VDD 0 P1 N1 A1O VBNF np_ota units={a1_units} cc={a1_cc} rz={a1_rz} sink={a1_sink} pair={a1_pair}
+XA2 VDD 0 P2 OUT A2O VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair}
 XNET CSAO O1 OUT VREFB 0 P1 N1 P2 OUT VREF VBN VREFF VBNF np_shaper_net
 XPBUF BUFO VREFB np_loop_probe
 XP1 A1O O1 np_loop_probe

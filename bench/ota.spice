@@ -1,5 +1,7 @@
 np_ota bench: loop gain, input range, noise, drive
 .include bench/loop_probe.spice
+* the amplifiers' sizes as np_shaper sets them
+.include netlist/np_shaper.spice
 
 * supply and the real bias
 VSUP VDDS 0 {vdd}
@@ -28,62 +30,57 @@ XCAG ACG 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 * reference follower with the shaper's returns, loop opened at its output
 * Rd reaches the CSA's low-impedance output through Cd; the dividers reach
 * amplifier outputs that rest at VREF.
-XB VDD 0 INF FB BO VBNF np_ota
+XB VDD 0 INF FB BO VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
 XPB BO FB np_loop_probe
-XRDB FB DB 0 sky130_fd_pr__res_high_po w=1 l=26.96
-XCDB DB 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-XRB1B FB B1 0 sky130_fd_pr__res_high_po w=1 l=14.22
-XRA1B B1 ACG 0 sky130_fd_pr__res_high_po w=1 l=30.63
-XRB2B FB B2 0 sky130_fd_pr__res_high_po w=1 l=54.25
-XRA2B B2 ACG 0 sky130_fd_pr__res_high_po w=1 l=36.51
+XRDB FB DB 0 sky130_fd_pr__res_high_po w=1 l=21.72
+XCDB DB 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
+XRB1B FB B1 0 sky130_fd_pr__res_high_po w=1 l=29.62
+XRA1B B1 ACG 0 sky130_fd_pr__res_high_po w=1 l=27.14
 XRSNB FB SNB 0 sky130_fd_pr__res_high_po w=1 l=8.07
 XCSNB SNB 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 CWB FB 0 100f
 
-* second Sallen-Key section on its own amplifier, pad at its output
-XD VDD 0 P2 N2 DO VBNF np_ota
+* second Sallen-Key section on its own amplifier at unity gain, OUT's
+* capacitor and the pad at its output
+XD VDD 0 P2 OUTD DO VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair}
 XPD DO OUTD np_loop_probe
-XR3D INF M2 0 sky130_fd_pr__res_high_po w=1 l=21.77
-XR4D M2 P2 0 sky130_fd_pr__res_high_po w=1 l=21.77
-XC3D M2 OUTD sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11
-XC4D P2 0 sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17
-XRA2D OUTD N2 0 sky130_fd_pr__res_high_po w=1 l=36.51
-XRB2D N2 ACG 0 sky130_fd_pr__res_high_po w=1 l=54.25
+XR3D INF M2 0 sky130_fd_pr__res_high_po w=1 l=31.31
+XR4D M2 P2 0 sky130_fd_pr__res_high_po w=1 l=31.31
+XC3D M2 OUTD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XC4D P2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XCOD OUTD 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
 CWD OUTD 0 100f
 CPAD OUTD 0 20p
 
-* the same two circuits with their input at VREF - 0.36 V, the lowest
+* the same two circuits with their input at VREF - 0.6 V, the lowest
 * level that the second section's inputs reach after 50 fC
-VOFS2 INS2 VREFF dc -0.36
+VOFS2 INS2 VREFF dc -0.6
 XRIN2 INS2 INF2 0 sky130_fd_pr__res_high_po w=1 l=300
 XCIN2 INF2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 XRAG2 INS2 ACG2 0 sky130_fd_pr__res_high_po w=1 l=300
 XCAG2 ACG2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
-XB2 VDD 0 INF2 FB2 BO2 VBNF np_ota
+XB2 VDD 0 INF2 FB2 BO2 VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
 XPB2 BO2 FB2 np_loop_probe
-XRDB2 FB2 DB2 0 sky130_fd_pr__res_high_po w=1 l=26.96
-XCDB2 DB2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-XRB1B2 FB2 B12 0 sky130_fd_pr__res_high_po w=1 l=14.22
-XRA1B2 B12 ACG2 0 sky130_fd_pr__res_high_po w=1 l=30.63
-XRB2B2 FB2 B22 0 sky130_fd_pr__res_high_po w=1 l=54.25
-XRA2B2 B22 ACG2 0 sky130_fd_pr__res_high_po w=1 l=36.51
+XRDB2 FB2 DB2 0 sky130_fd_pr__res_high_po w=1 l=21.72
+XCDB2 DB2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
+XRB1B2 FB2 B12 0 sky130_fd_pr__res_high_po w=1 l=29.62
+XRA1B2 B12 ACG2 0 sky130_fd_pr__res_high_po w=1 l=27.14
 CWB2 FB2 0 100f
-XD2 VDD 0 P22 N22 DO2 VBNF np_ota
+XD2 VDD 0 P22 OUTD2 DO2 VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair}
 XPD2 DO2 OUTD2 np_loop_probe
-XR3D2 INF2 M22 0 sky130_fd_pr__res_high_po w=1 l=21.77
-XR4D2 M22 P22 0 sky130_fd_pr__res_high_po w=1 l=21.77
-XC3D2 M22 OUTD2 sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97 m=11
-XC4D2 P22 0 sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 m=17
-XRA2D2 OUTD2 N22 0 sky130_fd_pr__res_high_po w=1 l=36.51
-XRB2D2 N22 ACG2 0 sky130_fd_pr__res_high_po w=1 l=54.25
+XR3D2 INF2 M22 0 sky130_fd_pr__res_high_po w=1 l=31.31
+XR4D2 M22 P22 0 sky130_fd_pr__res_high_po w=1 l=31.31
+XC3D2 M22 OUTD2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XC4D2 P22 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XCOD2 OUTD2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
 CWD2 OUTD2 0 100f
 CPAD2 OUTD2 0 20p
 
 * closed follower for current, noise and drive, on its own supply meter
 VDDC_METER VDD VDDC 0
-XC VDDC 0 INF OUTC OUTC VBNF np_ota
-XRDC OUTC DC 0 sky130_fd_pr__res_high_po w=1 l=26.96
-XCDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XC VDDC 0 INF OUTC OUTC VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
+XRDC OUTC DC 0 sky130_fd_pr__res_high_po w=1 l=21.72
+XCDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
 CWC OUTC 0 100f
 ILD 0 OUTC dc 0
 

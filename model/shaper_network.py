@@ -1,29 +1,22 @@
-"""Shaper network values, pulse and noise: active CR-RC, unity Sallen-Key, inverting RC.
+"""Shaper network values: CR with pole-zero cancellation and two Sallen-Key sections.
 
-The shaper is three amplifiers in a row. The first is an inverting pole-zero
-differentiator: Cd || Rpz in series with Rs from CSAO into its virtual
-ground, Cfb1 || Rfb1 in its feedback. Rpz Cd = Rf Cf cancels the CSA's
-decay, Rs Cd and Rfb1 Cfb1 are the first two poles and G1 = Rfb1 Cd / tau is
-its gain. The second is a unity-gain Sallen-Key section with equal R and
-equal C (Q = 0.5, two poles). The third is an inverting first-order stage,
-Rin3 into its virtual ground and Rfb3 || Cfb3 in its feedback (gain G3, the
-fifth pole), which restores the polarity. The channel's pulse is then
-CR-(RC)^4 with five coincident poles and a peak of 0.1954 G1 G3 Q / Cf.
-
-Each amplifier is A(s) = 2 pi GBW / s with an input noise density e_n; every
-resistor makes 4kT/R. The script solves the network by nodal analysis at
-each frequency, computes the pulse from the transfer and prints each
-element's ENC at the shaper's output, so that the sizes in
-netlist/np_shaper.spice can be checked. Values print in its units.
+The differentiator's node X is no stiff source, so Cd, Rd, R1, R2, C1 and C2
+are solved as one third-order network with the first section's gain K1:
+its three poles coincide at 1/tau. With Cd, R1 and C1 chosen, Rd, R2 and C2
+follow, and so does the network's own gain g against an ideal CR-RC^2 of
+gain K1. A long Rd Cd gives g above 1, so the channel's shaper gain K1 g
+needs a small K1, and the first amplifier's excess noise gain
+1 + Q K1 w0 R1 C1 is divided by g. The second section runs at unity gain
+with equal resistors and equal capacitors (Q = 0.5, a double pole at 1/tau).
+Values print in the units of netlist/np_shaper.spice; the amplifiers are
+ideal, and tau is re-centred on transistor runs.
 """
 
 import argparse
 import math
 
 import numpy as np
-
-BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602176634e-19
+from scipy.optimize import least_squares
 
 # res_high_po, w = 1 um: R = HEAD + SHEET * l (from a DC run of the kit model at tt)
 HEAD_OHM = 380.0
@@ -33,161 +26,78 @@ SHEET_OHM_PER_UM = 324.8
 PEAK_FACTOR = 4 ** 4 * math.exp(-4) / math.factorial(4)
 
 
-def values(tau, tau_f, cd, gain1, c_sk, cfb3, gain3):
-    """Element values of the network for coincident poles at 1/tau."""
+def transfer(values, gain, frequency):
+    """V(O1)/V(CSAO) of the CR and first section, by nodal analysis at each frequency."""
+    cd, rpz, rd, r1, r2, c1, c2 = values
+    result = []
+    for f in np.atleast_1d(frequency):
+        s = 2j * math.pi * f
+        ycd = s * cd + 1 / rpz
+        # unknowns X, M1, P1; O1 = gain * P1; CSAO = 1
+        matrix = np.array([
+            [ycd + 1 / rd + 1 / r1, -1 / r1, 0],
+            [-1 / r1, 1 / r1 + 1 / r2 + s * c1, -1 / r2 - s * c1 * gain],
+            [0, -1 / r2, 1 / r2 + s * c2],
+        ], dtype=complex)
+        x, m, p = np.linalg.solve(matrix, np.array([ycd, 0, 0], dtype=complex))
+        result.append(gain * p)
+    return np.array(result)
+
+
+def target(tau, tau_f, gain, frequency):
+    """Ideal CR-RC^2 after pole-zero cancellation: K tau/tau_f (1+s tau_f)/(1+s tau)^3."""
+    s = 2j * math.pi * np.atleast_1d(frequency)
+    return gain * tau / tau_f * (1 + s * tau_f) / (1 + s * tau) ** 3
+
+
+def solve_first(cd, r1, c1, tau, tau_f, gain, guess=(7e3, 9e3, 20e-12, 2.5)):
+    """Rd, R2, C2 for three poles at 1/tau, and the network's gain g over the ideal CR-RC^2."""
+    frequency = np.logspace(3, 6.5, 60)
     rpz = tau_f / cd
-    # Rs || Rpz times Cd is the input pole
-    rs = 1 / (cd / tau - 1 / rpz)
-    # gain1 = Rfb1 Rpz Cd / ((Rpz + Rs) tau), Rfb1 Cfb1 = tau
-    rfb1 = gain1 * tau * (rpz + rs) / (rpz * cd)
-    rfb3 = tau / cfb3
-    return dict(rpz=rpz, rs=rs, cd=cd, rfb1=rfb1, cfb1=tau / rfb1, r_sk=tau / c_sk,
-                c_sk=c_sk, rin3=rfb3 / gain3, rfb3=rfb3, cfb3=cfb3)
+
+    def residual(x):
+        rd, r2, c2, g = np.exp(x)
+        error = transfer((cd, rpz, rd, r1, r2, c1, c2), gain, frequency) / (
+            g * target(tau, tau_f, gain, frequency)) - 1
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, np.log(guess), xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    rd, r2, c2, g = np.exp(fit.x)
+    return dict(rpz=rpz, rd=rd, r2=r2, c2=c2, network_gain=g,
+                excess=1 + 0.5 * gain * r1 * c1 / tau,
+                worst_error=float(np.max(np.abs(residual(fit.x)))))
 
 
-# nodes: 0 CSAO, 1 S (between Cd || Rpz and Rs), 2 VG1, 3 O1, 4 M, 5 P, 6 O2,
-# 7 VG3, 8 OUT; the amplifiers' outputs are nodes 3, 6 and 8
-NODES = 9
-
-
-def solve(v, frequency, gbw, load, source):
-    """Node voltages for a unit source at each frequency (batched).
-
-    source is ("csao",) for the signal, ("current", a, b) for a unit noise
-    current from node a to node b, or ("amp", k) for a unit voltage in series
-    with amplifier k's + input.
-    """
-    s = 2j * math.pi * np.asarray(frequency)
-    count = s.size
-    y = np.zeros((count, NODES, NODES), dtype=complex)
-    rhs = np.zeros((count, NODES), dtype=complex)
-
-    def admit(a, b, value):
-        y[:, a, a] += value
-        y[:, b, b] += value
-        y[:, a, b] -= value
-        y[:, b, a] -= value
-
-    admit(0, 1, s * v["cd"] + 1 / v["rpz"])
-    admit(1, 2, 1 / v["rs"])
-    admit(2, 3, s * v["cfb1"] + 1 / v["rfb1"])
-    admit(3, 4, 1 / v["r_sk"])
-    admit(4, 5, 1 / v["r_sk"])
-    admit(4, 6, s * v["c_sk"])
-    y[:, 5, 5] += s * v["c_sk"]
-    admit(6, 7, 1 / v["rin3"])
-    admit(7, 8, s * v["cfb3"] + 1 / v["rfb3"])
-    y[:, 8, 8] += s * load
-
-    # CSAO is driven: its row becomes V(0) = 1 (signal) or 0
-    y[:, 0, :] = 0
-    y[:, 0, 0] = 1
-    if source[0] == "csao":
-        rhs[:, 0] = 1
-    elif source[0] == "current":
-        a, b = source[1], source[2]
-        if a != 0:
-            rhs[:, a] -= 1
-        if b != 0:
-            rhs[:, b] += 1
-
-    # each amplifier's output row: V(out) = A (V+ + e - V-), + input at AC ground
-    # except the Sallen-Key's, which is node P
-    for k, (plus, minus, out) in enumerate(((None, 2, 3), (5, 6, 6), (None, 7, 8))):
-        gain = 2 * math.pi * gbw[k] / s if gbw else np.full(count, 1e9)
-        y[:, out, :] = 0
-        y[:, out, out] = 1 / gain
-        y[:, out, minus] += 1
-        if plus is not None:
-            y[:, out, plus] -= 1
-        rhs[:, out] = 1 if source == ("amp", k) else 0
-    return np.linalg.solve(y, rhs[:, :, None])[:, :, 0]
-
-
-def pulse(v, gbw, load, tau_f, dt=1e-9, points=2 ** 16):
-    """OUT's response to 1 fC at CSAO (step of -1 fC / Cf decaying with tau_f), Cf = 100 fF."""
-    frequency = np.fft.rfftfreq(points, dt)
-    frequency[0] = 1e-3
-    transfer = solve(v, frequency, gbw, load, ("csao",))[:, 8]
-    s = 2j * math.pi * frequency
-    csao = -1e-15 / 100e-15 * tau_f / (1 + s * tau_f)
-    response = np.fft.irfft(transfer * csao, points) / dt
-    time = np.arange(points) * dt
-    return time, response
-
-
-def noise(v, gbw, load, celsius, density):
-    """Each element's output noise (V rms) at OUT, 1 kHz to 1 GHz."""
-    frequency = np.logspace(3, 9, 1200)
-    four_kt = 4 * BOLTZMANN * (celsius + 273.15)
-    resistors = {"rpz": (0, 1), "rs": (1, 2), "rfb1": (2, 3), "r1": (3, 4), "r2": (4, 5),
-                 "rin3": (6, 7), "rfb3": (7, 8)}
-    values_of = {"r1": v["r_sk"], "r2": v["r_sk"]}
-    parts = {}
-    for name, (a, b) in resistors.items():
-        gain = solve(v, frequency, gbw, load, ("current", a, b))[:, 8]
-        psd = four_kt / values_of.get(name, v.get(name, 0)) * np.abs(gain) ** 2
-        parts[name] = psd
-    for k, name in enumerate(("a1", "a2", "a3")):
-        gain = solve(v, frequency, gbw, load, ("amp", k))[:, 8]
-        parts[name] = density[k] ** 2 * np.abs(gain) ** 2
-    return frequency, parts
-
-
-def integrate(frequency, psd, low=0.0, high=math.inf):
-    mask = (frequency >= low) & (frequency <= high)
-    f, p = frequency[mask], psd[mask]
-    return float(np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(f)))
-
-
-def high_po_length(resistance, segments=1):
-    return (resistance / segments - HEAD_OHM) / SHEET_OHM_PER_UM
+def high_po_length(resistance):
+    return (resistance - HEAD_OHM) / SHEET_OHM_PER_UM
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tau", type=float, default=230e-9)
+    parser.add_argument("--tau", type=float, default=206e-9)
     parser.add_argument("--tau-f", type=float, default=5e-6, help="Rf*Cf")
-    parser.add_argument("--cd", type=float, default=40e-12)
-    parser.add_argument("--gain1", type=float, default=2.3)
-    parser.add_argument("--gain3", type=float, default=2.226)
-    parser.add_argument("--c-sk", type=float, default=30e-12)
-    parser.add_argument("--cfb3", type=float, default=20e-12)
-    parser.add_argument("--gbw", type=float, nargs=3, default=None,
-                        help="the three amplifiers' gain-bandwidths (Hz)")
-    parser.add_argument("--load", type=float, default=20e-12, help="OUT's load (F)")
-    parser.add_argument("--density", type=float, nargs=3, default=(11e-9, 11e-9, 11e-9),
-                        help="the three amplifiers' input noise densities (V/rtHz)")
-    parser.add_argument("--celsius", type=float, default=27.0)
+    parser.add_argument("--gain", type=float, default=1.89, help="K1 of the first section")
+    parser.add_argument("--cd", type=float, default=80e-12)
+    parser.add_argument("--r1", type=float, default=3.25e3)
+    parser.add_argument("--c1", type=float, default=30e-12)
+    parser.add_argument("--c3", type=float, default=20e-12, help="C3 = C4 of the second section")
     args = parser.parse_args()
-
-    v = values(args.tau, args.tau_f, args.cd, args.gain1, args.c_sk, args.cfb3, args.gain3)
-    print("values")
-    for name in ("rpz", "rs", "rfb1", "r_sk", "rin3", "rfb3"):
-        print(f"  {name:5s} {v[name] / 1e3:9.3f} kohm   res_high_po w=1 l={high_po_length(v[name]):.2f}")
-    for name in ("cd", "cfb1", "c_sk", "cfb3"):
-        print(f"  {name:5s} {v[name] * 1e12:9.3f} pF")
-
-    time, response = pulse(v, args.gbw, args.load, args.tau_f)
-    index = int(np.argmin(response))
-    peak = -response[index]
-    ideal = PEAK_FACTOR * args.gain1 * args.gain3 * 10e-3
-    print(f"pulse: {peak * 1e3:.3f} mV/fC at {time[index] * 1e6:.3f} us "
-          f"(ideal CR-(RC)^4 {ideal * 1e3:.3f} mV/fC at {4 * args.tau * 1e6:.3f} us)")
-    after = response[index:index + int(20e-6 / (time[1] - time[0]))]
-    print(f"  undershoot {max(after.max(), 0) / peak * 100:.2f} % of the peak")
-
-    per_electron = peak * ELECTRON / 1e-15
-    frequency, parts = noise(v, args.gbw, args.load, args.celsius, args.density)
-    total = sum(integrate(frequency, psd) for psd in parts.values())
-    high = sum(integrate(frequency, psd, 2e6) for psd in parts.values())
-    densities = ", ".join(f"{value * 1e9:.1f}" for value in args.density)
-    print(f"ENC at OUT (amplifiers {densities} nV/rtHz, {args.celsius:.0f} C)")
-    for name, psd in parts.items():
-        print(f"  {name:5s} {math.sqrt(integrate(frequency, psd)) / per_electron:6.1f} e"
-              f"   above 2 MHz {math.sqrt(integrate(frequency, psd, 2e6)) / per_electron:6.1f} e")
-    print(f"  total {math.sqrt(total) / per_electron:6.1f} e   above 2 MHz "
-          f"{math.sqrt(high) / per_electron:6.1f} e")
+    first = solve_first(args.cd, args.r1, args.c1, args.tau, args.tau_f, args.gain)
+    print(f"first section (worst relative error of the fit {first['worst_error']:.1e})")
+    print(f"  rpz  {first['rpz'] / 1e3:8.3f} kohm   four res_high_po w=1 "
+          f"l={high_po_length(first['rpz'] / 4):.2f}")
+    for name, value in (("rd", first["rd"]), ("r1", args.r1), ("r2", first["r2"])):
+        print(f"  {name:4s} {value / 1e3:8.3f} kohm   res_high_po w=1 l={high_po_length(value):.2f}")
+    print(f"  c1   {args.c1 * 1e12:8.3f} pF   c2 {first['c2'] * 1e12:.3f} pF   "
+          f"cd {args.cd * 1e12:.3f} pF")
+    print(f"  network gain {first['network_gain']:.4f}, K1 x g = "
+          f"{args.gain * first['network_gain']:.4f}, excess noise gain {first['excess']:.2f}")
+    r = args.tau / args.c3
+    print(f"second section, unity gain: r3 = r4 {r / 1e3:.3f} kohm   res_high_po w=1 "
+          f"l={high_po_length(r):.2f}, c3 = c4 {args.c3 * 1e12:.3f} pF")
+    shaper_gain = args.gain * first["network_gain"]
+    print(f"ideal peak: {PEAK_FACTOR * shaper_gain * 10:.3f} mV/fC with Cf = 100 fF, "
+          f"at {4 * args.tau * 1e6:.3f} us")
 
 
 if __name__ == "__main__":

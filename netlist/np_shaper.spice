@@ -3,23 +3,23 @@
 * A passive CR with pole-zero cancellation and two Sallen-Key sections, each
 * on one np_ota, with a reference buffer for the returns. Cd, Rd, R1, R2, C1,
 * C2 and K1 are solved as one network (model/shaper_network.py): its CR and
-* four integrating poles coincide at tau = 200 ns, and X's long Rd Cd gives
+* four integrating poles coincide at tau = 211 ns, and X's long Rd Cd gives
 * the passive network a gain of 2.52 ahead of the amplifiers, so the first
-* section needs only K1 = 1.89 and the second runs at unity gain.
+* section needs only K1 = 1.92 and the second runs at unity gain.
 * The passive network is a subcircuit of its own so that the loop bench can
 * open each amplifier's loop with a probe while every other element stays as
 * in the shaper.
 * Supply current at tt, 1.8 V: XBUF 49 uA, XA1 69 uA, XA2 79 uA.
 
 * amplifier sizes, shared with the loop bench
-.param buf_units=3 buf_cc=59 buf_rz=6.5 buf_sink=12
-.param a1_units=5 a1_cc=50 a1_rz=6.5 a1_sink=12
-.param a2_units=5 a2_cc=111.6 a2_rz=6.5 a2_sink=24
+.param buf_units=3 buf_cc=41.7 buf_rz=6.5 buf_sink=12 buf_pair=32
+.param a1_units=5 a1_cc=35.2 a1_rz=6.5 a1_sink=12 a1_pair=32
+.param a2_units=5 a2_cc=111.6 a2_rz=6 a2_sink=24 a2_pair=96
 
 .subckt np_shaper VDD VSS CSAO OUT VREF VBN
-XBUF VDD VSS VREFF VREFB VREFB VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink}
-XA1 VDD VSS P1 N1 O1 VBNF np_ota units={a1_units} cc={a1_cc} rz={a1_rz} sink={a1_sink}
-XA2 VDD VSS P2 OUT OUT VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink}
+XBUF VDD VSS VREFF VREFB VREFB VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
+XA1 VDD VSS P1 N1 O1 VBNF np_ota units={a1_units} cc={a1_cc} rz={a1_rz} sink={a1_sink} pair={a1_pair}
+XA2 VDD VSS P2 OUT OUT VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair}
 
 XNET CSAO O1 OUT VREFB VSS P1 N1 P2 OUT VREF VBN VREFF VBNF np_shaper_net
 .ends np_shaper
@@ -46,23 +46,23 @@ XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=46.94     ; 15.6 kohm
 XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_high_po w=1 l=46.94      ; 15.6 kohm
 XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_high_po w=1 l=46.94      ; 15.6 kohm
 XRPZ4 PZ3 X VSS sky130_fd_pr__res_high_po w=1 l=46.94        ; 62.5 kohm in all
-XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=20.38        ; 7.0 kohm, Rd Cd = 2.8 tau: the network's gain of 2.52
+XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=21.72        ; 7.43 kohm, Rd Cd = 2.8 tau: the network's gain of 2.52
 
-* first Sallen-Key section, gain 1.89
+* first Sallen-Key section, gain 1.92
 * R1 C1 = 0.47 tau keeps the amplifier's excess noise gain near 1.5 in
 * band, which the network's gain of 2.52 then divides.
-XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=8.55            ; 3.16 kohm
-XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=25.77          ; 8.75 kohm
+XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=9.09            ; 3.33 kohm
+XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=27.12          ; 9.19 kohm
 XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=15     ; 30 pF feedback
-XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=32.48 l=32.48 m=9     ; 19.16 pF
-XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=12.53         ; 4.45 kohm, K1 = 1 + RA1/RB1 sets the channel's gain
-XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=14.22      ; 5 kohm
+XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=32.56 l=32.56 m=9     ; 19.25 pF
+XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=27.14         ; 9.2 kohm, K1 = 1 + RA1/RB1 sets the channel's gain
+XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=29.62      ; 10 kohm
 
 * second Sallen-Key section, unity gain
 * Equal R and equal C give Q = 0.5 with no divider; its inputs follow OUT,
 * so VREF sits at 1.19 V or more.
-XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=29.62          ; 10 kohm
-XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=29.62          ; 10 kohm
+XR3 O1 M2 VSS sky130_fd_pr__res_high_po w=1 l=31.31          ; 10.55 kohm
+XR4 M2 P2 VSS sky130_fd_pr__res_high_po w=1 l=31.31          ; 10.55 kohm
 XC3 M2 OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11          ; 20 pF feedback
 XC4 P2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11          ; 20 pF
 
@@ -71,7 +71,7 @@ XC4 P2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11          ; 20 pF
 * the on-chip next stage alone (0.5 pF) it was 42 e. 40 pF here bounds it at
 * both ends of the load range, and the push-pull output stage carries its
 * charging current at no quiescent cost.
-XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22       ; 40 pF
+XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28       ; 51 pF
 
 * estimated wire loads
 * Plain capacitors until the shaper is drawn: about 0.1 fF/um of metal 2

@@ -63,7 +63,8 @@ def test_noise_parts_refuses_garbled_and_missing_input(tmp_path):
     ("m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8", "csa"),
     ("r.xdut.xshaper.xnet.xrd.rbody", "differentiator"),
     ("r.xdut.xshaper.xnet.xr1.rbody", "sk1"),
-    ("r.xdut.xshaper.xnet.xra2.rbody", "sk2"),
+    ("r.xdut.xshaper.xnet.xr3.rbody", "sk2"),
+    ("m.xdut.xshaper.xa1.xm7.msky130_fd_pr__nfet_01v8", "sk1"),
     ("m.xdut.xshaper.xa2.xm1.msky130_fd_pr__nfet_01v8_lvt", "sk2"),
     ("m.xdut.xshaper.xbuf.xm3.msky130_fd_pr__nfet_01v8", "buffer"),
     ("m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8", "bias"),
@@ -366,6 +367,11 @@ def test_enc_split_by_block_and_band(tmp_path, capsys):
     assert values["enc_buffer_low_e"] == pytest.approx([0.5e-6 / per_electron], rel=1e-3)
     assert values["enc_bench_e"] == pytest.approx([1e-6 / per_electron], rel=1e-3)
     assert values["enc_shaper_other_e"] == [0.0]
+    # the shaper's own groups together: buffer 0.5, sk1 5 and sk2 6 uV
+    assert values["enc_shaper_e"] == pytest.approx(
+        [math.sqrt(0.5 ** 2 + 5 ** 2 + 6 ** 2) * 1e-6 / per_electron], rel=1e-3)
+    assert values["enc_shaper_high_e"] == pytest.approx([6e-6 / per_electron], rel=1e-3)
+    assert values["enc_shaper_low_e"] == pytest.approx([0.5e-6 / per_electron], rel=1e-3)
 
 
 def test_enc_refuses_bands_that_miss_the_whole_run(tmp_path):
