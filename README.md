@@ -6,7 +6,7 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
  detector (bench)         np_csa                           np_shaper
  10 pF || 1 nA    IN  +--------------------------+ CSAO +----------------------------+ OUT
  current pulse ---+---| pfet input, folded       |------| Cd || Rpz -> SK1 -> SK2    |---->
-                  |   | cascode, 2nd stage       |      | (pole-zero)  K=3.07 K=1.68 |
+                  |   | cascode, 2nd stage       |      | (pole-zero)  K=1.92 K=1    |
                   |   | Cf 100 fF || Rf 50 Mohm  |      +----------------------------+
  TEST_STEP -------+---| 15 x 25 fF units + TGs   |               ^ VREF, VBN
                       +--------------------------+
@@ -15,6 +15,8 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
 ```
 
 Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so OUT falls from its baseline (near VREF) by 10 mV/fC at the peak.
+
+The shaper is a passive CR with pole-zero cancellation (Cd 80 pF, Rpz Cd = Rf Cf = 5 us) and two Sallen-Key sections on np_ota, with a reference buffer (XBUF) for the returns of Rd and the first section's divider. Cd, Rd, R1, R2, C1, C2 and K1 are solved as one network (model/shaper_network.py) whose CR and four integrating poles coincide at tau = 211 ns. Rd Cd is 2.8 tau, so the passive network already has a gain of 2.52: the first section needs K1 = 1.92 and the second runs at unity gain, and the first amplifier's excess noise gain (1.45 in band) is divided by the network's gain. Tau is 211 ns, not the specification's 250 ns: the amplifiers, whose gain-bandwidth tracks 1/(R C), add about 16 % to the ideal 4 tau, and the passives move R C by x0.78 to x1.24 over the corners, so 250 ns would peak near 1.16 us at tt and 1.44 us at ss_cold. At 211 ns the four corners peak between 0.77 and 1.21 us. OUT holds a 51 pF on-chip capacitor, so its noise above the last loop's crossing (kT/C of what OUT holds) stays small with the on-chip next stage alone (doc/failures/shaper-output-kt-c.md). The supply current at tt is 49 uA (XBUF), 69 uA (SK1) and 84 uA (SK2).
 
 ## Blocks
 
@@ -119,13 +121,13 @@ Each bench is a plain ngspice deck in `bench/` that instantiates the whole chann
 | power | supply current and power at rest from a transient |
 | channel | the sequencer in Icarus (d_cosim) fires its burst through kit buffers; slope of the four-point gain line against replica charges |
 | csa_loop | CSA phase and gain margin at every crossing with a 1 pF and a 10 pF detector, open-loop gain |
-| loops | phase and gain margin at every crossing of the reference buffer and both Sallen-Key sections (Middlebrook's double injection), OUT at 0.5 pF and 20 pF |
+| loops | phase and gain margin at every crossing of the reference buffer's and both Sallen-Key sections' loops (Middlebrook's double injection), each at OUT 0.5 pF and 20 pF |
 | startup | both reference currents after fast and slow supply ramps, with their real loads |
 | powerup | OUT and CSAO at rest after supply ramps of 1 us and 1 ms from 0 V, whole channel |
 | csa_inject | np_csa alone (np_bias and the shaper as schematic): each single-bit code against an equal external charge at CSAO |
 | csa_pulse | CSA saturation margins at rest, at 50 fC and at the strobe's return (outside the rows) |
 | model | the channel model's ENC terms from block benches at the corner (command bench, model/channel.py), beside the transistor ENC of the enc bench's circuit, rerun |
-| ota | the OTA on np_bias with the shaper's kit R and C: gain over its input and output range down to VREF - 0.36 V, bandwidth, follower and pad margins, noise |
+| ota | the reference buffer's and the second section's np_ota as np_shaper sizes them, on np_bias with the shaper's kit R and C: gain over the input and output range down to VREF - 0.6 V, bandwidth, follower and pad margins, noise |
 
 The sequencer has three command benches with no analog corner: seq_bench (a self-checking testbench around a reference model of the burst, tb/np_seq_tb.sv and tb/np_seq_ref.sv), seq_reset (40 reset cases with unknown inputs, tb/np_seq_reset_tb.sv), both in Icarus on the RTL and on a yosys netlist of sky130_fd_sc_hd gates, and seq_flow (flow/seq_flow.py, the stock OpenROAD flow at the kit's slow and fast libraries with a 5 % derate). Each compiles or runs in its own run folder and prints no figure when a step fails.
 
