@@ -200,14 +200,64 @@ def channel(folder):
     emit("burst_gain_mv_fc", slope)
 
 
+# Each reference's unit current at rest, read through a replica of its output
+# diode: the start-up row's window of 5 to 20 uA, which the four corners fill
+# from 7.9 uA (ss_cold) to 12.5 uA (ff_hot). A dead or stalled reference
+# reads near zero.
+IREF_RANGE = (5e-6, 20e-6)
+
+# Blocks of the power bench's block-by-block copy, and how far their sum may
+# stand from the channel's own supply current before the copy is not the
+# channel
+POWER_BLOCKS = ("bias", "csa", "shaper")
+POWER_SPLIT_TOLERANCE = 0.02
+
+
+def check_level(name, value, low, high, scale=1.0, unit="V"):
+    """Fail on a level outside low to high: the run is not at the channel's operating point."""
+    if not low <= value <= high:
+        raise MeasureError(f"{name} is {value * scale:.4g} {unit}, outside {low * scale:g} to "
+                           f"{high * scale:g} {unit}: the channel is not at its operating point")
+    return value
+
+
 def power(folder):
     path = os.path.join(folder, "power.dat")
-    table = measure.read_table(path, ["time", "i(vsup)"])
-    current = -measure.average(table["time"], table["i(vsup)"], *POWER_WINDOW)
+    columns = ["time", "i(vsup)", "v(out)", "v(xdut.csao)", "i(vrept_meter)", "i(vrepc_meter)"]
+    columns += [f"i(v{block}_meter)" for block in POWER_BLOCKS]
+    table = measure.read_table(path, columns)
+    time = table["time"]
+
+    def rest(column):
+        return measure.average(time, table[column], *POWER_WINDOW)
+
+    # the channel must be alive before its power counts
+    out = check_level("OUT", rest("v(out)"), *BASELINE_RANGE)
+    csao = check_level("CSAO", rest("v(xdut.csao)"), *CSAO_RANGE)
+    iref_track = check_level("the tracking reference's current", rest("i(vrept_meter)"),
+                             *IREF_RANGE, 1e6, "uA")
+    iref_csa = check_level("the CSA reference's current", rest("i(vrepc_meter)"),
+                           *IREF_RANGE, 1e6, "uA")
+
+    current = -rest("i(vsup)")
     values = scalars(os.path.join(folder, "supply.txt"))
     vdd = need(values, "vdd_v", os.path.join(folder, "supply.txt"))
     if current <= 0:
         raise MeasureError("supply current is not positive")
+
+    # each block's share, from the block-by-block copy
+    blocks = {block: rest(f"i(v{block}_meter)") for block in POWER_BLOCKS}
+    split = sum(blocks.values())
+    if abs(split - current) > POWER_SPLIT_TOLERANCE * current:
+        raise MeasureError(f"the blocks draw {split * 1e6:.1f} uA in all, the channel "
+                           f"{current * 1e6:.1f} uA: the block-by-block copy is not the channel")
+
+    emit("out_v", out)
+    emit("csao_v", csao)
+    emit("iref_track_ua", iref_track * 1e6)
+    emit("iref_csa_ua", iref_csa * 1e6)
+    for block, share in blocks.items():
+        emit(f"idd_{block}_ua", share * 1e6)
     emit("idd_ua", current * 1e6)
     emit("power_mw", current * vdd * 1e3)
 
@@ -290,6 +340,112 @@ def loops(folder):
     emit("min_gm_db", min(gain_margins))
 
 
+# Start-up ripple: each reference's replica current over each ramp's last
+# window, which the deck's step marks hold to a step of 2 ns. A step longer
+# than RIPPLE_MAX_STEP there could pass an oscillation of tens of MHz unseen.
+STARTUP_WINDOWS = {"fast": (180e-6, 200e-6), "slow": (1.18e-3, 1.2e-3)}
+STARTUP_REPLICAS = {("csa", "fast"): "i(vcrepf_meter)", ("csa", "slow"): "i(vcreps_meter)",
+                    ("track", "fast"): "i(vrepf_meter)", ("track", "slow"): "i(vreps_meter)"}
+RIPPLE_MAX_STEP = 2.5e-9
+
+
+def startup(folder):
+    path = os.path.join(folder, "startup_ripple.dat")
+    table = measure.read_table(path, ["time"] + list(STARTUP_REPLICAS.values()))
+    time = table["time"]
+    ripples, steps = [], []
+    for (reference, ramp), column in STARTUP_REPLICAS.items():
+        mask = measure.span(time, *STARTUP_WINDOWS[ramp])
+        step = float(np.max(np.diff(time[mask])))
+        if step > RIPPLE_MAX_STEP:
+            raise MeasureError(f"the run steps {step * 1e9:.3g} ns in the {ramp} ramp's last "
+                               f"window, over {RIPPLE_MAX_STEP * 1e9:g} ns: too coarse for ripple")
+        ripple = float(np.ptp(table[column][mask]))
+        emit(f"ripple_{reference}_{ramp}_ua", ripple * 1e6)
+        ripples.append(ripple)
+        steps.append(step)
+    emit("ripple_step_ns", max(steps) * 1e9)
+    emit("ripple_ua", max(ripples) * 1e6)
+
+
+# Bias loops: each reference's loop with OUT at 0.5 pF and with the pad's 20 pF
+BIAS_LOOPS = ("csa_ref", "track", "csa_ref_pad", "track_pad")
+
+
+def lost_gain_margin(frequency, gain, first_fall):
+    """Gain margin (dB, negative) of a loop whose lag passes 180 deg while |T| is
+    still above 1 and has not come back at the first unity crossing: -20 log10
+    |T| where the lag last rises through 180 deg below that crossing.
+    """
+    lag = measure.phase_lag(gain)
+    rises = np.nonzero((lag[:-1] < 180) & (lag[1:] >= 180) & (frequency[1:] <= first_fall))[0]
+    if not rises.size:
+        raise MeasureError("the loop's lag never rises through 180 deg below its unity crossing")
+    index = int(rises[-1])
+    weight = (180 - lag[index]) / (lag[index + 1] - lag[index])
+    log_f = np.log(frequency[index:index + 2])
+    log_t = np.log(np.abs(gain[index:index + 2]))
+    critical = np.exp(log_f[0] + weight * (log_f[1] - log_f[0]))
+    log_at = log_t[0] + weight * (log_t[1] - log_t[0])
+    return float(-20 * log_at / np.log(10)), float(critical)
+
+
+def loop_margins(frequency, gain):
+    """Phase margin (None without a unity crossing), crossing count, gain margin (dB)
+    and the frequencies of the two, for one loop.
+
+    A loop whose |T| stays below 1 at every frequency, such as a beta
+    multiplier's positive loop, has no phase margin; its gain margin is taken
+    as -20 log10 of its largest |T|, which the margin at any critical
+    crossing can only exceed. A loop whose |T| never falls back below 1 in the
+    band fails.
+    """
+    crossings = measure.unity_crossings(frequency, gain)
+    magnitude = np.abs(gain)
+    if crossings:
+        margin, crossing = measure.phase_margin(frequency, gain)
+        if margin < 0 and not measure.critical_crossings(frequency, gain):
+            decibels, critical = lost_gain_margin(frequency, gain, crossings[0][0])
+        else:
+            decibels, critical = measure.gain_margin(frequency, gain)
+        return margin, crossing, len(crossings), decibels, critical
+    if np.max(magnitude) >= 1:
+        raise MeasureError("loop gain never falls through 1 in the band")
+    peak = int(np.argmax(magnitude))
+    return None, None, 0, float(-20 * np.log10(magnitude[peak])), float(frequency[peak])
+
+
+def bias_loop(folder):
+    path = os.path.join(folder, "bias_op.txt")
+    values = scalars(path)
+    iref_track = check_level("the tracking reference's current",
+                             need(values, "iref_track_a", path), *IREF_RANGE, 1e6, "uA")
+    iref_csa = check_level("the CSA reference's current",
+                           need(values, "iref_csa_a", path), *IREF_RANGE, 1e6, "uA")
+    check_level("OUT", need(values, "out_v", path), *BASELINE_RANGE)
+    check_level("CSAO", need(values, "csao_v", path), *CSAO_RANGE)
+    emit("iref_track_ua", iref_track * 1e6)
+    emit("iref_csa_ua", iref_csa * 1e6)
+
+    phase_margins, gain_margins = [], []
+    for name in BIAS_LOOPS:
+        frequency, gain = loop_gain(folder, name)
+        margin, crossing, count, decibels, critical = loop_margins(frequency, gain)
+        emit(f"t0_{name}", float(gain[0].real))
+        emit(f"crossings_{name}", count)
+        if margin is not None:
+            emit(f"pm_{name}_deg", margin)
+            emit(f"ugf_{name}_mhz", crossing / 1e6)
+            phase_margins.append(margin)
+        emit(f"gm_{name}_db", decibels)
+        emit(f"gm_{name}_mhz", critical / 1e6)
+        gain_margins.append(decibels)
+    if not phase_margins:
+        raise MeasureError("no bias loop crosses unity gain: no phase margin to give")
+    emit("min_pm_deg", min(phase_margins))
+    emit("min_gm_db", min(gain_margins))
+
+
 ENC_GROUPS = [
     ("rf", ("xnrf",)),
     ("leakage", ("xnleak",)),
@@ -358,32 +514,77 @@ def shaper_share(shares):
     return sum(shares[group] for group in SHAPER_GROUPS)
 
 
-def enc(folder):
-    table = measure.read_table(os.path.join(folder, "enc_pulse.dat"), ["time", "v(out)"])
+# OUT's load range: the pad and probe (20 pF) and the on-chip next stage
+# (0.5 pF); the deck writes the second load's files with the suffix
+ENC_LOADS = [("pad", "", 20.0), ("chip", "_chip", 0.5)]
+BOLTZMANN = 1.380649e-23
+SUPPLY_RESISTOR = "rsup"
+
+
+def supply_density_nv(folder):
+    """Thermal noise density of the bench's supply resistor (nV/rtHz) at the run's temperature."""
+    path = os.path.join(folder, "enc_supply.txt")
+    values = scalars(path)
+    kelvin = need(values, "temp_c", path) + 273.15
+    ohms = need(values, "rsup_ohm", path)
+    if not 150 < kelvin < 450 or not 0 < ohms < 100:
+        raise MeasureError(f"{path}: temperature {kelvin} K or supply resistor {ohms} ohm out of range")
+    return (4 * BOLTZMANN * kelvin * ohms) ** 0.5 * 1e9
+
+
+def enc_at_load(folder, suffix):
+    """ENC of one load with its split by group and band, as (figures, enc_e, supply share)."""
+    figures = {}
+    table = measure.read_table(os.path.join(folder, f"enc_pulse{suffix}.dat"), ["time", "v(out)"])
     check_baseline(table["time"], table["v(out)"])
     amplitude = measure.pulse_response(table["time"], table["v(out)"], ENC_ARRIVAL)[1]
     per_electron = amplitude / (ENC_CHARGE_FC / measure.ELECTRON_FC)
-    total, parts = noise_parts(os.path.join(folder, "enc_parts.txt"))
+    total, parts = noise_parts(os.path.join(folder, f"enc_parts{suffix}.txt"))
     shares = group_shares(parts)
     for group, share in shares.items():
-        emit(f"enc_{group}_e", share ** 0.5 / per_electron)
-    emit("enc_shaper_e", shaper_share(shares) ** 0.5 / per_electron)
+        figures[f"enc_{group}_e"] = share ** 0.5 / per_electron
+    figures["enc_shaper_e"] = shaper_share(shares) ** 0.5 / per_electron
 
     # the split by band, each band by group too
     band_sum = 0.0
     for band, name in ENC_BANDS:
-        band_total, band_parts = noise_parts(os.path.join(folder, name))
+        stem, extension = os.path.splitext(name)
+        band_total, band_parts = noise_parts(os.path.join(folder, stem + suffix + extension))
         band_sum += band_total ** 2
-        emit(f"enc_band_{band}_e", band_total / per_electron)
+        figures[f"enc_band_{band}_e"] = band_total / per_electron
         band_shares = group_shares(band_parts)
         for group, share in band_shares.items():
-            emit(f"enc_{group}_{band}_e", share ** 0.5 / per_electron)
-        emit(f"enc_shaper_{band}_e", shaper_share(band_shares) ** 0.5 / per_electron)
+            figures[f"enc_{group}_{band}_e"] = share ** 0.5 / per_electron
+        figures[f"enc_shaper_{band}_e"] = shaper_share(band_shares) ** 0.5 / per_electron
     if abs(band_sum - total ** 2) > ENC_BAND_TOLERANCE * total ** 2:
         raise MeasureError(f"the bands add to {band_sum ** 0.5:.4g} V, the whole run gives "
                            f"{total:.4g} V")
-    emit("uv_per_electron", per_electron * 1e6)
-    emit("enc_e", total / per_electron)
+    if SUPPLY_RESISTOR not in parts:
+        raise MeasureError(f"enc_parts{suffix}.txt lacks the supply resistor {SUPPLY_RESISTOR}")
+    figures["uv_per_electron"] = per_electron * 1e6
+    figures["enc_e"] = total / per_electron
+    return figures, total / per_electron, parts[SUPPLY_RESISTOR] / per_electron
+
+
+def enc(folder):
+    density = supply_density_nv(folder)
+    runs = {load: enc_at_load(folder, suffix) for load, suffix, _ in ENC_LOADS}
+    for load, (figures, _, supply) in runs.items():
+        for name, value in figures.items():
+            emit(f"{name[:-2]}_{load}_e" if name.endswith("_e") else f"{name}_{load}", value)
+        emit(f"vdd_sensitivity_{load}_e_per_nv", supply / density)
+
+    # the worse load is the figure, with its split under the plain names
+    worst = max(runs, key=lambda load: runs[load][1])
+    for name, value in runs[worst][0].items():
+        if name != "enc_e":
+            emit(name, value)
+    emit("enc_worst_load_pf", {load: picofarads for load, _, picofarads in ENC_LOADS}[worst])
+    # the shaper's own share and its part above 2 MHz, the worse of the two loads
+    emit("enc_shaper_worst_e", max(run[0]["enc_shaper_e"] for run in runs.values()))
+    emit("enc_shaper_high_worst_e", max(run[0]["enc_shaper_high_e"] for run in runs.values()))
+    emit("vdd_sensitivity_e_per_nv", max(supply / density for _, _, supply in runs.values()))
+    emit("enc_e", runs[worst][1])
 
 
 def csa_return_ratio(output, admittance, current=1.0):
@@ -455,7 +656,8 @@ def csa_inject(folder):
 COMMANDS = {"pulse": pulse, "linearity": linearity, "inject": inject,
             "channel": channel, "power": power, "loops": loops, "enc": enc,
             "csa_loop": csa_loop, "csa_pulse": csa_pulse, "csa_inject": csa_inject,
-            "powerup": powerup}
+            "powerup": powerup, "bias_loop": bias_loop,
+            "startup": startup}
 
 
 def main(argv):
