@@ -12,9 +12,9 @@
 * Supply current at tt, 1.8 V: XBUF 49 uA, XA1 69 uA, XA2 79 uA.
 
 * amplifier sizes, shared with the loop bench
-.param buf_units=3 buf_cc=41.7 buf_rz=6.5 buf_sink=12 buf_pair=32
-.param a1_units=5 a1_cc=35.2 a1_rz=6.5 a1_sink=12 a1_pair=32
-.param a2_units=5 a2_cc=111.6 a2_rz=6 a2_sink=24 a2_pair=96
+.param buf_units=3 buf_cc=47 buf_rz=6.5 buf_sink=10 buf_pair=32
+.param a1_units=5 a1_cc=35.2 a1_rz=6.5 a1_sink=10 a1_pair=32
+.param a2_units=5 a2_cc=118 a2_rz=7 a2_sink=18 a2_pair=96
 
 .subckt np_shaper VDD VSS CSAO OUT VREF VBN
 XBUF VDD VSS VREFF VREFB VREFB VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
