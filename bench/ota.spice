@@ -35,7 +35,7 @@ XPB BO FB np_loop_probe
 XRDB FB DB 0 sky130_fd_pr__res_high_po w=1 l=21.72
 XCDB DB 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
 XRB1B FB B1 0 sky130_fd_pr__res_high_po w=1 l=29.62
-XRA1B B1 ACG 0 sky130_fd_pr__res_high_po w=1 l=26.57
+XRA1B B1 ACG 0 sky130_fd_pr__res_high_po w=1 l=26.88
 XRSNB FB SNB 0 sky130_fd_pr__res_high_po w=1 l=8.07
 XCSNB SNB 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 CWB FB 0 100f
@@ -64,7 +64,7 @@ XPB2 BO2 FB2 np_loop_probe
 XRDB2 FB2 DB2 0 sky130_fd_pr__res_high_po w=1 l=21.72
 XCDB2 DB2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
 XRB1B2 FB2 B12 0 sky130_fd_pr__res_high_po w=1 l=29.62
-XRA1B2 B12 ACG2 0 sky130_fd_pr__res_high_po w=1 l=26.57
+XRA1B2 B12 ACG2 0 sky130_fd_pr__res_high_po w=1 l=26.88
 CWB2 FB2 0 100f
 XD2 VDD 0 P22 OUTD2 DO2 VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair}
 XPD2 DO2 OUTD2 np_loop_probe

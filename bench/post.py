@@ -24,7 +24,7 @@ INJECT_EXTERNAL_FIRST = 2.0025e-6
 INJECT_PITCH = 16e-6
 POWER_WINDOW = (8e-6, 10e-6)
 # K1 times the passive network's own gain (X's long Rd Cd), with K2 = 1
-SHAPER_GAIN = 1.90 * 2.519
+SHAPER_GAIN = 1.91 * 2.519
 ENC_ARRIVAL = 2.0025e-6
 ENC_CHARGE_FC = 1.0
 

@@ -5,7 +5,7 @@
 * C2 and K1 are solved as one network (model/shaper_network.py): its CR and
 * four integrating poles coincide at tau = 211 ns, and X's long Rd Cd gives
 * the passive network a gain of 2.52 ahead of the amplifiers, so the first
-* section needs only K1 = 1.90 and the second runs at unity gain.
+* section needs only K1 = 1.91 and the second runs at unity gain.
 * The passive network is a subcircuit of its own so that the loop bench can
 * open each amplifier's loop with a probe while every other element stays as
 * in the shaper.
@@ -13,8 +13,8 @@
 
 * amplifier sizes, shared with the loop bench
 .param buf_units=3 buf_cc=47 buf_rz=6.5 buf_sink=10 buf_pair=32
-.param a1_units=5 a1_cc=35.2 a1_rz=6.5 a1_sink=10 a1_pair=32
-.param a2_units=5 a2_cc=118 a2_rz=7 a2_sink=18 a2_pair=96
+.param a1_units=5 a1_cc=35.2 a1_rz=6.5 a1_sink=8 a1_pair=32
+.param a2_units=5 a2_cc=118 a2_rz=7 a2_sink=24 a2_pair=96
 
 .subckt np_shaper VDD VSS CSAO OUT VREF VBN
 XBUF VDD VSS VREFF VREFB VREFB VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
@@ -48,14 +48,14 @@ XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_high_po w=1 l=46.94      ; 15.6 kohm
 XRPZ4 PZ3 X VSS sky130_fd_pr__res_high_po w=1 l=46.94        ; 62.5 kohm in all
 XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=21.72        ; 7.43 kohm, Rd Cd = 2.8 tau: the network's gain of 2.52
 
-* first Sallen-Key section, gain 1.90
+* first Sallen-Key section, gain 1.91
 * R1 C1 = 0.47 tau keeps the amplifier's excess noise gain near 1.5 in
 * band, which the network's gain of 2.52 then divides.
 XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=9.09            ; 3.33 kohm
 XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=27.12          ; 9.19 kohm
 XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=15     ; 30 pF feedback
 XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=32.56 l=32.56 m=9     ; 19.25 pF
-XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=26.57         ; 9.01 kohm, K1 = 1 + RA1/RB1 sets the channel's gain
+XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=26.88         ; 9.11 kohm, K1 = 1 + RA1/RB1 sets the channel's gain
 XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=29.62      ; 10 kohm
 
 * second Sallen-Key section, unity gain

@@ -30,3 +30,18 @@ None was kept.
 ## Analysis
 
 The peaking time at the hot corners is 0.79 us against 0.99 us at tt, so every series term there is about 12 % above tt, and kT adds 9 %. At ss_hot everything but the CSA already sums to 205 e, so for 250 e the CSA would have to stay under 143 e. With the CSA at its present 204 e, the rest must stay under 145 e, and the shaper under about 75 e. That takes either the amplifiers' input noise halved (four times the pair current, about 360 uA more over the three amplifiers, beyond the 1.3 mW row at tt) or all shaper impedances divided by four with four times the capacitance (about 400 pF of MIM), and the first attempt above shows that the amplifiers' own noise then rises with their load. The CSA's hot-corner share also calls for a reference law that rises more with heat (bias-csa-reference.md). Within this architecture and the power row the ENC row stays open; the next step is to take current from the CSA at tt into a quieter first section, or more gain ahead of the shaper.
+
+## Third cut: the network's own gain ahead of the amplifiers
+
+The shaper keeps the specification's topology (passive CR with pole-zero, two Sallen-Key sections, a reference buffer) and is re-solved so that the gain sits ahead of the noisy parts. With Cd at 80 pF and R1 C1 near 0.47 tau, the network of Cd, Rd, R1, R2, C1 and C2 has three coincident poles for a whole family of Rd; a long Rd Cd (2.8 tau) gives the passive network a gain of 2.52 over an ideal CR-RC^2, so the first section needs only K1 = 1.90 and the second runs at unity gain (model/shaper_network.py). The first amplifier's excess noise gain is 1.45 in band and the network's gain divides it; the reference's path to OUT goes as (K1 - 1) K2 = 0.9. Solving for K1 = 5.1 with a unit network gain, as first planned, left only solutions with R1 C1 near tau and an excess noise gain of 3.6 to 4.3, the old first section's 3.4 and more.
+
+Two measured faults of the first cut of this network were fixed:
+
+| fault (run) | cause | fix |
+|---|---|---|
+| INL 1.21 % at ss_hot, 50 fC 4 % low (linearity) | RB1 (5 kohm) returned 78 uA to VREFB at 50 fC and VREFB sagged 53 to 63 mV; with VREFB ideal in a scratch copy the 50 fC gain loss fell from 3.7 % to 1.0 % | RB1 10 kohm, RA1 9 kohm: INL 0.24 % (ss_cold) and 0.28 % (ss_hot) |
+| second section's loop 44 to 60 deg with OUT's capacitor (loops) | the output stage's right-half-plane zero with 25 pF of Miller capacitor | its nulling resistor at 2.3 to 2.6 kohm, a left-half-plane zero near the loaded output pole: 62 deg or more at every corner |
+
+The gain window is the tightest row. The CSA's step alone moves 1.355 times from ss_cold to ss_hot after the CSA's latest change, against the row's 1.353, and the shaper's gain moves about 1.5 % with OUT's load at ss_hot, so the channel's gain cannot sit inside 8.5 to 11.5 mV/fC at both ends with both loads (pulse bench, see the report of the run).
+
+OUT's output noise density at 0.5 pF, tt, near the former 63 MHz peak: 71 nV/rtHz before this change, DENSITY_AFTER after (enc deck with COUT at 0.5 pF, noise at 63 MHz).
