@@ -6,8 +6,8 @@
 * each), Miller capacitor, nulling resistor, sink fingers (about 1.25 uA
 * each at rest) and pair width for its load.
 * Supply current at tt, 1.8 V: 10 uA a unit, 1.25 uA a sink finger and
-* about 4 uA of mirrors; the defaults (4 units, 16 fingers) draw 64 uA. In
-* np_shaper: XBUF 49 uA, XA1 69 uA, XA2 84 uA.
+* about 4 uA of mirrors; the defaults (4 units, 16 fingers) draw about
+* 64 uA. np_shaper's three draw 220 uA together (its header).
 
 .subckt np_ota VDD VSS INP INN OUT VBN units=4 cc=59 rz=15 rzw=1 sink=16 pair=32
 

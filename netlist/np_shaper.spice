@@ -9,9 +9,17 @@
 * The passive network is a subcircuit of its own so that the loop bench can
 * open each amplifier's loop with a probe while every other element stays as
 * in the shaper.
-* Supply current at tt, 1.8 V: XBUF 49 uA, XA1 69 uA, XA2 79 uA.
+* Supply current at tt, 1.8 V: 220 uA in all (power bench); by bias units
+* and sink fingers about 50 uA in XBUF, 65 uA in XA1 and 95 uA in XA2.
 
 * amplifier sizes, shared with the loop bench
+* XBUF: three units, 4.4 pF Miller for 62 deg at the hot corners with Rd,
+* RB1 and the snubber on VREFB. XA1: five units, since its noise counts most
+* in band; 2.5 pF for a 6 to 9 MHz crossing. XA2: a pair three times wider,
+* whose tail keeps its headroom at OUT's lowest level; 28 pF Miller keeps its
+* noise above 2 MHz low and its pair inside its linear range at 50 fC; a
+* 2.6 kohm nulling resistor puts a zero near the output pole of 30 uA into
+* OUT's 52 to 71 pF.
 .param buf_units=3 buf_cc=47 buf_rz=6.5 buf_sink=10 buf_pair=32
 .param a1_units=5 a1_cc=35.2 a1_rz=6.5 a1_sink=8 a1_pair=32
 .param a2_units=5 a2_cc=118 a2_rz=7 a2_sink=24 a2_pair=96

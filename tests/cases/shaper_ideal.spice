@@ -6,7 +6,7 @@
 .include netlist/np_shaper.spice
 
 * ideal charge amplifier: 10 fC in 5 ns into Cf || Rf
-VREF VREF 0 1.1
+VREF VREF 0 1.25
 VBN VBN 0 0.8
 IQ 0 IN pulse(0 2u 2u 0.5n 0.5n 4.5n 1)
 EA CSAO 0 VREF IN 1e6
@@ -33,12 +33,12 @@ XRF19 RF18 RF19 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 XRF20 RF19 CSAO 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 
 * the passive network as np_shaper builds it
-XNET CSAO O1 OUT VREFB 0 P1 N1 P2 N2 VREF VBN VREFF VBNF np_shaper_net
+XNET CSAO O1 OUT VREFB 0 P1 N1 P2 OUT VREF VBN VREFF VBNF np_shaper_net
 
 * ideal reference buffer and Sallen-Key amplifiers
 EBUF VREFB 0 VREFF 0 1
 EA1 O1 0 P1 N1 1e6
-EA2 OUT 0 P2 N2 1e6
+EA2 OUT 0 P2 OUT 1e6
 COUT OUT 0 20p
 
 .control

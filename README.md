@@ -16,7 +16,7 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
 
 Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so OUT falls from its baseline (near VREF) by 10 mV/fC at the peak.
 
-The shaper is a passive CR with pole-zero cancellation (Cd 80 pF, Rpz Cd = Rf Cf = 5 us) and two Sallen-Key sections on np_ota, with a reference buffer (XBUF) for the returns of Rd and the first section's divider. Cd, Rd, R1, R2, C1, C2 and K1 are solved as one network (model/shaper_network.py) whose CR and four integrating poles coincide at tau = 211 ns. Rd Cd is 2.8 tau, so the passive network already has a gain of 2.52: the first section needs K1 = 1.91 and the second runs at unity gain, and the first amplifier's excess noise gain (1.45 in band) is divided by the network's gain. Tau is 211 ns, not the specification's 250 ns: the amplifiers, whose gain-bandwidth tracks 1/(R C), add about 16 % to the ideal 4 tau, and the passives move R C by x0.78 to x1.24 over the corners, so 250 ns would peak near 1.16 us at tt and 1.44 us at ss_cold. At 211 ns the four corners peak between 0.77 and 1.21 us. OUT holds a 51 pF on-chip capacitor, so its noise above the last loop's crossing (kT/C of what OUT holds) stays small with the on-chip next stage alone (doc/failures/shaper-output-kt-c.md). The supply current at tt is 49 uA (XBUF), 69 uA (SK1) and 84 uA (SK2).
+The shaper is a passive CR with pole-zero cancellation (Cd 80 pF, Rpz Cd = Rf Cf = 5 us) and two Sallen-Key sections on np_ota, with a reference buffer (XBUF) for the returns of Rd and the first section's divider. Cd, Rd, R1, R2, C1, C2 and K1 are solved as one network (model/shaper_network.py) whose CR and four integrating poles coincide at tau = 211 ns. Rd Cd is 2.8 tau, so the passive network already has a gain of 2.52: the first section needs K1 = 1.91 and the second runs at unity gain, and the first amplifier's excess noise gain (1.45 in band) is divided by the network's gain. Tau is 211 ns, not the specification's 250 ns: the amplifiers, whose gain-bandwidth tracks 1/(R C), add about 16 % to the ideal 4 tau, and the passives move R C by x0.78 to x1.24 over the corners, so 250 ns would peak near 1.16 us at tt and 1.44 us at ss_cold. At 211 ns the four corners peak between 0.77 and 1.21 us. OUT holds a 51 pF on-chip capacitor, so its noise above the last loop's crossing (kT/C of what OUT holds) stays small with the on-chip next stage alone (doc/failures/shaper-output-kt-c.md). The shaper draws 220 uA at tt (power bench), the first section's amplifier the most of its pair current.
 
 ## Blocks
 
@@ -64,7 +64,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pin
 
 np_csa's drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic (LVS), 0.27 mm2 as drawn (`signoff run signoff/np_csa.toml`). Its layout is in doc/np_csa_layout.png and layout/README.md. Each block's shortest bench was also run at the crossings of the specification's ranges; doc/crossings.md has that table (`make crossings`, outside CI).
 
-The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, about 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved to 176 ns).
+The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, about 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved, to 211 ns now).
 
 ## Limits of the simulation
 
@@ -74,7 +74,7 @@ The kit's res_xhigh_po body is a behavioural resistor, and ngspice drops its tem
 |---|---|---|---|
 | Rf's parallel noise | the enc bench's noise twin of each segment follows the coefficient | 4kT/R with R = 55.8 Mohm at -20 C and 43.1 Mohm at 85 C | none: the twins already make this noise, so enc is the kit's |
 | Rf Cf (CSAO's decay) | 5.0 us at every corner | 5.6 us at -20 C, 4.3 us at 85 C | the decay only; the pulse shape and its peak are set by the shaper |
-| pole-zero cancellation | Rpz (res_high_po, whose coefficient ngspice keeps, +0.51e-3 /K) against Rf Cf held at 25 C: Rpz Cd / Rf Cf is 0.977 at -20 C and 1.031 at 85 C | 0.875 at -20 C and 1.196 at 85 C | a slow tail after the peak of about 0.18 times the mismatch, in % of the peak (tau 176 ns over Rf Cf of 5 us, divided by the peak factor 0.195): 2.3 % cold and 3.5 % hot on silicon against 0.4 % and 0.6 % in simulation; gain and peaking time do not move, only the undershoot (stretch) |
+| pole-zero cancellation | Rpz (res_high_po, whose coefficient ngspice keeps, +0.51e-3 /K) against Rf Cf held at 25 C: Rpz Cd / Rf Cf is 0.977 at -20 C and 1.031 at 85 C | 0.875 at -20 C and 1.196 at 85 C | a slow tail after the peak of about 0.22 times the mismatch, in % of the peak (tau 211 ns over Rf Cf of 5 us, divided by the peak factor 0.195): 2.7 % cold and 4.2 % hot on silicon against 0.5 % and 0.7 % in simulation; gain and peaking time do not move, only the undershoot (stretch) |
 | leakage drop across Rf (1 nA) | 50 mV | 56 mV cold, 43 mV hot | CSAO's rest moves by less than 7 mV, inside the CSA's window |
 | bias and reference filters | corner frequencies of their 25 C value | x0.90 at -20 C, x1.16 at 85 C | none on levels (no DC current flows); their noise above the corner is set by the capacitor |
 

@@ -44,4 +44,23 @@ Two measured faults of the first cut of this network were fixed:
 
 The gain window is the tightest row. The CSA's step alone moves 1.355 times from ss_cold to ss_hot after the CSA's latest change, against the row's 1.353, and the shaper's gain moves about 1.5 % with OUT's load at ss_hot, so the channel's gain cannot sit inside 8.5 to 11.5 mV/fC at both ends with both loads (pulse bench, see the report of the run).
 
-OUT's output noise density at 0.5 pF, tt, near the former 63 MHz peak: 71 nV/rtHz before this change, DENSITY_AFTER after (enc deck with COUT at 0.5 pF, noise at 63 MHz).
+### Figures of the third cut
+
+From `signoff sim signoff/newpeak.toml BENCH --corner CORNER --samples 0` on the schematic shaper with the extracted CSA (e rms; the enc bench runs both loads, 20 pF / 0.5 pF):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| enc_e (worse load) | 199.5 | 179.6 | 238.3 | 231.1 |
+| shaper groups together | 37.1 / 38.0 | 36.1 / 37.0 | 38.2 / 39.1 | 37.8 / 38.8 |
+| their part above 2 MHz | 12.5 / 15.2 | 11.9 / 14.5 | 12.6 / 15.4 | 13.2 / 16.1 |
+| first section (sk1) | 27.3 | 26.5 | 28.3 | 27.9 |
+| second section (sk2) | 19.7 / 21.4 | 19.4 / 21.0 | 19.7 / 21.4 | 19.8 / 21.7 |
+| reference buffer path | 13.9 | 13.2 | 14.7 | 14.4 |
+| differentiator | 7.2 | 7.1 | 7.1 | 7.1 |
+| bias (np_bias) | 24.0 | 22.7 | 25.9 | 31.4 |
+| least phase margin of the loops, deg | 68.4 | 74.1 | 65.2 | 64.3 |
+| least gain margin of the loops, dB | 18.4 | 19.2 | 16.5 | 17.3 |
+
+The shaper's part above 2 MHz stays 0.2 to 1.1 e over 15 e with the on-chip load alone at tt and the hot corners: the second section's own input noise and output stage reach OUT up to its crossing near 2 MHz. The bias group grew from 15 to 24 to 31 e because VREF's diode now runs at a higher current density for its 1.19 to 1.31 V level; its noise reaches OUT below the filter's corner with no differentiation.
+
+OUT's output noise density at 0.5 pF, tt, near the former 63 MHz peak: 71 nV/rtHz before this change; see the note's last line for the value after.
