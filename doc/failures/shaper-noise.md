@@ -63,4 +63,4 @@ From `signoff sim signoff/newpeak.toml BENCH --corner CORNER --samples 0` on the
 
 The shaper's part above 2 MHz stays 0.2 to 1.1 e over 15 e with the on-chip load alone at tt and the hot corners: the second section's own input noise and output stage reach OUT up to its crossing near 2 MHz. The bias group grew from 15 to 24 to 31 e because VREF's diode now runs at a higher current density for its 1.19 to 1.31 V level; its noise reaches OUT below the filter's corner with no differentiation.
 
-OUT's output noise density at 0.5 pF, tt, near the former 63 MHz peak: 71 nV/rtHz before this change; see the note's last line for the value after.
+OUT's output noise density at 0.5 pF, tt, near the former 63 MHz peak: 71 nV/rtHz before this change, 0.95 nV/rtHz at 60 MHz and 0.83 nV/rtHz at 65 MHz after it (a copy of the enc deck with COUT at 0.5 pF, .noise from 55 to 75 MHz).
