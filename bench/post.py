@@ -23,7 +23,8 @@ INJECT_UNITS = [1, 2, 4, 8]
 INJECT_EXTERNAL_FIRST = 2.0025e-6
 INJECT_PITCH = 16e-6
 POWER_WINDOW = (8e-6, 10e-6)
-SHAPER_GAIN = 3.066 * 1.68
+# K1 times the passive network's own gain (X's long Rd Cd), with K2 = 1
+SHAPER_GAIN = 1.91 * 2.519
 ENC_ARRIVAL = 2.0025e-6
 ENC_CHARGE_FC = 1.0
 
@@ -318,7 +319,7 @@ def loop_gain(folder, name):
     return frequency, measure.middlebrook(tv, ti)
 
 
-LOOPS = ("buffer", "sk1", "sk2", "sk2_pad")
+LOOPS = ("buffer", "sk1", "sk2", "buffer_pad", "sk1_pad", "sk2_pad")
 
 
 def loops(folder):
@@ -452,14 +453,16 @@ ENC_GROUPS = [
     ("differentiator", ("xdut.xshaper.xnet.xrd.", "xdut.xshaper.xnet.xrpz")),
     ("sk1", ("xdut.xshaper.xnet.xr1.", "xdut.xshaper.xnet.xr2.", "xdut.xshaper.xnet.xra1.",
              "xdut.xshaper.xnet.xrb1.", "xdut.xshaper.xa1.")),
-    ("sk2", ("xdut.xshaper.xnet.xr3.", "xdut.xshaper.xnet.xr4.", "xdut.xshaper.xnet.xra2.",
-             "xdut.xshaper.xnet.xrb2.", "xdut.xshaper.xa2.")),
+    ("sk2", ("xdut.xshaper.xnet.xr3.", "xdut.xshaper.xnet.xr4.", "xdut.xshaper.xa2.")),
     ("buffer", ("xdut.xshaper.xbuf.", "xdut.xshaper.xnet.xrvf", "xdut.xshaper.xnet.xrbf",
                 "xdut.xshaper.xnet.xrsn.", "xnvf", "xnbf")),
     ("bias", ("xdut.xbias.",)),
     # what the shaper holds besides the groups above
     ("shaper_other", ("xdut.xshaper.",)),
 ]
+
+# The shaper's own share: every amplifier, resistor and the reference path
+SHAPER_GROUPS = ("differentiator", "sk1", "sk2", "buffer", "shaper_other")
 
 # Bands of the split: the integrated noise of each .noise run over its span
 ENC_BANDS = [("low", "enc_band_low.txt"), ("mid", "enc_band_mid.txt"),
@@ -506,6 +509,11 @@ def group_shares(parts):
     return shares
 
 
+def shaper_share(shares):
+    """Squared output noise of the shaper's groups together."""
+    return sum(shares[group] for group in SHAPER_GROUPS)
+
+
 # OUT's load range: the pad and probe (20 pF) and the on-chip next stage
 # (0.5 pF); the deck writes the second load's files with the suffix
 ENC_LOADS = [("pad", "", 20.0), ("chip", "_chip", 0.5)]
@@ -532,8 +540,10 @@ def enc_at_load(folder, suffix):
     amplitude = measure.pulse_response(table["time"], table["v(out)"], ENC_ARRIVAL)[1]
     per_electron = amplitude / (ENC_CHARGE_FC / measure.ELECTRON_FC)
     total, parts = noise_parts(os.path.join(folder, f"enc_parts{suffix}.txt"))
-    for group, share in group_shares(parts).items():
+    shares = group_shares(parts)
+    for group, share in shares.items():
         figures[f"enc_{group}_e"] = share ** 0.5 / per_electron
+    figures["enc_shaper_e"] = shaper_share(shares) ** 0.5 / per_electron
 
     # the split by band, each band by group too
     band_sum = 0.0
@@ -542,8 +552,10 @@ def enc_at_load(folder, suffix):
         band_total, band_parts = noise_parts(os.path.join(folder, stem + suffix + extension))
         band_sum += band_total ** 2
         figures[f"enc_band_{band}_e"] = band_total / per_electron
-        for group, share in group_shares(band_parts).items():
+        band_shares = group_shares(band_parts)
+        for group, share in band_shares.items():
             figures[f"enc_{group}_{band}_e"] = share ** 0.5 / per_electron
+        figures[f"enc_shaper_{band}_e"] = shaper_share(band_shares) ** 0.5 / per_electron
     if abs(band_sum - total ** 2) > ENC_BAND_TOLERANCE * total ** 2:
         raise MeasureError(f"the bands add to {band_sum ** 0.5:.4g} V, the whole run gives "
                            f"{total:.4g} V")
@@ -568,6 +580,9 @@ def enc(folder):
         if name != "enc_e":
             emit(name, value)
     emit("enc_worst_load_pf", {load: picofarads for load, _, picofarads in ENC_LOADS}[worst])
+    # the shaper's own share and its part above 2 MHz, the worse of the two loads
+    emit("enc_shaper_worst_e", max(run[0]["enc_shaper_e"] for run in runs.values()))
+    emit("enc_shaper_high_worst_e", max(run[0]["enc_shaper_high_e"] for run in runs.values()))
     emit("vdd_sensitivity_e_per_nv", max(supply / density for _, _, supply in runs.values()))
     emit("enc_e", runs[worst][1])
 

@@ -6,7 +6,7 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
  detector (bench)         np_csa                           np_shaper
  10 pF || 1 nA    IN  +--------------------------+ CSAO +----------------------------+ OUT
  current pulse ---+---| pfet input, folded       |------| Cd || Rpz -> SK1 -> SK2    |---->
-                  |   | cascode, 2nd stage       |      | (pole-zero)  K=3.07 K=1.68 |
+                  |   | cascode, 2nd stage       |      | (pole-zero)  K=1.91 K=1    |
                   |   | Cf 100 fF || Rf 50 Mohm  |      +----------------------------+
  TEST_STEP -------+---| 15 x 25 fF units + TGs   |               ^ VREF, VBN
                       +--------------------------+
@@ -15,6 +15,8 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
 ```
 
 Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so OUT falls from its baseline (near VREF) by 10 mV/fC at the peak.
+
+The shaper is a passive CR with pole-zero cancellation (Cd 80 pF, Rpz Cd = Rf Cf = 5 us) and two Sallen-Key sections on np_ota, with a reference buffer (XBUF) for the returns of Rd and the first section's divider. Cd, Rd, R1, R2, C1, C2 and K1 are solved as one network (model/shaper_network.py) whose CR and four integrating poles coincide at tau = 211 ns. Rd Cd is 2.8 tau, so the passive network already has a gain of 2.52: the first section needs K1 = 1.91 and the second runs at unity gain, and the first amplifier's excess noise gain (1.45 in band) is divided by the network's gain. Tau is 211 ns, not the specification's 250 ns: the amplifiers, whose gain-bandwidth tracks 1/(R C), add about 16 % to the ideal 4 tau, and the passives move R C by x0.78 to x1.24 over the corners, so 250 ns would peak near 1.16 us at tt and 1.44 us at ss_cold. At 211 ns the four corners peak between 0.77 and 1.21 us. OUT holds a 51 pF on-chip capacitor, so its noise above the last loop's crossing (kT/C of what OUT holds) stays small with the on-chip next stage alone (doc/failures/shaper-output-kt-c.md). The shaper draws 220 uA at tt (power bench), the first section's amplifier the most of its pair current.
 
 ## Blocks
 
@@ -62,7 +64,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pin
 
 np_csa's drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic (LVS), 0.27 mm2 as drawn (`signoff run signoff/np_csa.toml`). Its layout is in doc/np_csa_layout.png and layout/README.md. Each block's shortest bench was also run at the crossings of the specification's ranges; doc/crossings.md has that table (`make crossings`, outside CI).
 
-The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, about 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved to 176 ns).
+The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, about 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved, to 211 ns now).
 
 ## Limits of the simulation
 
@@ -72,7 +74,7 @@ The kit's res_xhigh_po body is a behavioural resistor, and ngspice drops its tem
 |---|---|---|---|
 | Rf's parallel noise | the enc bench's noise twin of each segment follows the coefficient | 4kT/R with R = 55.8 Mohm at -20 C and 43.1 Mohm at 85 C | none: the twins already make this noise, so enc is the kit's |
 | Rf Cf (CSAO's decay) | 5.0 us at every corner | 5.6 us at -20 C, 4.3 us at 85 C | the decay only; the pulse shape and its peak are set by the shaper |
-| pole-zero cancellation | Rpz (res_high_po, whose coefficient ngspice keeps, +0.51e-3 /K) against Rf Cf held at 25 C: Rpz Cd / Rf Cf is 0.977 at -20 C and 1.031 at 85 C | 0.875 at -20 C and 1.196 at 85 C | a slow tail after the peak of about 0.18 times the mismatch, in % of the peak (tau 176 ns over Rf Cf of 5 us, divided by the peak factor 0.195): 2.3 % cold and 3.5 % hot on silicon against 0.4 % and 0.6 % in simulation; gain and peaking time do not move, only the undershoot (stretch) |
+| pole-zero cancellation | Rpz (res_high_po, whose coefficient ngspice keeps, +0.51e-3 /K) against Rf Cf held at 25 C: Rpz Cd / Rf Cf is 0.977 at -20 C and 1.031 at 85 C | 0.875 at -20 C and 1.196 at 85 C | a slow tail after the peak of about 0.22 times the mismatch, in % of the peak (tau 211 ns over Rf Cf of 5 us, divided by the peak factor 0.195): 2.7 % cold and 4.2 % hot on silicon against 0.5 % and 0.7 % in simulation; gain and peaking time do not move, only the undershoot (stretch) |
 | leakage drop across Rf (1 nA) | 50 mV | 56 mV cold, 43 mV hot | CSAO's rest moves by less than 7 mV, inside the CSA's window |
 | bias and reference filters | corner frequencies of their 25 C value | x0.90 at -20 C, x1.16 at 85 C | none on levels (no DC current flows); their noise above the corner is set by the capacitor |
 
@@ -119,14 +121,14 @@ Each bench is a plain ngspice deck in `bench/` that instantiates the whole chann
 | power | supply current and power at rest from a transient; no figure unless OUT, CSAO and both reference currents rest in their windows; each block's current from a copy of the channel block by block |
 | channel | the sequencer in Icarus (d_cosim) fires its burst through kit buffers; slope of the four-point gain line against replica charges |
 | csa_loop | CSA phase and gain margin at every crossing with a 1 pF and a 10 pF detector, open-loop gain |
-| loops | phase and gain margin at every crossing of the reference buffer and both Sallen-Key sections (Middlebrook's double injection), OUT at 0.5 pF and 20 pF |
+| loops | phase and gain margin at every crossing of the reference buffer's and both Sallen-Key sections' loops (Middlebrook's double injection), each at OUT 0.5 pF and 20 pF |
 | startup | both reference currents after fast and slow supply ramps, with their real loads, and each reference's ripple, peak to peak, over the last 20 us of each ramp |
 | powerup | OUT and CSAO at rest after supply ramps of 1 us and 1 ms from 0 V, whole channel |
 | csa_inject | np_csa alone (np_bias and the shaper as schematic): each single-bit code against an equal external charge at CSAO |
 | csa_pulse | CSA saturation margins at rest, at 50 fC and at the strobe's return (outside the rows) |
 | model | the channel model's ENC terms from block benches at the corner (command bench, model/channel.py) at both ends of OUT's load range, beside the transistor ENC of the enc bench's circuit, rerun at each load |
 | bias_loop | phase and gain margin of the CSA reference's loop and of the tracking reference's loop (Middlebrook's double injection), with the channel on the bias lines and OUT at 0.5 pF and 20 pF |
-| ota | the OTA on np_bias with the shaper's kit R and C: gain over its input and output range down to VREF - 0.36 V, bandwidth, follower and pad margins, noise |
+| ota | the reference buffer's and the second section's np_ota as np_shaper sizes them, on np_bias with the shaper's kit R and C: gain over the input and output range down to VREF - 0.6 V, bandwidth, follower and pad margins, noise |
 
 The sequencer has three command benches with no analog corner: seq_bench (a self-checking testbench around a reference model of the burst, tb/np_seq_tb.sv and tb/np_seq_ref.sv), seq_reset (40 reset cases with unknown inputs, tb/np_seq_reset_tb.sv), both in Icarus on the RTL and on a yosys netlist of sky130_fd_sc_hd gates, and seq_flow (flow/seq_flow.py, the stock OpenROAD flow at the kit's slow and fast libraries with a 5 % derate). Each compiles or runs in its own run folder and prints no figure when a step fails.
 
