@@ -5,7 +5,7 @@
 * C2 and K1 are solved as one network (model/shaper_network.py): its CR and
 * four integrating poles coincide at tau = 211 ns, and X's long Rd Cd gives
 * the passive network a gain of 2.52 ahead of the amplifiers, so the first
-* section needs only K1 = 1.91 and the second runs at unity gain.
+* section needs only K1 = 1.93 and the second runs at unity gain.
 * The passive network is a subcircuit of its own so that the loop bench can
 * open each amplifier's loop with a probe while every other element stays as
 * in the shaper.
@@ -20,7 +20,7 @@
 * noise above 2 MHz low and its pair inside its linear range at 50 fC; a
 * 2.6 kohm nulling resistor puts a zero near the output pole of 30 uA into
 * OUT's 52 to 71 pF.
-.param buf_units=3 buf_cc=47 buf_rz=6.5 buf_sink=10 buf_pair=32
+.param buf_units=3 buf_cc=52 buf_rz=6.5 buf_sink=10 buf_pair=32
 .param a1_units=5 a1_cc=35.2 a1_rz=6.5 a1_sink=8 a1_pair=32
 .param a2_units=5 a2_cc=118 a2_rz=7 a2_sink=24 a2_pair=96
 
@@ -49,21 +49,21 @@ XCBF VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22       ; 40 pF, corner ne
 * differentiator with pole-zero cancellation
 * Rpz Cd = 5 us matches Rf Cf. Rpz is res_high_po: a res_xhigh_po body can
 * give the channel a second DC solution at tens of volts.
-XCD CSAO X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44         ; 80 pF: X stiff enough for a low-noise first section
-XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=46.94     ; 15.6 kohm
-XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_high_po w=1 l=46.94      ; 15.6 kohm
-XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_high_po w=1 l=46.94      ; 15.6 kohm
-XRPZ4 PZ3 X VSS sky130_fd_pr__res_high_po w=1 l=46.94        ; 62.5 kohm in all
-XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=21.72        ; 7.43 kohm, Rd Cd = 2.8 tau: the network's gain of 2.52
+XCD CSAO X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22         ; 40 pF: with 80 pF CSAO's output and Cd's series path made a doublet near 1 MHz (csa-loop-shaper-load.md)
+XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=95.05     ; 31.25 kohm
+XRPZ2 PZ1 PZ2 VSS sky130_fd_pr__res_high_po w=1 l=95.05      ; 31.25 kohm
+XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_high_po w=1 l=95.05      ; 31.25 kohm
+XRPZ4 PZ3 X VSS sky130_fd_pr__res_high_po w=1 l=95.05        ; 125 kohm in all
+XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=44.61        ; 14.87 kohm, Rd Cd = 2.8 tau: the network's gain of 2.52
 
-* first Sallen-Key section, gain 1.91
+* first Sallen-Key section, gain 1.93
 * R1 C1 = 0.47 tau keeps the amplifier's excess noise gain near 1.5 in
 * band, which the network's gain of 2.52 then divides.
-XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=9.09            ; 3.33 kohm
-XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=27.12          ; 9.19 kohm
-XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=15     ; 30 pF feedback
-XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=32.56 l=32.56 m=9     ; 19.25 pF
-XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=26.88         ; 9.11 kohm, K1 = 1 + RA1/RB1 sets the channel's gain
+XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=19.35            ; 6.66 kohm
+XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=55.41          ; 18.38 kohm
+XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=15     ; 15 pF feedback
+XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.98 l=22.98 m=9     ; 9.63 pF
+XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=27.42         ; 9.29 kohm, K1 = 1 + RA1/RB1 = 1.93 sets the channel's gain
 XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=29.62      ; 10 kohm
 
 * second Sallen-Key section, unity gain
