@@ -13,7 +13,7 @@
 * and sink fingers about 50 uA in XBUF, 65 uA in XA1 and 95 uA in XA2.
 
 * amplifier sizes, shared with the loop bench
-* XBUF: three units, 4.4 pF Miller for 62 deg at the hot corners with Rd,
+* XBUF: three units, 5.4 pF Miller for 62 deg at the hot corners with Rd,
 * RB1 and the snubber on VREFB. XA1: five units, since its noise counts most
 * in band; 2.5 pF for a 6 to 9 MHz crossing. XA2: a pair three times wider,
 * whose tail keeps its headroom at OUT's lowest level; 28 pF Miller keeps its
