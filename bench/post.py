@@ -452,7 +452,7 @@ ENC_GROUPS = [
     ("csa", ("xdut.xcsa.", "xnsf", "xnpf", "xnhf")),
     ("differentiator", ("xdut.xshaper.xnet.xrd.", "xdut.xshaper.xnet.xrpz")),
     ("sk1", ("xdut.xshaper.xnet.xr1.", "xdut.xshaper.xnet.xr2.", "xdut.xshaper.xnet.xra1.",
-             "xdut.xshaper.xnet.xrb1.", "xdut.xshaper.xa1.")),
+             "xdut.xshaper.xnet.xrb1.", "xdut.xshaper.xnet.xrb1n.", "xdut.xshaper.xa1.")),
     ("sk2", ("xdut.xshaper.xnet.xr3.", "xdut.xshaper.xnet.xr4.", "xdut.xshaper.xa2.")),
     ("buffer", ("xdut.xshaper.xbuf.", "xdut.xshaper.xnet.xrvf", "xdut.xshaper.xnet.xrbf",
                 "xdut.xshaper.xnet.xrsn.", "xnvf", "xnbf")),

@@ -38,7 +38,7 @@ BENCH_NETLISTS = {
     "enc": CHANNEL_NETLIST, "pulse": CHANNEL_NETLIST, "linearity": CHANNEL_NETLIST,
     "inject": CHANNEL_NETLIST, "power": CHANNEL_NETLIST, "channel": CHANNEL_NETLIST,
     "csa_loop": CHANNEL_NETLIST, "loops": CHANNEL_NETLIST, "powerup": CHANNEL_NETLIST,
-    "csa_inject": "extracted CSA (np_csa run)",
+    "bias_loop": CHANNEL_NETLIST, "csa_inject": "extracted CSA (np_csa run)",
     "startup": "schematic np_bias alone",
     "model": "model, from block benches of the extracted CSA",
     "seq_bench": "RTL and kit gates", "seq_reset": "RTL and kit gates", "seq_flow": "routed gates",

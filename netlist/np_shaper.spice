@@ -5,7 +5,7 @@
 * C2 and K1 are solved as one network (model/shaper_network.py): its CR and
 * four integrating poles coincide at tau = 211 ns, and X's long Rd Cd gives
 * the passive network a gain of 2.52 ahead of the amplifiers, so the first
-* section needs only K1 = 1.93 and the second runs at unity gain.
+* section needs only K1 = 1.92 and the second runs at unity gain.
 * The passive network is a subcircuit of its own so that the loop bench can
 * open each amplifier's loop with a probe while every other element stays as
 * in the shaper.
@@ -56,15 +56,20 @@ XRPZ3 PZ2 PZ3 VSS sky130_fd_pr__res_high_po w=1 l=95.05      ; 31.25 kohm
 XRPZ4 PZ3 X VSS sky130_fd_pr__res_high_po w=1 l=95.05        ; 125 kohm in all
 XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=44.61        ; 14.87 kohm, Rd Cd = 2.8 tau: the network's gain of 2.52
 
-* first Sallen-Key section, gain 1.93
+* first Sallen-Key section, gain 1.92
 * R1 C1 = 0.47 tau keeps the amplifier's excess noise gain near 1.5 in
-* band, which the network's gain of 2.52 then divides.
+* band, which the network's gain of 2.52 then divides. A fifth of the
+* divider's return is n-diffusion, whose corners move it far less than
+* res_high_po's x0.88 to x1.11: K1 falls at the hot, low-R corners and
+* rises at ss_cold, against the CSA's own rise with heat, so the gain's
+* spread over the corners stays inside the row with 1 % to spare.
 XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=19.35            ; 6.66 kohm
 XR2 M1 P1 VSS sky130_fd_pr__res_high_po w=1 l=55.41          ; 18.38 kohm
 XC1 M1 O1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=15     ; 15 pF feedback
 XC2 P1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.98 l=22.98 m=9     ; 9.63 pF
-XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=27.42         ; 9.29 kohm, K1 = 1 + RA1/RB1 = 1.93 sets the channel's gain
-XRB1 N1 VREFB VSS sky130_fd_pr__res_high_po w=1 l=29.62      ; 10 kohm
+XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=27.25         ; 9.23 kohm, K1 = 1 + RA1/RB1 = 1.92 sets the channel's gain
+XRB1 N1 NB VSS sky130_fd_pr__res_high_po w=1 l=24.38        ; 8.3 kohm of the 10 kohm return
+XRB1N NB VREFB VSS sky130_fd_pr__res_generic_nd w=1 l=14.4   ; 1.7 kohm n-diffusion, moves x0.98 to x1.03 over the corners
 
 * second Sallen-Key section, unity gain
 * Equal R and equal C give Q = 0.5 with no divider; its inputs follow OUT,
