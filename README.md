@@ -16,7 +16,7 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
 
 Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so OUT falls from its baseline (near VREF) by 10 mV/fC at the peak.
 
-The shaper is a passive CR with pole-zero cancellation (Cd 40 pF, Rpz Cd = Rf Cf = 5 us) and two Sallen-Key sections on np_ota, with a reference buffer (XBUF) for the returns of Rd and the first section's divider. Cd, Rd, R1, R2, C1, C2 and K1 are solved as one network (model/shaper_network.py) whose CR and four integrating poles coincide at tau = 211 ns. Rd Cd is 2.8 tau, so the passive network already has a gain of 2.52: the first section needs K1 = 1.92 and the second runs at unity gain, and the first amplifier's excess noise gain (1.45 in band) is divided by the network's gain. Tau is 211 ns, not the specification's 250 ns: the amplifiers, whose gain-bandwidth tracks 1/(R C), add about 16 % to the ideal 4 tau, and the passives move R C by x0.78 to x1.24 over the corners, so 250 ns would peak near 1.16 us at tt and 1.44 us at ss_cold. At 211 ns the four corners peak between 0.77 and 1.21 us. OUT holds a 51 pF on-chip capacitor, so its noise above the last loop's crossing (kT/C of what OUT holds) stays small with the on-chip next stage alone (doc/failures/shaper-output-kt-c.md). The shaper draws 220 uA at tt (power bench), the first section's amplifier the most of its pair current.
+The shaper is a passive CR with pole-zero cancellation (Cd 40 pF, Rpz Cd = Rf Cf = 5 us) and two Sallen-Key sections on np_ota, with a reference buffer (XBUF) for the returns of Rd and the first section's divider. Cd, Rd, R1, R2, C1, C2 and K1 are solved as one network (model/shaper_network.py) whose CR and four integrating poles coincide at tau = 211 ns. Rd Cd is 2.8 tau, so the passive network already has a gain of 2.52: the first section needs K1 = 1.92 and the second runs at unity gain, and the first amplifier's excess noise gain (1.45 in band) is divided by the network's gain. A fifth of the first section's divider return is n-diffusion, whose corners move it far less than res_high_po's, so K1 falls a little at the hot, low-R corners and holds the channel's gain spread inside the row (doc/failures/shaper-gain-spread.md). Tau is 211 ns, not the specification's 250 ns: the amplifiers, whose gain-bandwidth tracks 1/(R C), add about 16 % to the ideal 4 tau, and the passives move R C by x0.78 to x1.24 over the corners, so 250 ns would peak near 1.16 us at tt and 1.44 us at ss_cold. At 211 ns the four corners peak between 0.77 and 1.21 us. OUT holds a 51 pF on-chip capacitor, so its noise above the last loop's crossing (kT/C of what OUT holds) stays small with the on-chip next stage alone (doc/failures/shaper-output-kt-c.md). The shaper draws 220 uA at tt (power bench), the first section's amplifier the most of its pair current.
 
 ## Blocks
 
