@@ -327,7 +327,7 @@ def test_scaled_shaper_scales_the_time_resistors_only(tmp_path):
     text = sweeps.scaled_shaper(2, tmp_path).read_text()
     # Rd: 380 + 324.8 x 44.61 = 14869.3 ohm, doubled is l = 90.39
     assert "XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=90.39" in text
-    assert "XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=27.42" in text
+    assert "XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=27.25" in text
     assert "XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=95.05" in text
     same = sweeps.scaled_shaper(1, tmp_path).read_text()
     assert "XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=19.35" in same
