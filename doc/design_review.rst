@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working cases by hand (R1 to R8). A second reading of the plan added four cases (C1 to C4). The first whole channel was reviewed by reading and running it (D1 to D12), and one more reviewer with no part in the plan checked its revised budgets by hand (B1 to B5). The changes made to the architecture after that (Rpz on res_high_po, two references in np_bias, the drawn core) were reviewed by one reviewer who had only the specification and the changed plan (E1 onwards). Each case is listed with its severity, the fix or the reason for none, the bench or test that covers it, and its result at this step with the run that made it. "sign-off run" means ``signoff run signoff/newpeak.toml`` (and ``signoff/np_csa.toml`` for the drawn core) as ``.ci/run`` ran it on a clean clone of 77256f6 on 2026-12-23 (UTC); its channel figures simulate the drawn CSA core extracted from its layout, with np_bias, np_ota and np_shaper as schematic netlists.
+The plan was reviewed before design work by reviewers who had no part in it, working cases by hand (R1 to R8). A second reading of the plan added four cases (C1 to C4). The first whole channel was reviewed by reading and running it (D1 to D12), and one more reviewer with no part in the plan checked its revised budgets by hand (B1 to B5). The changes made to the architecture after that (Rpz on res_high_po, two references in np_bias, the drawn core) were reviewed by one reviewer who had only the specification and the changed plan (E1 onwards). The corners, the drawn core and the model were then reviewed by reading and running the landed project (F1 to F9, G1 to G6, L1 to L5, N1, N2), its revised budget by one more reviewer by hand (H1 to H5), and the changed plan of the step that followed (the shaper's gain split and the CSA's secondary devices) by one reviewer who had only the specification and that plan, by hand and with small numeric solves (J1 to J9). Each case is listed with its severity, the fix or the reason for none, the bench or test that covers it, and its result at this step with the run that made it. "sign-off run" means ``signoff run signoff/newpeak.toml`` (and ``signoff/np_csa.toml`` for the drawn core) as ``.ci/run`` ran it on a clean clone of 77256f6 on 2026-12-23 (UTC); its channel figures simulate the drawn CSA core extracted from its layout, with np_bias, np_ota and np_shaper as schematic netlists. From F1 on, "sign-off run" means the same two runs of ``.ci/run`` on a clean clone of 3815747 on 2026-12-23 (UTC), both ending SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,163 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - low
      - None: the benches compare each code with n Cu V(TEST_STEP), Cu from a replica at the corner, and the wiring adds 0.3 to 0.6 fF a unit in the extraction.
      - ``csa_inject`` on the extracted core: 0.83 % at tt to 1.79 % at ss_cold; ``inject`` 0.93 to 1.82 % (sign-off run).
+   * - F1
+     - ENC with the on-chip load (0.5 pF on OUT) was 479 e at tt: the enc bench fixed OUT at 20 pF, and the second section and reference buffer peaked near 63 to 80 MHz.
+     - high
+     - The enc bench runs both ends of OUT's load range (20 pF, then 0.5 pF) and its figure is the worse; the split by block and band is printed for both. The model's decks follow the same two loads.
+     - ``enc`` and ``model`` at every corner; ``tests/test_post.py`` (the worse load in both orders, a missing file at either load). Met: enc_e 202.9 e (tt), 184.1 (ss_cold), 231.6 (ss_hot), 226.3 (ff_hot), the worse load being 0.5 pF at each, 0.2 e or less above 20 pF (sign-off run).
+   * - F2
+     - The shaper's loops kept 5.4 to 12.7 dB of gain margin near 60 to 80 MHz; shaper_stability judged phase margin only.
+     - high
+     - The class AB sink chain of np_ota is replaced by a sink driven from the Miller node through 2 pF; each amplifier is compensated for its own load; the loops bench runs every loop at 0.5 pF and 20 pF, and the project's row shaper_gain_margin holds the least gain margin at 10 dB.
+     - ``loops`` at every corner: least phase margin 61.8 deg (ff_hot) and least gain margin 15.8 dB (ss_hot) over every loop at both loads, met (sign-off run). OUT's density at 60 and 65 MHz (0.5 pF, tt) fell from 71 nV/rtHz to 0.95 and 0.83 nV/rtHz (doc/failures/ota-class-ab-noise.md).
+   * - F3
+     - The second section's noise lay above 2 MHz (79 of its 87 e at tt), unfiltered up to its closed-loop bandwidth.
+     - high
+     - The second section runs at unity gain with a 28 pF Miller capacitor (crossing near 2 MHz, tracking R C), and OUT holds a 51 pF on-chip capacitor, so OUT's noise above the loop's crossing, about kT/C of what OUT holds, stays small at 0.5 pF (doc/failures/shaper-output-kt-c.md).
+     - ``enc``, enc_sk2_high_pad_e and enc_sk2_high_chip_e: 11.6 to 13.2 e at 20 pF and 14.1 to 16.2 e at 0.5 pF (tt 15.2, ss_hot 15.4, ff_hot 16.2) against the plan's 15 e: listed in ``signoff/pending`` (sk2_high_band). The whole second section gives 20.6 to 22.4 e (sign-off run).
+   * - F4
+     - The first section's noise gain: K1 = 3.07 with R1 C1 = 1.56 tau gave an excess of about 3.4 in band.
+     - high
+     - CR and first section re-solved as one network (model/shaper_network.py) with Rd Cd = 2.8 tau, so the passive network has a gain of 2.52 and K1 is 1.93; the amplifier's excess is 1.45 in band and is divided by the network's gain.
+     - ``enc``, enc_sk1_e: 31.1 to 33.3 e at the four corners against the 40 e aim (sign-off run).
+   * - F5
+     - The reference buffer's noise reached OUT through (1 - K1) K2 = 3.5: 57 e in band at tt.
+     - medium
+     - (K1 - 1) K2 is now 0.93; the divider return is 10 kohm.
+     - ``enc``, enc_buffer_e: 13.3 to 15.1 e against the 20 e aim (sign-off run).
+   * - F6
+     - Fold sink 98 e and branch 64 e at ss_hot.
+     - high
+     - The mirror diode closes through an nfet follower, so the fold node sits 0.5 to 0.6 V below VDD and the sink takes 0.6 V of degeneration; the branch runs at 11 uA; the sink's reference follows VBN, so the input current rises 16 % at ss_hot.
+     - Sink and branch 96.6 e at ss_hot after the first change against the aim of 70 e (doc/failures/csa-sink-headroom.md, eight attempts); CSA share 188.4 e at ss_hot on the former shaper, with the input device at 163.5 e (doc/failures/csa-hot-current.md); 179.1 e at ss_hot in the sign-off run.. Open as a plan target in ``signoff/pending`` (csa_secondary_noise); the shaper, at about 38 e against its 55 e share, takes the difference, and the enc row is met.
+   * - F7
+     - The Rf line's noise (114 e drawn against 68.7 e lumped at tt) is a floor at the kit's narrowest res_xhigh_po.
+     - information
+     - None; the budget carries it.
+     - ``enc``, enc_rf_e: 101.5 to 123.6 e (sign-off run).
+   * - F8
+     - Reachable ENC about 199 e at tt and 231 e at ss_hot within today's power, by structure (F3 to F6), not by current.
+     - analysis
+     - Followed: the shaper's structure changed and the amplifiers kept about their current.
+     - ``enc``: 202.9 e at tt, 184.1 e at ss_cold, 231.6 e at ss_hot, 226.3 e at ff_hot at the worse load, with 1.294 mW at tt (sign-off run); the shaper's groups give 40 to 44 e.
+   * - F9
+     - The input pfet's source is VDD: supply noise reaches IN, about 80 e per nV/rtHz.
+     - medium
+     - The enc bench prints the sensitivity from the share of its 0.5 ohm supply resistor, at both loads; the datasheet states what the supply must meet.
+     - ``enc``, vdd_sensitivity_e_per_nv: 68.1 to 86.7 e per nV/rtHz (sign-off run); the datasheet states the supply's limit.
+   * - G1
+     - model_agreement cannot fail: the model takes the input device's densities and the other devices' noise from .noise runs, and gm only prints.
+     - high
+     - Belongs to the next step (the model from its equations). In this step the model's decks run both loads.
+     - Open for the next step. ``model``: 0.87 % at tt and 1.11 % or less at every corner at the worse load (sign-off run), still against the .noise of its blocks.
+   * - G2
+     - The model's planted fault never reaches the model.
+     - medium
+     - Belongs to the next step.
+     - Open for the next step.
+   * - G3
+     - The start-up row averaged away an oscillating CSA reference (77 uA peak to peak with xcc at 14 x 14 um); its loop had no stability figure.
+     - high
+     - np_bias keeps its devices in np_bias_net with each reference's loop node in two halves; bench/bias_loop.spice opens both references' loops (Middlebrook) with the channel on the bias lines at both OUT loads; the startup bench prints each reference's ripple; rows bias_stability (60 deg), bias_gain_margin (10 dB) and reference_ripple (0.5 uA). The tracking reference's K went from 8 to 16 for its gain margin (doc/failures/bias-tracking-loop-gain.md). Planted fault tests/faults/bias_reference_capacitor.patch (xcc 14 x 14 um).
+     - ``bias_loop`` and ``startup`` at every corner: phase margin 73.4 deg or more, gain margin 10.4 dB or more (ss_cold), ripple 0.019 uA or less (sign-off run). On a patched copy at tt the startup row stayed met at 15.8 uA while reference_ripple read 76.1 uA and bias_stability -32.8 deg; the fault is caught in the sign-off run.
+   * - G4
+     - The power bench passed a dead bias.
+     - low
+     - The power bench gives no figure unless OUT, CSAO and both reference currents rest in their windows, and prints each block's current.
+     - ``power`` at tt and ``tests/test_post.py`` (a dead bias, CSAO at a rail, a missing column fail): met, 1.294 mW at tt with CSAO, OUT and both reference currents in their windows; CSA 468 uA, shaper 218 uA, bias 32 uA (sign-off run).
+   * - G5
+     - The long sweeps rerun block benches at every point.
+     - low
+     - Belongs to the next step (sweeps as model runs with a few transistor points).
+     - Open for the next step; ``make model-sweeps`` was rerun on this step's netlists.
+   * - G6
+     - tests/test_model.py asserts a committed CSV.
+     - low
+     - Belongs to the next step.
+     - Open for the next step.
+   * - H1
+     - F4's recipe at K1 near 3 broke the gain split; the low-excess network needed K2 below 1.
+     - high
+     - K1 is free: the network's gain of 2.52 (long Rd Cd) carries the gain, K1 = 1.93, K2 = 1; (K1 - 1) K2 = 0.93.
+     - ``pulse``: gain 8.67 (ss_cold) to 11.26 mV/fC (ss_hot), 9.73 to 9.81 at tt; the burst 8.61 to 11.36 (sign-off run).
+   * - H2
+     - A pole at OUT or a 2.5 MHz last section collided with peaking, gain and slew.
+     - high
+     - Unity-gain last section with a 30 uA output stage; VREF raised to 1.19 to 1.31 V for its inputs; no pole formed with the load.
+     - ``pulse``, ``linearity``: peaking 0.787 to 1.234 us, INL 0.15 to 0.36 %, undershoot after 50 fC 0 to 1.19 % (sign-off run).
+   * - H3
+     - One compensation served three loads; the buffer kept 4.2 to 5.4 dB.
+     - high
+     - Each np_ota instance sets its own Miller capacitor, nulling resistor, tail units, sink fingers and pair width.
+     - ``loops``: see F2.
+   * - H4
+     - The sink's 4kT/R floor is about 59 e at 0.95 V of headroom; 50 e is out of reach in the folded cascode.
+     - high
+     - Budget 70 e; more degeneration voltage through the follower-closed mirror.
+     - See F6: missed, listed in ``signoff/pending``.
+   * - H5
+     - 4 % of margin at ss_hot; a CSA current rising with heat is worth 8 to 10 e.
+     - medium
+     - The sink's reference follows VBN (T/R): 16 % more input current at ss_hot, power at tt unchanged.
+     - ``enc``: 6.4 e saved at ss_hot on the former shaper (doc/failures/csa-hot-current.md); ENC at ss_hot 231.6 e against the 240 e aim, 7.6 % under the row (sign-off run).
+   * - L1 to L5
+     - The drawn core: supplies as signal tracks, plate edges counted twice, no common centroid, a general placer and router, the input device and floor plan.
+     - high to medium
+     - Belong to the next step (the core redrawn by a script for this core alone). In this step the layout script was rerun on the changed netlist.
+     - Open for the next step. ``signoff run signoff/np_csa.toml``: SIGNOFF PASS (DRC, LVS, extraction, csa_inject 0.96 to 1.75 %, the layout fault) in the sign-off run.
+   * - N1
+     - ``make channel`` failed on a fresh clone: it did not build the drawn core it simulates.
+     - high
+     - ``make channel`` depends on the merged extraction, built from the drawn core.
+     - ``make channel`` on a fresh clone at tt: it drew, extracted and merged the core, then ran pulse and enc (exit non-zero only for a missed row).
+   * - N2
+     - The datasheet's generator line named a local run folder.
+     - low
+     - Belongs to the next step; this step's datasheet was generated inside the clean clone with the relative folder build/signoff/newpeak.
+     - Open for the next step.
+   * - J1
+     - With Cd of 40 to 80 pF a 50 fC step draws 280 to 370 uA from CSAO at the edge.
+     - high
+     - Cd 40 pF with the network at half its admittance (doc/failures/csa-loop-shaper-load.md): 80 pF also made a doublet in the CSA's loop (57.3 deg at ss_hot, 53.0 deg at ff_hot with 10 pF).
+     - ``linearity`` and ``csa_loop`` at every corner: INL 0.15 to 0.36 %; csa_stability 64.0 deg or more (sign-off run).
+   * - J2
+     - SK1 sized for least excess made R2 large and noisy.
+     - high
+     - SK1 sized within the network's solve for least total noise (R1 C1 = 0.47 tau).
+     - ``enc``, enc_sk1_e: see F4.
+   * - J3
+     - The reference buffer's path is about 30 e per 10 nV/rtHz with Rd and RB1 on VREFB.
+     - high
+     - (K1 - 1) is 0.93 instead of 4.1, since the gain sits in the passive network.
+     - ``enc``, enc_buffer_e: see F5.
+   * - J4
+     - The CSA's secondary devices cannot reach 70 e within the fold node's headroom.
+     - high
+     - Confirmed by the attempts; the shaper's margin takes the difference.
+     - See F6.
+   * - J5
+     - An isolation resistor at OUT makes noise that 0.5 pF barely filters.
+     - medium
+     - No isolation resistor; a 51 pF on-chip capacitor at OUT.
+     - ``enc`` at 0.5 pF: see F3.
+   * - J6
+     - Delays that do not track R C push peaking at ss_cold with 20 pF toward 1.3 us.
+     - medium
+     - Tau 211 ns, centred on the transistor runs at both loads.
+     - ``pulse``: peaking 0.787 (ss_hot) to 1.234 us (ss_cold), both loads within 2 ns at each corner (sign-off run)
+   * - J7
+     - The gain window has about 1 % left after Cf's corners.
+     - medium
+     - K1 centres the gain between ss_cold and ss_hot; the CSA's step moves x1.33 to x1.36 over them against the row's 1.353.
+     - ``pulse``: see H1.
+   * - J8
+     - SK2's nfet pair at OUT's lowest level leaves its tail 0.04 to 0.10 V.
+     - medium
+     - VREF 1.19 to 1.31 V and a pair three times wider in SK2.
+     - ``linearity`` at every corner: see H2.
+   * - J9
+     - The budget's rows exceeded its totals; the 180 e stretch is out of reach (input, Rf and leakage alone give 186 e at tt).
+     - low
+     - Totals are now measured, not summed.
+     - ``enc``: the enc_stretch row stays missed (202.9 e at tt).

@@ -16,7 +16,7 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
 
 Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so OUT falls from its baseline (near VREF) by 10 mV/fC at the peak.
 
-The shaper is a passive CR with pole-zero cancellation (Cd 40 pF, Rpz Cd = Rf Cf = 5 us) and two Sallen-Key sections on np_ota, with a reference buffer (XBUF) for the returns of Rd and the first section's divider. Cd, Rd, R1, R2, C1, C2 and K1 are solved as one network (model/shaper_network.py) whose CR and four integrating poles coincide at tau = 211 ns. Rd Cd is 2.8 tau, so the passive network already has a gain of 2.52: the first section needs K1 = 1.92 and the second runs at unity gain, and the first amplifier's excess noise gain (1.45 in band) is divided by the network's gain. A fifth of the first section's divider return is n-diffusion, whose corners move it far less than res_high_po's, so K1 falls a little at the hot, low-R corners and holds the channel's gain spread inside the row (doc/failures/shaper-gain-spread.md). Tau is 211 ns, not the specification's 250 ns: the amplifiers, whose gain-bandwidth tracks 1/(R C), add about 16 % to the ideal 4 tau, and the passives move R C by x0.78 to x1.24 over the corners, so 250 ns would peak near 1.16 us at tt and 1.44 us at ss_cold. At 211 ns the four corners peak between 0.77 and 1.21 us. OUT holds a 51 pF on-chip capacitor, so its noise above the last loop's crossing (kT/C of what OUT holds) stays small with the on-chip next stage alone (doc/failures/shaper-output-kt-c.md). The shaper draws 220 uA at tt (power bench), the first section's amplifier the most of its pair current.
+The shaper is a passive CR with pole-zero cancellation (Cd 40 pF, Rpz Cd = Rf Cf = 5 us) and two Sallen-Key sections on np_ota, with a reference buffer (XBUF) for the returns of Rd and the first section's divider. Cd, Rd, R1, R2, C1, C2 and K1 are solved as one network (model/shaper_network.py) whose CR and four integrating poles coincide at tau = 211 ns. Rd Cd is 2.8 tau, so the passive network already has a gain of 2.52: the first section needs K1 = 1.92 and the second runs at unity gain, and the first amplifier's excess noise gain (1.45 in band) is divided by the network's gain. A fifth of the first section's divider return is n-diffusion, whose corners move it far less than res_high_po's, so K1 falls a little at the hot, low-R corners and holds the channel's gain spread inside the row (doc/failures/shaper-gain-spread.md). Tau is 211 ns, not the specification's 250 ns: the amplifiers, whose gain-bandwidth tracks 1/(R C), add about 16 % to the ideal 4 tau, and the passives move R C by x0.78 to x1.24 over the corners, so 250 ns would peak near 1.16 us at tt and 1.44 us at ss_cold. At 211 ns the four corners peak between 0.79 and 1.23 us. OUT holds a 51 pF on-chip capacitor, so its noise above the last loop's crossing (kT/C of what OUT holds) stays small with the on-chip next stage alone (doc/failures/shaper-output-kt-c.md). The shaper draws 220 uA at tt (power bench), the first section's amplifier the most of its pair current.
 
 ## Blocks
 
@@ -31,38 +31,43 @@ The shaper is a passive CR with pole-zero cancellation (Cd 40 pF, Rpz Cd = Rf Cf
 
 ## Results
 
-Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml` as `.ci/run` ran them on a clean clone of commit 45fc999 on 2026-12-23 with an empty HOME. Every channel row simulates the drawn CSA core as extracted from its layout (capacitance only, `make layout`) with np_bias, np_ota and np_shaper as schematic netlists with estimated wire loads. newpeak's last line was SIGNOFF OPEN and np_csa's SIGNOFF PASS. The worst corner is the one furthest from the limit. Rows marked open are listed with their reasons in `signoff/pending`, and `make channel` exits non-zero while any of them is missed. The model and sequencer rows come from command benches: the model's figures are those of model/channel.py from block benches of the extracted CSA, and the sequencer's those of Icarus and the OpenROAD flow.
+Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml` as `.ci/run` ran them on a clean clone of commit 3815747 on 2026-12-23 with an empty HOME. Every channel row simulates the drawn CSA core as extracted from its layout (capacitance only, `make layout`) with np_bias, np_ota and np_shaper as schematic netlists with estimated wire loads. Both configurations ended SIGNOFF PASS. The worst corner is the one nearest the limit. The project's plan targets that are not met stand in `signoff/pending` with their figures. The model and sequencer rows come from command benches: the model's figures are those of model/channel.py from block benches of the extracted CSA, and the sequencer's those of Icarus and the OpenROAD flow.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pins, operating conditions and these results from the same run, with the pulse shape, the test burst's gain line and the noise split as plots.
 
 | row | limit | tt | worst (corner) | netlist | status |
 |---|---|---|---|---|---|
-| enc | at most 250 e rms | 259.7 | 293.4 (ss_hot) | extracted CSA, schematic shaper | open |
-| gain | 8.5 to 11.5 mV/fC | 9.85 to 9.91 | 8.63 (ss_cold), 11.37 (ss_hot) | extracted CSA | met |
-| peaking | 0.75 to 1.3 us | 1.00 | 1.233 (ss_cold), 0.789 (ss_hot) | extracted CSA | met |
-| inl | at most 1 % of full scale | 0.19 | 0.32 (ss_cold) | extracted CSA | met |
-| inject | at most 5 % | 0.93 | 1.82 (ss_cold) | extracted CSA | met |
-| power | at most 1.3 mW (tt) | 1.272 | | extracted CSA | met |
-| function_tt | 8.5 to 11.5 mV/fC (tt) | 9.88 | | extracted CSA | met |
-| function | 8.5 to 11.5 mV/fC | 9.88 | 8.58 (ss_cold), 11.45 (ss_hot) | extracted CSA | met |
-| csa_stability | at least 60 deg | 75.7 (1 pF), 82.9 (10 pF) | 70.5 (ss_hot, 1 pF) | extracted CSA | met |
-| shaper_stability | at least 60 deg | 85.8 | 78.6 (ff_hot) | extracted CSA | met |
-| startup | 5 to 20 uA | 9.86 to 10.18 | 7.89 (ss_cold), 12.54 (ff_hot) | schematic (np_bias alone) | met |
-| gain_mismatch | 8.5 to 11.5 mV/fC, 16 samples | 9.62 to 10.14 | 9.62 (sample 7) | extracted CSA | met |
-| inject_mismatch | at most 5 %, 16 samples | 0.44 to 1.14 | 1.14 (sample 1) | extracted CSA | met |
-| csa_inject (np_csa) | at most 5 % | 0.83 | 1.79 (ss_cold) | extracted CSA alone | met |
-| powerup_out, powerup_csao (the project's rows) | OUT 0.6 to 1.5 V, CSAO 0.5 to 1.5 V | 1.09, 1.02 | CSAO 0.767 (ss_cold), 1.298 (ff_hot) | extracted CSA | met |
-| enc_stretch | at most 180 e (tt) | 259.7 | | extracted CSA | stretch, missed |
-| undershoot_stretch | at most 3 % | 8.69 | 10.27 (ss_hot) | extracted CSA | stretch, missed |
-| model_agreement | at most 15 % (tt) | 0.39 | | model against extracted CSA | met |
-| model_agreement_corners (the project's row) | at most 15 % | 0.39 | 0.53 (ff_hot) | model against extracted CSA | met |
+| enc (worse of OUT at 0.5 pF and 20 pF) | at most 250 e rms | 202.9 | 231.6 (ss_hot) | extracted CSA, schematic shaper | met |
+| gain | 8.5 to 11.5 mV/fC | 9.73 to 9.81 | 8.67 (ss_cold), 11.26 (ss_hot) | extracted CSA | met |
+| peaking | 0.75 to 1.3 us | 1.00 | 0.787 (ss_hot), 1.234 (ss_cold) | extracted CSA | met |
+| inl | at most 1 % of full scale | 0.15 | 0.36 (ff_hot) | extracted CSA | met |
+| inject | at most 5 % | 0.91 | 3.04 (ss_cold) | extracted CSA | met |
+| power | at most 1.3 mW (tt) | 1.294 | | extracted CSA | met |
+| function_tt | 8.5 to 11.5 mV/fC (tt) | 9.78 | | extracted CSA | met |
+| function | 8.5 to 11.5 mV/fC | 9.78 | 8.61 (ss_cold), 11.36 (ss_hot) | extracted CSA | met |
+| csa_stability | at least 60 deg | 68.1 (1 pF), 77.6 (10 pF) | 64.0 (ss_cold, 1 pF) | extracted CSA | met |
+| shaper_stability | at least 60 deg | 67.7 | 61.8 (ff_hot) | extracted CSA | met |
+| startup | 5 to 20 uA | 9.86 to 10.18 | 7.91 (ss_cold), 12.51 (ff_hot) | schematic (np_bias alone) | met |
+| gain_mismatch | 8.5 to 11.5 mV/fC, 16 samples | 9.66 to 9.92 | 9.66 (sample 4) | extracted CSA | met |
+| inject_mismatch | at most 5 %, 16 samples | 0.67 to 1.75 | 1.75 (sample 7) | extracted CSA | met |
+| csa_inject (np_csa) | at most 5 % | 0.96 | 1.75 (ss_cold) | extracted CSA alone | met |
+| shaper_gain_margin (the project's row) | at least 10 dB | 17.6 | 15.8 (ss_hot) | extracted CSA | met |
+| bias_stability, bias_gain_margin (the project's rows) | at least 60 deg, 10 dB | 74.9 deg, 10.7 dB | 73.4 deg (ff_hot), 10.4 dB (ss_cold) | extracted CSA | met |
+| reference_ripple (the project's row) | at most 0.5 uA | 0.014 | 0.019 (ff_hot) | schematic (np_bias alone) | met |
+| powerup_out, powerup_csao (the project's rows) | OUT 0.6 to 1.5 V, CSAO 0.5 to 1.5 V | 1.21, 1.01 | CSAO 0.771 (ss_cold), 1.283 (ff_hot) | extracted CSA | met |
+| enc_stretch | at most 180 e (tt) | 202.9 | | extracted CSA | stretch, missed |
+| undershoot_stretch | at most 3 % | 0.23 | 1.19 (ff_hot) | extracted CSA | stretch, met |
+| model_agreement | at most 15 % (tt) | 0.87 | | model against extracted CSA | met |
+| model_agreement_corners (the project's row) | at most 15 % | 0.87 | 1.11 (ff_hot) | model against extracted CSA | met |
 | seq_bench | no failure | 0 | | RTL and kit gates (Icarus) | met |
 | seq_reset | no unknown output | 0 | | RTL and kit gates (Icarus) | met |
 | seq_route | no violation | 0 | | routed sequencer (OpenROAD) | met |
 | seq_setup | at least 0 ns | 398.2 (slow) | | routed sequencer, 5 % derate | met |
 | seq_hold | at least 0 ns | 0.134 (fast) | | routed sequencer, 5 % derate | met |
 
-np_csa's drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic (LVS), 0.27 mm2 as drawn (`signoff run signoff/np_csa.toml`). Its layout is in doc/np_csa_layout.png and layout/README.md. Each block's shortest bench was also run at the crossings of the specification's ranges; doc/crossings.md has that table (`make crossings`, outside CI).
+ENC is 202.9 e at tt, 184.1 e at ss_cold, 231.6 e at ss_hot and 226.3 e at ff_hot; the two ends of OUT's load range differ by less than 0.3 e at every corner, since OUT holds its own 51 pF. The shaper's groups give 40 to 44 e, the CSA 125 to 179 e, Rf 101 to 124 e and the leakage 60 to 75 e. The supply's white noise reaches the output at 68 to 87 e per nV/rtHz of VDD noise (enc bench, from the share of its 0.5 ohm supply resistor), so 1.1 nV/rtHz of white noise on VDD would bring ss_hot to the row's 250 e. At rest at tt the channel draws 719 uA: CSA 468 uA, shaper 218 uA, bias 32 uA (power bench).
+
+np_csa's drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic (LVS), 0.28 mm2 as drawn (`signoff run signoff/np_csa.toml`). Its layout is in doc/np_csa_layout.png and layout/README.md; the script was rerun on this step's netlist, and its redrawing for this core alone is later work. Each block's shortest bench was also run at the crossings of the specification's ranges; doc/crossings.md has that table (`make crossings`, outside CI).
 
 The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, about 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved, to 211 ns now).
 
@@ -91,7 +96,7 @@ make channel      # the channel at the typical corner: gain, peaking time and EN
 make test         # the unit tests of the project's own measurement and model code
 ```
 
-`make channel` prints the figures and then exits non-zero (make reports an error) while a row that it runs, such as enc, is missed; the figures above the error are still the run's.
+`make channel` prints the figures and then exits non-zero (make reports an error) while a row that it runs is missed; the figures above the error are still the run's. It builds the drawn core that its benches simulate first.
 
 `bash .ci/run` is what CI runs: it installs the packages, builds everything (the sequencer and `make layout`, which draws the CSA core, extracts it and merges its parallel fingers), runs `make test` and then the whole sign-off, and prints `signoff/pending`. You need Magic, netgen, KLayout and `$PYTHON_EXE` with the klayout module for the layout. `make signoff` runs `signoff run` on each configuration in `signoff/`. These targets run outside CI:
 
@@ -136,16 +141,16 @@ The sequencer has three command benches with no analog corner: seq_bench (a self
 
 `model/channel.py` computes the ENC from block benches at each corner: the input pfet alone at the CSA's operating point (gm, gate capacitance, white and 1/f density), the capacitance on IN and the drawn Rf line's admittance, the CSA block's noise at CSAO and its transfer, and the shaper block's transfer and own noise. Each term is weighted by the channel's transfer (the product of the two blocks' AC runs) and divided by its peak response to one electron. The Rf term is 4kT Re{Y} of the line with the kit's temperature coefficient applied, since ngspice holds the res_xhigh_po body at its 25 C value.
 
-| term (e rms, tt, extracted CSA) | model |
+| term (e rms, tt, extracted CSA, OUT at 0.5 pF) | model |
 |---|---|
-| input device, thermal | 115.3 |
-| input device, 1/f | 62.5 |
-| Rf line | 114.8 |
-| leakage 2qI | 67.5 |
-| other CSA devices and the shaper | 178.8 |
-| total | 258.7 (transistors 259.7, 0.39 %) |
+| input device, thermal | 109.4 |
+| input device, 1/f | 60.3 |
+| Rf line | 113.1 |
+| leakage 2qI | 68.6 |
+| other CSA devices and the shaper | 85.8 |
+| total | 201.1 (transistors 202.9, 0.87 %) |
 
-These come from the model bench in the sign-off run named under Results (about 30 s a corner). The model gives 240.9 e at ss_cold, 292.0 e at ss_hot and 288.3 e at ff_hot, 0.29 to 0.53 % below the transistors. `make model-sweeps` recorded ENC against detector capacitance (doc/enc_vs_cdet.csv and .png) and against peaking time with the shaper's resistors scaled (doc/enc_vs_peaking.csv and .png), at tt and ss_hot. At tt ENC is 210 e at 1 pF, 227 e at 5 pF and 452 e at 30 pF, and it has its least value, 247.6 e, at 1.7 us peaking time, outside the peaking row.
+These come from the model bench in the sign-off run named under Results (about 45 s a corner), which runs the shaper's block and the transistor circuit at both ends of OUT's load range and reports the worse. The model gives 186.2 e at ss_cold, 229.3 e at ss_hot and 223.8 e at ff_hot, within 1.11 % of the transistors. `make model-sweeps` recorded ENC against detector capacitance (doc/enc_vs_cdet.csv and .png) and against peaking time with the shaper's resistors scaled (doc/enc_vs_peaking.csv and .png), at tt and ss_hot. At tt ENC is 210 e at 1 pF, 227 e at 5 pF and 452 e at 30 pF, and it has its least value, 247.6 e, at 1.7 us peaking time, outside the peaking row.
 
 ## Sequencer
 

@@ -6,7 +6,7 @@ Newpeak is one low-noise readout channel for a SKY130 radiation-detector ASIC. A
  detector                 np_csa                           np_shaper
  10 pF || 1 nA    IN  +--------------------------+ CSAO +----------------------------+ OUT
  current pulse ---+---| pfet input, folded       |------| Cd || Rpz -> SK1 -> SK2    |---->
-                  |   | cascode, 2nd stage       |      | (pole-zero)  K=3.07 K=1.68 |
+                  |   | cascode, 2nd stage       |      | (pole-zero)  K=1.92 K=1    |
                   |   | Cf 100 fF || Rf 50 Mohm  |      +----------------------------+
  TEST_STEP -------+---| 15 x 25 fF units + TGs   |               ^ VREF, VBN
                       +--------------------------+
@@ -24,8 +24,8 @@ The IP's top is the subcircuit np_channel (netlist/np_channel.spice).
 |---|---|---|---|
 | VDD | supply | 1.7 to 1.9 V | supply of every analog block |
 | VSS | supply | 0 V | ground and substrate |
-| IN | input | rests 43 to 62 mV above CSAO, 0.83 V (ss_cold) to 1.34 V (ff_hot) | detector input, DC coupled, for positive charge and up to 1 nA of leakage current into the pin |
-| OUT | output | rests at 1.05 to 1.10 V, falls 10 mV/fC at the peak | shaped pulse into 0.5 pF (on-chip next stage) to 20 pF (pad and probe) |
+| IN | input | rests 43 to 61 mV above CSAO, 0.83 V (ss_cold) to 1.33 V (ff_hot) | detector input, DC coupled, for positive charge and up to 1 nA of leakage current into the pin |
+| OUT | output | rests at 1.18 to 1.23 V, falls 10 mV/fC at the peak | shaped pulse into 0.5 pF (on-chip next stage) to 20 pF (pad and probe); OUT holds its own 51 pF on chip |
 | TEST_STEP | input | 50 mV DC, simulated through 50 ohm | test level that a selected bit switches onto its units' far plates |
 | SEL0 to SEL3 | input | CMOS, 0 or VDD | injection bits of 1, 2, 4 and 8 units of 25 fF. A rising edge injects n Cu V(TEST_STEP) into IN, a falling edge the same charge of the opposite sign. |
 
@@ -53,7 +53,7 @@ The charge of a code is n Cu V(TEST_STEP), where Cu is the unit capacitance on t
 | OUT load | 0.5 to 20 pF |
 | sequencer clock | 2 MHz |
 | TEST_STEP | 50 mV through 50 ohm, steady during the burst |
-| power-up | OUT and CSAO reach rest within 6.6 ms after supply ramps of 1 us and of 1 ms (powerup bench, all four corners) |
+| power-up | OUT and CSAO reach rest within 6.3 ms after supply ramps of 1 us and of 1 ms (powerup bench, all four corners) |
 
 The results are simulated at four corners, each a combination of process, supply, temperature and the kit's resistor and capacitor corners:
 
@@ -66,45 +66,49 @@ The results are simulated at four corners, each a combination of process, supply
 
 ## Results
 
-Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 45fc999 on 2026-12-23 with an empty HOME (`signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml`). Each channel row simulates the drawn CSA core as extracted from its layout (capacitance only) with np_bias, np_ota and np_shaper as schematic netlists, which the netlist column calls "extracted CSA". The run's own values.csv writes "schematic" in its netlist column for every channel row, which does not tell this apart, but the run's np_csa netlist is the extraction. The startup row simulates np_bias alone as a schematic. The csa_inject row and the DRC and LVS rows come from the np_csa run, which simulates the extracted core alone.
+Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 3815747 on 2026-12-23 with an empty HOME (`signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml`). Each channel row simulates the drawn CSA core as extracted from its layout (capacitance only) with np_bias, np_ota and np_shaper as schematic netlists, which the netlist column calls "extracted CSA". The run's own values.csv writes "schematic" in its netlist column for every channel row, which does not tell this apart, but the run's np_csa netlist is the extraction. The startup row simulates np_bias alone as a schematic. The csa_inject row and the DRC and LVS rows come from the np_csa run, which simulates the extracted core alone.
 
 The tt column gives the value at the typical corner (the least and the greatest where a row has several loads, detectors or mismatch samples there). The worst column is the value that the run's report gives as the row's worst, with where it was measured. A stretch row is printed and gates nothing. A row marked open is missed and stands in `signoff/pending` with its reasons and attempts. The model's rows compare the channel model, built from block benches of the extracted CSA, with the transistor ENC at the same corner. The sequencer's rows come from Icarus on the RTL and its kit gates and from the stock OpenROAD flow at the kit's slow and fast libraries with a 5 % derate.
 
 <!-- generated: results -->
-Generated from run ci 45fc999 2026-12-23 by `make datasheet RUN=/work/runs/newpeak-45fc999 LABEL="ci 45fc999 2026-12-23"`. Do not edit it by hand.
+Generated from run ci 3815747 2026-12-23 by `make datasheet RUN=build/signoff/newpeak LABEL="ci 3815747 2026-12-23"`. Do not edit it by hand.
 
 | row | limit | tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
-| enc | at most 250 e rms | 259.7 | 293.4 (ss_hot) | extracted CSA | open, signoff/pending |
-| enc_stretch (stretch, tt only) | at most 180 e rms | 259.7 | 259.7 (tt) | extracted CSA | stretch |
-| gain | 8.5 to 11.5 mV/fC | 9.848 to 9.907 | 8.626 (ss_cold) | extracted CSA | met |
-| peaking | 0.75 to 1.3 us | 0.997 to 0.9984 | 0.7891 (ss_hot) | extracted CSA | met |
-| undershoot_stretch (stretch) | at most 3 % of peak | 8.694 | 10.27 (ss_hot) | extracted CSA | stretch |
-| inl | at most 1 % of full scale | 0.1883 | 0.316 (ss_cold) | extracted CSA | met |
-| inject | at most 5 % | 0.9263 | 1.819 (ss_cold) | extracted CSA | met |
-| power (tt only) | at most 1.3 mW | 1.272 | 1.272 (tt) | extracted CSA | met |
-| model_agreement (tt only) | at most 15 % | 0.3941 | 0.3941 (tt) | model, from block benches of the extracted CSA | met |
-| function_tt (tt only) | 8.5 to 11.5 mV/fC | 9.877 | 9.877 (tt) | extracted CSA | met |
-| function | 8.5 to 11.5 mV/fC | 9.877 | 11.45 (ss_hot) | extracted CSA | met |
-| csa_stability (cdet 1p, 10p) | at least 60 deg | 75.66 to 82.95 | 70.53 (ss_hot cdet=1p) | extracted CSA | met |
-| shaper_stability | at least 60 deg | 85.8 | 78.6 (ff_hot) | extracted CSA | met |
-| startup | 5 to 20 uA | 9.863 to 10.18 | 7.892 (ss_cold) | schematic np_bias alone | met |
-| gain_mismatch (16 samples) | 8.5 to 11.5 mV/fC | 9.621 to 10.14 | 9.621 (tt sample 7) | extracted CSA | met |
-| inject_mismatch (16 samples) | at most 5 % | 0.4423 to 1.136 | 1.136 (tt sample 1) | extracted CSA | met |
+| enc | at most 250 e rms | 202.9 | 231.6 (ss_hot) | extracted CSA | met |
+| enc_stretch (stretch, tt only) | at most 180 e rms | 202.9 | 202.9 (tt) | extracted CSA | stretch |
+| gain | 8.5 to 11.5 mV/fC | 9.732 to 9.814 | 8.666 (ss_cold) | extracted CSA | met |
+| peaking | 0.75 to 1.3 us | 0.9979 to 0.9995 | 0.7873 (ss_hot) | extracted CSA | met |
+| undershoot_stretch (stretch) | at most 3 % of peak | 0.2309 | 1.187 (ff_hot) | extracted CSA | stretch |
+| inl | at most 1 % of full scale | 0.1516 | 0.3591 (ff_hot) | extracted CSA | met |
+| inject | at most 5 % | 0.9091 | 3.035 (ss_cold) | extracted CSA | met |
+| power (tt only) | at most 1.3 mW | 1.294 | 1.294 (tt) | extracted CSA | met |
+| model_agreement (tt only) | at most 15 % | 0.871 | 0.871 (tt) | model, from block benches of the extracted CSA | met |
+| function_tt (tt only) | 8.5 to 11.5 mV/fC | 9.781 | 9.781 (tt) | extracted CSA | met |
+| function | 8.5 to 11.5 mV/fC | 9.781 | 8.606 (ss_cold) | extracted CSA | met |
+| csa_stability (cdet 1p, 10p) | at least 60 deg | 68.11 to 77.64 | 64.02 (ss_cold cdet=1p) | extracted CSA | met |
+| shaper_stability | at least 60 deg | 67.69 | 61.78 (ff_hot) | extracted CSA | met |
+| startup | 5 to 20 uA | 9.856 to 10.18 | 7.912 (ss_cold) | schematic np_bias alone | met |
+| gain_mismatch (16 samples) | 8.5 to 11.5 mV/fC | 9.656 to 9.921 | 9.656 (tt sample 4) | extracted CSA | met |
+| inject_mismatch (16 samples) | at most 5 % | 0.6689 to 1.746 | 1.746 (tt sample 7) | extracted CSA | met |
 | seq_bench (tt only) | at most 0 | 0 | 0 (tt) | RTL and kit gates | met |
 | seq_reset (tt only) | at most 0 | 0 | 0 (tt) | RTL and kit gates | met |
 | seq_route (tt only) | at most 0 | 0 | 0 (tt) | routed gates | met |
 | seq_setup (tt only) | at least 0 ns | 398.2 | 398.2 (tt) | routed gates | met |
 | seq_hold (tt only) | at least 0 ns | 0.1338 | 0.1338 (tt) | routed gates | met |
-| powerup_out | 0.6 to 1.5 V | 1.094 | 1.101 (ss_cold) | extracted CSA | met |
-| powerup_csao | 0.5 to 1.5 V | 1.016 to 1.018 | 1.298 (ff_hot) | extracted CSA | met |
-| model_agreement_corners | at most 15 % | 0.3941 | 0.5282 (ff_hot) | model, from block benches of the extracted CSA | met |
-| csa_inject | at most 5 % | 0.8332 | 1.785 (ss_cold) | extracted CSA (np_csa run) | met |
+| powerup_out | 0.6 to 1.5 V | 1.206 | 1.232 (ff_hot) | extracted CSA | met |
+| powerup_csao | 0.5 to 1.5 V | 1.014 to 1.015 | 1.283 (ff_hot) | extracted CSA | met |
+| shaper_gain_margin | at least 10 dB | 17.58 | 15.77 (ss_hot) | extracted CSA | met |
+| model_agreement_corners | at most 15 % | 0.871 | 1.112 (ff_hot) | model, from block benches of the extracted CSA | met |
+| bias_stability | at least 60 deg | 74.91 | 73.44 (ff_hot) | extracted CSA | met |
+| bias_gain_margin | at least 10 dB | 10.67 | 10.38 (ss_cold) | extracted CSA | met |
+| reference_ripple | at most 0.5 uA | 0.01406 | 0.0187 (ff_hot) | schematic np_bias alone | met |
+| csa_inject | at most 5 % | 0.9586 | 1.746 (ss_cold) | extracted CSA (np_csa run) | met |
 | np_csa DRC | no violation | no violation |  | layout | met |
-| np_csa LVS | match | 169 devices and 13 ports match |  | layout | met |
+| np_csa LVS | match | 175 devices and 13 ports match |  | layout | met |
 <!-- end generated: results -->
 
-The enc row is open at 259.7 e (tt) and 293.4 e (ss_hot) against 250 e. doc/failures/shaper-noise.md records four attempts and the analysis: the shaper's amplifiers would need about four times their current to reach their share, beyond the power row, and the CSA's share at the hot corners needs a reference whose current rises more with temperature. Both stretch rows are missed (ENC 259.7 e against 180 e, undershoot 8.3 to 10.3 % against 3 %). The drawn core measures 0.27 mm2.
+Every row is met. ENC is the worse of OUT's two loads (0.5 pF and 20 pF), which differ by less than 0.3 e at every corner. The enc stretch row is missed (202.9 e at tt against 180 e) and the undershoot stretch row is met (0.23 % at tt, 1.19 % at ff_hot). The project's own plan targets that are not met (the CSA's devices other than the input device, the second section's noise above 2 MHz at 0.5 pF, the amplifier's stand-alone noise) stand in `signoff/pending` with their figures. The drawn core measures 0.28 mm2.
 
 ## Limits of these figures
 
@@ -116,41 +120,43 @@ ngspice drops the temperature coefficient of the kit's res_xhigh_po body, so Rf 
 
 ![Pulse after 10 fC at the four corners](pulse_shape.png)
 
-OUT after a 10 fC charge at the four corners, with 20 pF at OUT, baseline removed and time counted from the charge's arrival. Extracted CSA with schematic shaper, from the pulse bench of run ci 45fc999 2026-12-23 (spec/pulse/CORNER/pulse.dat). The legend gives each corner's gain and peaking time. The overshoot above the baseline after the peak is what the undershoot stretch row measures, after 50 fC.
+OUT after a 10 fC charge at the four corners, with 20 pF at OUT, baseline removed and time counted from the charge's arrival. Extracted CSA with schematic shaper, from the pulse bench of run ci 3815747 2026-12-23 (spec/pulse/CORNER/pulse.dat). The legend gives each corner's gain and peaking time. The overshoot above the baseline after the peak is what the undershoot stretch row measures, after 50 fC.
 
 ## Gain from one test burst
 
 ![Test burst and its four-point line](burst_gain.png)
 
-One burst of the sequencer at tt: OUT during the burst (left) and the four negative peaks against the replica charges with their fitted line (right). The slope is the function row's figure. Extracted CSA with schematic shaper, sequencer in Icarus through d_cosim, from the channel bench of run ci 45fc999 2026-12-23 (spec/channel/tt).
+One burst of the sequencer at tt: OUT during the burst (left) and the four negative peaks against the replica charges with their fitted line (right). The slope is the function row's figure. Extracted CSA with schematic shaper, sequencer in Icarus through d_cosim, from the channel bench of run ci 3815747 2026-12-23 (spec/channel/tt).
 
 ## Noise
 
-ENC is the output noise from .noise (1 Hz to 1 GHz) divided by the peak response to one electron, with a 10 pF and 1 nA detector. The table splits it by block in quadrature. Rf and the leakage are the noise-only sources that the enc bench adds for the kit's silent resistor and the leakage's shot noise. Extracted CSA with schematic shaper, from the enc bench of run ci 45fc999 2026-12-23.
+ENC is the output noise from .noise (1 Hz to 1 GHz) divided by the peak response to one electron, with a 10 pF and 1 nA detector, at both ends of OUT's load range; the table splits the worse of the two (0.5 pF at every corner of this run) by block in quadrature. Rf and the leakage are the noise-only sources that the enc bench adds for the kit's silent resistor and the leakage's shot noise. Extracted CSA with schematic shaper, from the enc bench of run ci 3815747 2026-12-23.
 
 <!-- generated: noise -->
-Generated from run ci 45fc999 2026-12-23 by `make datasheet RUN=/work/runs/newpeak-45fc999 LABEL="ci 45fc999 2026-12-23"`. Do not edit it by hand.
+Generated from run ci 3815747 2026-12-23 by `make datasheet RUN=build/signoff/newpeak LABEL="ci 3815747 2026-12-23"`. Do not edit it by hand.
 
 | block (e rms) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CSA | 161.2 | 134.2 | 206.6 | 201.7 |
-| Rf | 114.3 | 104.6 | 125.0 | 125.4 |
-| leakage | 67.3 | 75.3 | 59.2 | 59.6 |
-| differentiator | 25.3 | 25.0 | 25.6 | 25.5 |
-| Sallen-Key 1 | 106.9 | 104.8 | 111.3 | 110.1 |
-| Sallen-Key 2 | 88.1 | 91.6 | 82.0 | 83.0 |
-| reference buffer | 61.1 | 58.9 | 64.4 | 63.9 |
-| bias | 15.7 | 15.8 | 15.8 | 15.9 |
+| CSA | 145.3 | 125.2 | 179.1 | 170.5 |
+| Rf | 112.9 | 101.5 | 122.8 | 123.6 |
+| leakage | 68.6 | 75.3 | 60.0 | 60.7 |
+| differentiator | 10.4 | 10.1 | 10.5 | 10.5 |
+| Sallen-Key 1 | 32.2 | 31.1 | 33.3 | 32.9 |
+| Sallen-Key 2 | 21.6 | 20.6 | 21.9 | 22.4 |
+| reference buffer | 14.1 | 13.3 | 15.1 | 14.8 |
+| bias | 26.5 | 23.9 | 29.6 | 34.6 |
 | shaper, other | 0.0 | 0.0 | 0.0 | 0.0 |
-| bench sources | 7.3 | 6.1 | 9.0 | 9.0 |
-| **total** | **259.7** | **241.6** | **293.4** | **289.8** |
+| bench sources | 7.0 | 5.7 | 8.6 | 8.6 |
+| **total** | **202.9** | **184.1** | **231.6** | **226.3** |
 <!-- end generated: noise -->
 
 ![ENC by block at the four corners](enc_split.png)
 
 ENC by block at the four corners, from the same run and bench as the table above.
 
-The channel model (model/channel.py, the model bench) builds the same ENC from block benches at each corner: the input pfet alone at the CSA's operating point, the capacitance on IN, the drawn Rf line's admittance, the CSA block's noise at CSAO and the shaper block's transfer and own noise. At tt its terms are 115.3 e for the input device's thermal noise, 62.5 e for its 1/f noise, 114.8 e for the Rf line, 67.5 e for the leakage and 178.8 e for the CSA's other devices and the shaper together, 258.7 e in all against 259.7 e from the transistors (model bench at tt, extracted CSA). The sweeps below come from the model with transistor points at the same settings.
+Supply noise reaches IN through the input pfet, whose source is VDD. The enc bench reads the share of its 0.5 ohm supply resistor and gives 76.9 e per nV/rtHz of white VDD noise at tt, 68.1 e at ss_cold, 86.7 e at ss_hot and 86.5 e at ff_hot (run ci 3815747 2026-12-23). Added in quadrature to 231.6 e at ss_hot, 1.1 nV/rtHz on VDD reaches the 250 e row, so the supply that feeds the channel needs a filter or a regulator that keeps its noise under about 0.5 nV/rtHz from 10 kHz to 10 MHz.
+
+The channel model (model/channel.py, the model bench) builds the same ENC from block benches at each corner: the input pfet alone at the CSA's operating point, the capacitance on IN, the drawn Rf line's admittance, the CSA block's noise at CSAO and the shaper block's transfer and own noise. At tt, with 0.5 pF on OUT, its terms are 109.4 e for the input device's thermal noise, 60.3 e for its 1/f noise, 113.1 e for the Rf line, 68.6 e for the leakage and 85.8 e for the CSA's other devices and the shaper together, 201.1 e in all against 202.9 e from the transistors (model bench of run ci 3815747 2026-12-23, extracted CSA). The sweeps below come from the model with transistor points at the same settings.
 
 ![ENC against detector capacitance](enc_vs_cdet.png)
 
@@ -178,4 +184,4 @@ The results and noise tables and the plots pulse_shape.png, burst_gain.png and e
 make datasheet RUN=build/signoff/newpeak LABEL="..."
 ```
 
-RUN is the newpeak run folder, and the np_csa run folder is read beside it (or from CSA_RUN). LABEL names the run in every plot and table note. The script reads the run's spec/values.csv, report.json, netlists/np_csa.spice and the waveforms and post.log files of the pulse, channel and enc benches, and the rows and limits from signoff/newpeak.toml and signoff/np_csa.toml with their locked files. It repeats post.py's steps for the pulse and the burst and stops with an error, writing nothing, when a file, column or figure is missing or when its figures differ from the run's own. The text outside the generated tables is written by hand for run ci 45fc999 2026-12-23.
+RUN is the newpeak run folder, and the np_csa run folder is read beside it (or from CSA_RUN). LABEL names the run in every plot and table note. The script reads the run's spec/values.csv, report.json, netlists/np_csa.spice and the waveforms and post.log files of the pulse, channel and enc benches, and the rows and limits from signoff/newpeak.toml and signoff/np_csa.toml with their locked files. It repeats post.py's steps for the pulse and the burst and stops with an error, writing nothing, when a file, column or figure is missing or when its figures differ from the run's own. The text outside the generated tables is written by hand for run ci 3815747 2026-12-23.

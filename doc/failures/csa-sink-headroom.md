@@ -51,3 +51,14 @@ degeneration at 0.6 V there. On the extracted core the sink, the branch and
 the input device together give the CSA's share as 188.4 e at ss_hot (198.5 e
 before). The input device, 163.5 e of it, is now the larger part; its gm/Id
 and the sink device's own thermal noise were not revisited.
+
+## Against the budget
+
+After the attempts above and the hot-corner current (csa-hot-current.md),
+the CSA's devices other than the input give about 94 e at ss_hot (its share
+188.4 e with the input device at 163.5 e, in quadrature), 24 e over the
+plan's 70 e. The shaper takes the difference: its groups together give
+about 38 e at every corner and both loads against their 55 e share, and
+the channel's ENC is 231.6 e at ss_hot, under the 240 e aim and the 250 e
+row (enc bench on the final netlists). The miss stays in signoff/pending as
+csa_secondary_noise.
