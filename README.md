@@ -150,7 +150,7 @@ The sequencer has three command benches with no analog corner: seq_bench (a self
 | other CSA devices and the shaper | 85.8 |
 | total | 201.1 (transistors 202.9, 0.87 %) |
 
-These come from the model bench in the sign-off run named under Results (about 45 s a corner), which runs the shaper's block and the transistor circuit at both ends of OUT's load range and reports the worse. The model gives 186.2 e at ss_cold, 229.3 e at ss_hot and 223.8 e at ff_hot, within 1.11 % of the transistors. `make model-sweeps` recorded ENC against detector capacitance (doc/enc_vs_cdet.csv and .png) and against peaking time with the shaper's resistors scaled (doc/enc_vs_peaking.csv and .png), at tt and ss_hot. At tt ENC is 210 e at 1 pF, 227 e at 5 pF and 452 e at 30 pF, and it has its least value, 247.6 e, at 1.7 us peaking time, outside the peaking row.
+These come from the model bench in the sign-off run named under Results (about 45 s a corner), which runs the shaper's block and the transistor circuit at both ends of OUT's load range and reports the worse. The model gives 186.2 e at ss_cold, 229.3 e at ss_hot and 223.8 e at ff_hot, within 1.11 % of the transistors. `make model-sweeps` recorded ENC against detector capacitance (doc/enc_vs_cdet.csv and .png) and against peaking time with the shaper's time resistors scaled (doc/enc_vs_peaking.csv and .png), at tt and ss_hot, on this step's netlists (2026-12-23); model and transistor points agree within 1.1 %. At tt ENC is 149 e at 1 pF, 168 e at 5 pF and 393 e at 30 pF (transistors), and it is flat near 199 to 203 e between 1.0 and 1.4 us of peaking time.
 
 ## Sequencer
 

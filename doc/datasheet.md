@@ -112,7 +112,7 @@ Every row is met. ENC is the worse of OUT's two loads (0.5 pF and 20 pF), which 
 
 ## Limits of these figures
 
-The corners above are those of the sign-off. Each block's shortest bench was also run at the crossings of the specification's ranges (doc/crossings.md, `make crossings`, outside CI, extracted CSA except csa_pulse on the schematic). At ss, 1.7 V and -20 C with the kit's resistors and capacitors low, the peaking time is 0.735 us, below the 0.75 us limit, and the CSA's second stage leaves saturation by 85 mV after 50 fC. At ff, 1.7 V and 85 C the CSA's rise time is 55 ns against the design's 50 ns. These cases stand in `signoff/pending` as crossings.
+The corners above are those of the sign-off. Each block's shortest bench was also run at the crossings of the specification's ranges (doc/crossings.md, `make crossings`, outside CI, extracted CSA except csa_pulse on the schematic). At ss, 1.7 V and -20 C with the kit's resistors and capacitors low, the peaking time is 0.738 us, below the 0.75 us limit, and the CSA's second stage leaves saturation by 132 mV after 50 fC. At ff_hot one CSA device leaves saturation by 11 mV at the strobe's return (the inject and function rows are met there), and the CSA's rise time is 53 to 69 ns against the design's 50 ns. These cases stand in `signoff/pending` as crossings.
 
 ngspice drops the temperature coefficient of the kit's res_xhigh_po body, so Rf keeps its 25 C value at -20 and 85 C in every bench. ENC already carries Rf's noise at the corner's temperature. By hand analysis (README, Limits of the simulation), silicon would add a pole-zero tail of about 2.3 % of the peak at -20 C and 3.5 % at 85 C, which only the undershoot sees. The power row excludes the sequencer's clock power, which ngspice does not simulate, and ENC is from .noise at rest, not from a transient.
 
