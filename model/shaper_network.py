@@ -74,12 +74,12 @@ def high_po_length(resistance):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tau", type=float, default=206e-9)
+    parser.add_argument("--tau", type=float, default=211e-9)
     parser.add_argument("--tau-f", type=float, default=5e-6, help="Rf*Cf")
-    parser.add_argument("--gain", type=float, default=1.89, help="K1 of the first section")
-    parser.add_argument("--cd", type=float, default=80e-12)
-    parser.add_argument("--r1", type=float, default=3.25e3)
-    parser.add_argument("--c1", type=float, default=30e-12)
+    parser.add_argument("--gain", type=float, default=1.92, help="K1 of the first section")
+    parser.add_argument("--cd", type=float, default=40e-12)
+    parser.add_argument("--r1", type=float, default=6.66e3)
+    parser.add_argument("--c1", type=float, default=15e-12)
     parser.add_argument("--c3", type=float, default=20e-12, help="C3 = C4 of the second section")
     args = parser.parse_args()
     first = solve_first(args.cd, args.r1, args.c1, args.tau, args.tau_f, args.gain)
