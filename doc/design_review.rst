@@ -191,7 +191,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The shaper's loops kept 5.4 to 12.7 dB of gain margin near 60 to 80 MHz; shaper_stability judged phase margin only.
      - high
      - The class AB sink chain of np_ota is replaced by a sink driven from the Miller node through 2 pF; each amplifier is compensated for its own load; the loops bench runs every loop at 0.5 pF and 20 pF, and the project's row shaper_gain_margin holds the least gain margin at 10 dB.
-     - ``loops`` at every corner: least phase margin 61.8 deg (ff_hot) and least gain margin 15.8 dB (ss_hot) over every loop at both loads, met (sign-off run). OUT's density at 60 and 65 MHz (0.5 pF, tt) fell from 71 nV/rtHz to 0.95 and 0.83 nV/rtHz (doc/failures/ota-class-ab-noise.md).
+     - ``loops`` at every corner: least phase margin 61.8 deg (ff_hot) and least gain margin 15.8 dB (ss_hot) over every loop at both loads, met (sign-off run). Broken once on a scratch copy at tt: the first section's Miller capacitor at 15 um in place of 35.2 um gave 6.5 dB (shaper_gain_margin missed) and 21.0 deg; the buffer's at 25 um gave 34.8 deg (shaper_stability missed). OUT's density at 60 and 65 MHz (0.5 pF, tt) fell from 71 nV/rtHz to 0.95 and 0.83 nV/rtHz (doc/failures/ota-class-ab-noise.md).
    * - F3
      - The second section's noise lay above 2 MHz (79 of its 87 e at tt), unfiltered up to its closed-loop bandwidth.
      - high
