@@ -12,16 +12,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel  # noqa: E402
+import shaper_network  # noqa: E402
 
 ROOT = channel.ROOT
 CONFIG = "signoff/newpeak.toml"
 WORK = pathlib.Path("build/sweeps")
 DOC = ROOT / "doc"
 COLUMNS = ["corner", "cdet_pf", "peaking_us", "enc_model_e", "enc_transistor_e"]
-
-# res_high_po, w = 1 um: R = HEAD + SHEET * l (model/shaper_network.py)
-HEAD_OHM = 380.0
-SHEET_OHM_PER_UM = 324.8
 
 # The shaper's time constants: Rd with Cd, and both Sallen-Key sections.
 # Scaling these resistors scales every pole; the gain dividers and Rpz
@@ -38,8 +35,8 @@ def scaled_shaper(factor, folder):
         if not match:
             raise channel.MeasureError(f"np_shaper.spice has no resistor {name}")
         length = float(match.group(2))
-        resistance = factor * (HEAD_OHM + SHEET_OHM_PER_UM * length)
-        scaled = (resistance - HEAD_OHM) / SHEET_OHM_PER_UM
+        resistance = shaper_network.HEAD_OHM + shaper_network.SHEET_OHM_PER_UM * length
+        scaled = shaper_network.high_po_length(factor * resistance)
         text = pattern.sub(lambda m: f"{m.group(1)}{scaled:.2f}", text, count=1)
     path = folder / f"np_shaper_x{factor:g}.spice"
     path.write_text(f"* np_shaper with its time constants x{factor:g}, written by model/sweeps.py\n"
