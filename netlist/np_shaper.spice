@@ -6,9 +6,8 @@
 * four integrating poles coincide at tau = 211 ns, and X's long Rd Cd gives
 * the passive network a gain of 2.52 ahead of the amplifiers, so the first
 * section needs only K1 = 1.92 and the second runs at unity gain.
-* The passive network is a subcircuit of its own so that the loop bench can
-* open each amplifier's loop with a probe while every other element stays as
-* in the shaper.
+* Each amplifier drives its network through a loop probe (0 V and 0 A), so
+* the loop bench opens every loop inside this subcircuit.
 * Supply current at tt, 1.8 V: 220 uA in all (power bench); by bias units
 * and sink fingers about 50 uA in XBUF, 65 uA in XA1 and 95 uA in XA2.
 
@@ -25,9 +24,20 @@
 .param a2_units=5 a2_cc=118 a2_rz=7 a2_sink=24 a2_pair=96
 
 .subckt np_shaper VDD VSS CSAO OUT VREF VBN
-XBUF VDD VSS VREFF VREFB VREFB VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
-XA1 VDD VSS P1 N1 O1 VBNF np_ota units={a1_units} cc={a1_cc} rz={a1_rz} sink={a1_sink} pair={a1_pair}
-XA2 VDD VSS P2 OUT OUT VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair}
+XBUF VDD VSS VREFF VREFB BUFO VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
+XA1 VDD VSS P1 N1 A1O VBNF np_ota units={a1_units} cc={a1_cc} rz={a1_rz} sink={a1_sink} pair={a1_pair}
+XA2 VDD VSS P2 OUT A2O VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair}
+
+* loop probes
+* Middlebrook's double injection: the loop bench sets VP*'s AC magnitude for
+* the voltage run and IP*'s for the current run. Both are 0 in DC and
+* transient, and both are 0 in every other bench.
+VPBUF VREFB BUFO dc 0 ac 0
+IPBUF VSS VREFB dc 0 ac 0
+VPA1 O1 A1O dc 0 ac 0
+IPA1 VSS O1 dc 0 ac 0
+VPA2 OUT A2O dc 0 ac 0
+IPA2 VSS OUT dc 0 ac 0
 
 XNET CSAO O1 OUT VREFB VSS P1 N1 P2 OUT VREF VBN VREFF VBNF np_shaper_net
 .ends np_shaper
