@@ -63,6 +63,28 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def command_bench(name, run, extra=()):
+    """Run a command bench from signoff's $SIGNOFF_* variables and print its figures.
+
+    run takes the header, the cells' netlist, the run folder and the values of
+    the extra variables, and returns a dict of figures. Exits 2 on a missing
+    variable and 1 on a measurement that fails.
+    """
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") + tuple(extra)
+    missing = [variable for variable in names if variable not in os.environ]
+    if missing:
+        print(f"{name}: signoff's environment lacks {', '.join(missing)}", file=sys.stderr)
+        return 2
+    try:
+        figures = run(*(os.environ[variable] for variable in names))
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        emit(figure, value)
+    return 0
+
+
 def scalars(path):
     """Read "name = number" lines that a deck echoed into a file."""
     values = {}

@@ -236,8 +236,8 @@ class Element:
         return "res_xhigh_po" in self.model
 
 
-def subckt_elements(text, name):
-    """Element lines of one subcircuit, continuation lines joined."""
+def netlist_lines(text):
+    """A netlist's lines with comments dropped and continuation lines joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].split(";")[0].rstrip()
@@ -245,6 +245,12 @@ def subckt_elements(text, name):
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line.strip())
+    return lines
+
+
+def subckt_elements(text, name):
+    """Element lines of one subcircuit, continuation lines joined."""
+    lines = netlist_lines(text)
     inside = False
     ports = None
     elements = []
@@ -705,22 +711,10 @@ def run_model(folder, header, netlist, celsius, detector=DETECTOR_F, shaper=None
 
 def bench():
     """The signoff command bench: every block bench at $SIGNOFF_CORNER."""
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        celsius = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"model: signoff's environment is incomplete ({error})", file=sys.stderr)
-        return 2
-    try:
-        figures = run_model(folder, header, netlist, celsius)
-    except (MeasureError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        post.emit(name, value)
-    return 0
+    return post.command_bench(
+        "model", lambda header, netlist, folder, celsius: run_model(folder, header, netlist,
+                                                                     float(celsius)),
+        extra=("SIGNOFF_TEMP",))
 
 
 def main(argv=None):
