@@ -10,6 +10,7 @@ import sys
 
 import numpy as np
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -23,8 +24,6 @@ INJECT_UNITS = [1, 2, 4, 8]
 INJECT_EXTERNAL_FIRST = 2.0025e-6
 INJECT_PITCH = 16e-6
 POWER_WINDOW = (8e-6, 10e-6)
-# K1 times the passive network's own gain (X's long Rd Cd), with K2 = 1
-SHAPER_GAIN = 1.91 * 2.519
 ENC_ARRIVAL = 2.0025e-6
 ENC_CHARGE_FC = 1.0
 
@@ -56,6 +55,26 @@ POWERUP_RAMPS = {"fast": 1e-6, "slow": 1e-3}
 REST_SPAN = 100e-6
 SETTLE_SPAN = 1e-3
 REST_DRIFT = 0.02
+
+
+def shaper_gain():
+    """K1 times the passive network's own gain (X's long Rd Cd), with K2 = 1,
+    worked out from netlist/np_shaper.spice at the kit's typical R and C
+    (model/shaper_network.py's netlist_design): the shaper's gain over an ideal
+    CR-(RC)^4, whose peak is 4^4 e^-4 / 4! = 0.195 of its input step.
+    """
+    if "gain" not in _SHAPER:
+        sys.path.insert(0, os.path.join(ROOT, "model"))
+        import shaper_network
+        from netlist import NetlistError
+        try:
+            _SHAPER["gain"] = shaper_network.netlist_design()["shaper_gain"]
+        except NetlistError as error:
+            raise MeasureError(f"the shaper's gain from its netlist: {error}") from None
+    return _SHAPER["gain"]
+
+
+_SHAPER = {}
 
 
 def emit(name, value):
@@ -104,7 +123,8 @@ def pulse(folder):
     emit("gain_mv_fc", gain)
     emit("peaking_us", peaking)
     emit("csao_mv_fc", csao_step)
-    emit("peak_factor", gain / csao_step / SHAPER_GAIN)
+    emit("shaper_gain", shaper_gain())
+    emit("peak_factor", gain / csao_step / shaper_gain())
     time, out = table["time"], table["v(out)"]
     base50, amp50, peaking50 = measure.pulse_response(time, out, PULSE_ARRIVALS[50])
     emit("gain50_mv_fc", amp50 * 1e3 / 50)
@@ -348,11 +368,37 @@ STARTUP_REPLICAS = {("csa", "fast"): "i(vcrepf_meter)", ("csa", "slow"): "i(vcre
                     ("track", "fast"): "i(vrepf_meter)", ("track", "slow"): "i(vreps_meter)"}
 RIPPLE_MAX_STEP = 2.5e-9
 
+# Each reference's own current: its core mirror's diode (xcp2 for the CSA
+# reference, xtp2 for the tracking reference), averaged over the same
+# windows. CORE_WINDOWS are the rows reference_csa and reference_track of
+# signoff/newpeak.toml, whose comment gives the run they come from. A
+# reference outside its window is dead, half or stalled: its ripple is then
+# no figure, so the ripple row fails instead of reading a quiet dead line.
+STARTUP_CORES = {("csa", "fast"): "core_csa_fast", ("csa", "slow"): "core_csa_slow",
+                 ("track", "fast"): "core_track_fast", ("track", "slow"): "core_track_slow"}
+CORE_WINDOWS = {"csa": (2.97e-6, 3.39e-6), "track": (1.90e-6, 3.29e-6)}
+
 
 def startup(folder):
     path = os.path.join(folder, "startup_ripple.dat")
-    table = measure.read_table(path, ["time"] + list(STARTUP_REPLICAS.values()))
+    columns = list(STARTUP_REPLICAS.values()) + list(STARTUP_CORES.values())
+    table = measure.read_table(path, ["time"] + columns)
     time = table["time"]
+
+    # each reference's own current after each ramp
+    live = {}
+    for (reference, ramp), column in STARTUP_CORES.items():
+        current = measure.average(time, table[column], *STARTUP_WINDOWS[ramp])
+        emit(f"core_{reference}_{ramp}_ua", current * 1e6)
+        emit(f"core_{reference}_ua", current * 1e6)
+        low, high = CORE_WINDOWS[reference]
+        live[reference, ramp] = low <= current <= high
+        if not live[reference, ramp]:
+            print(f"post.py startup: the {reference} reference carries {current * 1e6:.4g} uA "
+                  f"after the {ramp} ramp, outside {low * 1e6:g} to {high * 1e6:g} uA: "
+                  "no ripple figure for it", file=sys.stderr)
+
+    # ripple, peak to peak, only of a reference that carries its current
     ripples, steps = [], []
     for (reference, ramp), column in STARTUP_REPLICAS.items():
         mask = measure.span(time, *STARTUP_WINDOWS[ramp])
@@ -360,12 +406,15 @@ def startup(folder):
         if step > RIPPLE_MAX_STEP:
             raise MeasureError(f"the run steps {step * 1e9:.3g} ns in the {ramp} ramp's last "
                                f"window, over {RIPPLE_MAX_STEP * 1e9:g} ns: too coarse for ripple")
+        steps.append(step)
+        if not live[reference, ramp]:
+            continue
         ripple = float(np.ptp(table[column][mask]))
         emit(f"ripple_{reference}_{ramp}_ua", ripple * 1e6)
         ripples.append(ripple)
-        steps.append(step)
     emit("ripple_step_ns", max(steps) * 1e9)
-    emit("ripple_ua", max(ripples) * 1e6)
+    if all(live.values()):
+        emit("ripple_ua", max(ripples) * 1e6)
 
 
 # Bias loops: each reference's loop with OUT at 0.5 pF and with the pad's 20 pF

@@ -61,6 +61,14 @@ ecreps creps 0 vbps 0 1
 vcreps_meter creps_d creps 0
 xcreps creps_d vbps vdds_in vdds_in sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* each reference's own current
+* The diode of each reference's core mirror carries that reference's current:
+* xcp2 (cp) Rc's for the CSA reference, xtp2 (tp) Rt's for the tracking
+* reference. The deck reads it from the device itself (save below), so no
+* size is copied here. VBN's replica above mixes the two references (two
+* thirds tracking, a third CSA) and reads half its current with the tracking
+* core dead; these two tell each reference apart.
+
 * step marks
 * Pulse trains on a dummy node over each ramp's last 20 us: their edges hold
 * the step to 2 ns there, so an oscillation of tens of MHz shows in the
@@ -104,11 +112,17 @@ let t_slow = mark
 let tc_fast = mark
 let tc_slow = mark
 
-* run both ramps
+* run both ramps, with each core diode's current
+save all @m.xf.xnet.xcp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xs.xnet.xcp2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xf.xnet.xtp2.msky130_fd_pr__pfet_01v8[id] @m.xs.xnet.xtp2.msky130_fd_pr__pfet_01v8[id]
 tran 20n 1.2m 0 1u
+let core_csa_fast = @m.xf.xnet.xcp2.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_csa_slow = @m.xs.xnet.xcp2.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_track_fast = @m.xf.xnet.xtp2.msky130_fd_pr__pfet_01v8[id]
+let core_track_slow = @m.xs.xnet.xtp2.msky130_fd_pr__pfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata startup_ripple.dat i(vrepf_meter) i(vcrepf_meter) i(vreps_meter) i(vcreps_meter)
+wrdata startup_ripple.dat i(vrepf_meter) i(vcrepf_meter) i(vreps_meter) i(vcreps_meter) core_csa_fast core_csa_slow core_track_fast core_track_slow
 
 * measure each ramp once settled
 meas tran iref_fast avg i(vrepf_meter) from=180u to=200u

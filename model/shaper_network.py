@@ -14,6 +14,7 @@ ideal, and tau is re-centred on transistor runs.
 
 import argparse
 import math
+import pathlib
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -66,6 +67,81 @@ def solve_first(cd, r1, c1, tau, tau_f, gain, guess=(7e3, 9e3, 20e-12, 2.5)):
     return dict(rpz=rpz, rd=rd, r2=r2, c2=c2, network_gain=g,
                 excess=1 + 0.5 * gain * r1 * c1 / tau,
                 worst_error=float(np.max(np.abs(residual(fit.x)))))
+
+
+def fit_network(values, gain, frequency=None):
+    """tau and network gain g of a given CR and first section (ideal amplifier).
+
+    The least-squares fit of V(O1)/V(CSAO) to g times the ideal CR-RC^2 of
+    gain K1 whose zero is the network's own Rpz Cd: the inverse of
+    solve_first, for values read from a netlist.
+    """
+    cd, rpz = values[0], values[1]
+    tau_f = rpz * cd
+    frequency = np.logspace(3, 6.5, 60) if frequency is None else frequency
+    response = transfer(values, gain, frequency)
+
+    def residual(x):
+        tau, g = np.exp(x)
+        error = response / (g * target(tau, tau_f, gain, frequency)) - 1
+        return np.concatenate([error.real, error.imag])
+
+    # start from the DC gain's g for a tau of a third of the three poles' sum
+    guess_tau = (values[2] * cd + values[3] * values[5] + values[4] * values[6]) / 3
+    fit = least_squares(residual, np.log([guess_tau, 2.0]), xtol=1e-15, ftol=1e-15,
+                        gtol=1e-15)
+    tau, g = np.exp(fit.x)
+    return dict(tau=tau, tau_f=tau_f, network_gain=g,
+                worst_error=float(np.max(np.abs(residual(fit.x)))))
+
+
+def netlist_design(path=None):
+    """The shaper's design point as its netlist draws it, at the kit's typical R and C.
+
+    Cd, Rpz, Rd, R1, R2, C1, C2 and K1 = 1 + RA1/RB1 are found by their nodes
+    in np_shaper_net (CSAO, the node X that Cd joins to CSAO, VREFB, the node
+    M1 that C1 joins to O1, P1, O1, N1, VSS), so a re-solved network is read
+    as it stands. Returns those values with the fitted tau, the network's gain
+    g and the shaper's gain K1 g (the second section at unity gain).
+    """
+    import netlist as spice  # model/netlist.py, beside this file
+
+    path = path or pathlib.Path(__file__).resolve().parent.parent / "netlist" / "np_shaper.spice"
+    net = spice.Netlist(path)
+    cell = "np_shaper_net"
+    differentiated = spice.mim_neighbours(net, cell, "CSAO")
+    fed = spice.mim_neighbours(net, cell, "O1")
+    if len(set(node.upper() for node in differentiated)) != 1:
+        raise spice.NetlistError(f"{cell}: Cd should join CSAO to one node, not {differentiated}")
+    x = differentiated[0]
+    middles = [node for node in fed if not spice.same(node, "OUT")]
+    if len(set(node.upper() for node in middles)) != 1:
+        raise spice.NetlistError(f"{cell}: C1 should join O1 to one node, not {middles}")
+    m1 = middles[0]
+    design = dict(
+        cd=spice.capacitors_between(net, cell, "CSAO", x),
+        rpz=spice.series_resistance(net, cell, "CSAO", x),
+        rd=spice.series_resistance(net, cell, x, "VREFB"),
+        r1=spice.series_resistance(net, cell, x, m1),
+        r2=spice.series_resistance(net, cell, m1, "P1"),
+        c1=spice.capacitors_between(net, cell, m1, "O1"),
+        c2=spice.capacitors_between(net, cell, "P1", "VSS"),
+        ra1=spice.series_resistance(net, cell, "O1", "N1"),
+        rb1=spice.series_resistance(net, cell, "N1", "VREFB"))
+    design["k1"] = 1 + design["ra1"] / design["rb1"]
+    # the second section runs at unity gain: np_shaper ties its inverting input to OUT
+    shaper = net.subckt("np_shaper")
+    instances = [element for element in shaper.elements if element.model == cell]
+    if len(instances) != 1:
+        raise spice.NetlistError(f"np_shaper holds {len(instances)} instances of {cell}, not one")
+    ports = dict(zip((port.upper() for port in net.subckt(cell).ports), instances[0].nodes))
+    if not spice.same(ports.get("N2", ""), ports.get("OUT", "?")):
+        raise spice.NetlistError("np_shaper's second section is not at unity gain (N2 is not "
+                                 "OUT): its gain is not read here")
+    values = tuple(design[name] for name in ("cd", "rpz", "rd", "r1", "r2", "c1", "c2"))
+    design.update(fit_network(values, design["k1"]))
+    design["shaper_gain"] = design["k1"] * design["network_gain"]
+    return design
 
 
 def high_po_length(resistance):

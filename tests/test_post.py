@@ -1,7 +1,11 @@
+import os
+
 import pytest
 
 import post
 from measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def write(path, lines):
@@ -168,7 +172,9 @@ def strobe(time, edge):
     return np.where(time >= edge, 1.8, 0.0)
 
 
-def test_pulse_gain_peaking_and_peak_factor(tmp_path, capsys):
+def test_pulse_gain_peaking_and_peak_factor(tmp_path, capsys, monkeypatch):
+    # a shaper whose gain over the ideal CR-(RC)^4 is 5
+    monkeypatch.setitem(post._SHAPER, "gain", 5.0)
     time = np.arange(0, 60e-6, 2e-9)
     arrival10, arrival50 = post.PULSE_ARRIVALS[10], post.PULSE_ARRIVALS[50]
     # 9.8 mV/fC at 10 fC, 9.5 at 50 fC; CSAO steps 10 mV/fC
@@ -183,7 +189,8 @@ def test_pulse_gain_peaking_and_peak_factor(tmp_path, capsys):
     assert values["gain_mv_fc"] == pytest.approx([9.8, 10.1], rel=1e-3)
     assert values["peaking_us"] == pytest.approx([0.8, 0.84], rel=5e-3)
     assert values["csao_mv_fc"] == pytest.approx([10.0], rel=1e-6)
-    assert values["peak_factor"] == pytest.approx([0.98 / post.SHAPER_GAIN], rel=1e-3)
+    assert values["shaper_gain"] == [5.0]
+    assert values["peak_factor"] == pytest.approx([0.98 / 5.0], rel=1e-3)
     assert values["gain50_mv_fc"] == pytest.approx([9.5], rel=1e-3)
     assert values["undershoot_pct"] == [0.0]
 
@@ -798,10 +805,12 @@ def test_the_probe_recovers_a_known_positive_loop(tmp_path):
     assert abs(exact[0]) == pytest.approx(50e-6 * 1e6 * 20e3 / 1.02e6 / 2, rel=1e-3)
 
 
-def write_startup(folder, ripples=None, step=1e-9):
+def write_startup(folder, ripples=None, step=1e-9, cores=None):
     """Replica currents of a start-up run: 10 uA, a 30 MHz ripple of the given
-    peak-to-peak (uA) in each ramp's last window, coarse steps elsewhere."""
+    peak-to-peak (uA) in each ramp's last window, coarse steps elsewhere; each
+    reference's core current (uA) in the middle of its window unless given."""
     ripples = ripples or {}
+    cores = cores or {}
     pieces = [np.arange(0, 180e-6, 1e-6)]
     pieces.append(np.arange(180e-6, 200e-6 + step / 2, step))
     pieces.append(np.arange(201e-6, 1.18e-3, 1e-6))
@@ -814,6 +823,9 @@ def write_startup(folder, ripples=None, step=1e-9):
         inside = (time >= start) & (time <= stop)
         columns[column] = 10e-6 + np.where(inside, swing * np.sin(2 * np.pi * 30e6 * time
                                                                   + 0.3), 0.0)
+    for (reference, ramp), column in post.STARTUP_CORES.items():
+        middle = sum(post.CORE_WINDOWS[reference]) / 2
+        columns[column] = np.full_like(time, cores.get((reference, ramp), middle * 1e6) * 1e-6)
     write_table(folder / "startup_ripple.dat", columns)
 
 
@@ -856,3 +868,69 @@ def test_startup_refuses_a_missing_or_garbled_run(tmp_path):
     (tmp_path / "startup_ripple.dat").write_text("\n".join(lines[:200]) + "\n")
     with pytest.raises(MeasureError):
         post.startup(str(tmp_path))
+
+
+def test_startup_core_currents_after_both_ramps(tmp_path, capsys):
+    cores = {("csa", "fast"): 3.1, ("csa", "slow"): 3.2, ("track", "fast"): 2.4,
+             ("track", "slow"): 2.5}
+    write_startup(tmp_path, cores=cores)
+    values = figures(capsys, post.startup, tmp_path)
+    # the row's figure holds both ramps, in the order fast, slow
+    assert values["core_csa_ua"] == pytest.approx([3.1, 3.2], rel=1e-9)
+    assert values["core_track_ua"] == pytest.approx([2.4, 2.5], rel=1e-9)
+    assert values["core_track_slow_ua"] == pytest.approx([2.5], rel=1e-9)
+    assert values["ripple_ua"] == pytest.approx([0.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("reference, ramp, level", [
+    ("track", "fast", 0.0),      # dead
+    ("track", "slow", 0.5),      # half, at its window's low end
+    ("csa", "fast", 0.5),
+    ("csa", "slow", 1.5),        # half again, above
+])
+def test_startup_gives_no_ripple_for_a_dead_or_half_reference(tmp_path, capsys, reference,
+                                                              ramp, level):
+    low, high = post.CORE_WINDOWS[reference]
+    current = {0.0: 0.0, 0.5: low / 2, 1.5: high * 1.5}[level] * 1e6
+    # a quiet dead line: the ripple that it would read is small
+    write_startup(tmp_path, {(reference, ramp): 0.01, ("csa", "slow"): 0.02},
+                  cores={(reference, ramp): current})
+    values = figures(capsys, post.startup, tmp_path)
+    assert "ripple_ua" not in values
+    assert f"ripple_{reference}_{ramp}_ua" not in values
+    assert values[f"core_{reference}_{ramp}_ua"] == pytest.approx([current], abs=1e-9)
+    # the other references' ripple is still printed
+    others = [key for key in post.STARTUP_REPLICAS if key != (reference, ramp)]
+    assert all(f"ripple_{other[0]}_{other[1]}_ua" in values for other in others)
+
+
+def test_startup_windows_are_the_rows_of_the_configuration():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "newpeak.toml"), "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    for reference in ("csa", "track"):
+        row = rows[f"reference_{reference}"]
+        assert row["figure"] == f"startup.core_{reference}_ua"
+        low, high = post.CORE_WINDOWS[reference]
+        assert (row["min"], row["max"]) == pytest.approx((low * 1e6, high * 1e6), rel=1e-12)
+
+
+def test_shaper_gain_follows_the_netlist():
+    import shaper_network
+    design = shaper_network.netlist_design()
+    assert post.shaper_gain() == design["shaper_gain"]
+    assert post.shaper_gain() == pytest.approx(design["k1"] * design["network_gain"], rel=1e-12)
+
+
+def test_shaper_gain_fails_on_a_garbled_netlist(tmp_path, monkeypatch):
+    import shaper_network
+    from netlist import NetlistError
+
+    def garbled(path=None):
+        raise NetlistError("no subcircuit np_shaper_net in the netlist")
+
+    monkeypatch.setattr(post, "_SHAPER", {})
+    monkeypatch.setattr(shaper_network, "netlist_design", garbled)
+    with pytest.raises(MeasureError):
+        post.shaper_gain()
+
