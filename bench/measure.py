@@ -120,6 +120,19 @@ def inl_pct(charges, amplitudes):
     return float(np.max(np.abs(np.asarray(amplitudes) - fitted)) / full_scale * 100)
 
 
+def compression_pct(charge_low, amplitude_low, charge_high, amplitude_high):
+    """Gain compression from the lower to the higher charge, in %.
+
+    (1 - (A_high / Q_high) / (A_low / Q_low)) x 100: positive when the gain
+    falls at the higher charge, negative when it rises.
+    """
+    if min(charge_low, amplitude_low, charge_high, amplitude_high) <= 0:
+        raise MeasureError("compression needs positive charges and amplitudes")
+    if charge_high <= charge_low:
+        raise MeasureError("compression needs a higher charge above the lower one")
+    return (1 - (amplitude_high / charge_high) / (amplitude_low / charge_low)) * 100
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = list(values)

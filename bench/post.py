@@ -20,6 +20,8 @@ PULSE_ARRIVALS = {10: 2.0025e-6, 50: 30.0025e-6}
 LINEARITY_CHARGES = [1, 2, 5, 10, 20, 30, 40, 50]
 LINEARITY_FIRST = 2.0025e-6
 LINEARITY_PITCH = 20e-6
+# charges (fC) between which the linearity bench gives the gain's compression
+COMPRESSION_CHARGES = (10, 50)
 INJECT_UNITS = [1, 2, 4, 8]
 INJECT_EXTERNAL_FIRST = 2.0025e-6
 INJECT_PITCH = 16e-6
@@ -49,10 +51,12 @@ def check_baseline(time, out, start=0.5e-6, stop=1.5e-6):
 # latched states (CSAO at either rail, or beyond them).
 CSAO_RANGE = (0.5, 1.5)
 
-# Power-up: ramp ends (s), the span read as rest, and the drift over the last
-# SETTLE_SPAN that still counts as rest (V)
+# Power-up: ramp ends (s), the rest window at the run's end (which the deck's
+# step marks hold to a step of 2 ns or less, checked against REST_MAX_STEP),
+# and the drift over the last SETTLE_SPAN that still counts as rest (V)
 POWERUP_RAMPS = {"fast": 1e-6, "slow": 1e-3}
-REST_SPAN = 100e-6
+REST_SPAN = 20e-6
+REST_MAX_STEP = 2.5e-9
 SETTLE_SPAN = 1e-3
 REST_DRIFT = 0.02
 
@@ -130,12 +134,38 @@ def pulse(folder):
     emit("gain50_mv_fc", amp50 * 1e3 / 50)
     emit("undershoot_pct", measure.undershoot_pct(
         time, out, base50, amp50, PULSE_ARRIVALS[50] + peaking50, time[-1]))
+    vrefb_moves(folder)
     # the light end of the load range: gain and peaking judged again
     light = measure.read_table(os.path.join(folder, "pulse_light.dat"), columns)
     check_baseline(light["time"], light["v(out)"])
     gain, peaking, _ = pulse_gain(light)
     emit("gain_mv_fc", gain)
     emit("peaking_us", peaking)
+
+
+# VREFB: the reference buffer's output inside np_shaper, which Rd and the
+# first section's divider return to. The pulse deck writes it from np_shaper's
+# own node; the window after each charge is the pulse's (PULSE_WINDOW).
+VREFB_NODE = "v(xdut.xshaper.vrefb)"
+PULSE_WINDOW = 5e-6
+
+
+def vrefb_moves(folder):
+    """VREFB's largest move from its rest (mV) after 10 fC and after 50 fC."""
+    path = os.path.join(folder, "pulse_vrefb.dat")
+    try:
+        table = measure.read_table(path, ["time", VREFB_NODE])
+    except MeasureError as error:
+        raise MeasureError(f"no VREFB figure: the deck could not write {VREFB_NODE}, "
+                           "np_shaper's node VREFB (renamed? then name it in bench/pulse.spice "
+                           f"and VREFB_NODE): {error}") from None
+    time, vrefb = table["time"], table[VREFB_NODE]
+    for charge, arrival in PULSE_ARRIVALS.items():
+        rest = measure.average(time, vrefb, arrival - 0.5e-6, arrival)
+        after = measure.span(time, arrival, arrival + PULSE_WINDOW)
+        move = vrefb[after] - rest
+        emit(f"vrefb_rest_{charge}fc_v", rest)
+        emit(f"vrefb_move_{charge}fc_mv", float(np.max(np.abs(move))) * 1e3)
 
 
 def linearity(folder):
@@ -149,6 +179,11 @@ def linearity(folder):
     for charge, amplitude in zip(LINEARITY_CHARGES, amplitudes):
         emit(f"amplitude_{charge}fc_mv", amplitude * 1e3)
     emit("inl_pct", measure.inl_pct(LINEARITY_CHARGES, amplitudes))
+    # the gain's compression from 10 to 50 fC: positive when it falls at 50 fC
+    low, high = COMPRESSION_CHARGES
+    emit("compression_pct", measure.compression_pct(
+        low, amplitudes[LINEARITY_CHARGES.index(low)],
+        high, amplitudes[LINEARITY_CHARGES.index(high)]))
 
 
 REPLICA_RAMP = (0.3e-6, 1.0e-6, 1e6)
@@ -288,40 +323,63 @@ def settle_time(time, value, final, tolerance=REST_DRIFT):
     return float(time[away[-1]]) if away.size else float(time[0])
 
 
-def rest_level(time, value, name, low, high):
-    """Level at the end of a power-up run; fails if it is still moving or outside low to high."""
+def rest_window(time, value):
+    """Lowest and highest level, peak to peak and drift of a power-up run's rest window.
+
+    Every point of the window is read, at the deck's fine step: an average
+    would hide an oscillation. Fails if the window's step is coarser than
+    REST_MAX_STEP. The drift is the window's mid-range less the level
+    SETTLE_SPAN earlier.
+    """
     end = time[-1]
-    level = measure.average(time, value, end - REST_SPAN, end)
+    mask = measure.span(time, end - REST_SPAN, end)
+    step = float(np.max(np.diff(time[mask])))
+    if step > REST_MAX_STEP:
+        raise MeasureError(f"the run steps {step * 1e9:.3g} ns in its rest window, over "
+                           f"{REST_MAX_STEP * 1e9:g} ns: too coarse to see an oscillation")
+    lowest, highest = float(np.min(value[mask])), float(np.max(value[mask]))
     earlier = measure.average(time, value, end - SETTLE_SPAN - REST_SPAN, end - SETTLE_SPAN)
-    if abs(level - earlier) > REST_DRIFT:
-        raise MeasureError(f"{name} moved {1e3 * (level - earlier):.0f} mV over the last "
-                           f"{SETTLE_SPAN * 1e3:g} ms of the run: not at rest")
-    if not low <= level <= high:
-        raise MeasureError(f"{name} rests at {level:.3f} V, outside {low} to {high} V: "
-                           "a false operating point")
-    return level
+    return lowest, highest, highest - lowest, (lowest + highest) / 2 - earlier
 
 
 def powerup(folder):
+    """Rest levels after each ramp, lowest and highest, and their peak to peak.
+
+    The rows powerup_out and powerup_csao judge the lowest and the highest
+    point of each rest window (both are printed under out_v and csao_v), and
+    powerup_ripple the largest peak to peak. A run still settling
+    (REST_DRIFT) prints its figures and then fails.
+    """
     columns = ["time", "v(outf)", "v(xf.csao)", "v(inf)", "v(outs)", "v(xs.csao)", "v(ins)"]
     table = measure.read_table(os.path.join(folder, "powerup.dat"), columns)
     time = table["time"]
+    if time[-1] < max(POWERUP_RAMPS.values()) + SETTLE_SPAN + REST_SPAN:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before the slow ramp can rest")
+    window = measure.span(time, time[-1] - REST_SPAN, time[-1])
+    levels = {(ramp, name): rest_window(time, table[column.format(tag=tag)])
+              for ramp, tag in (("fast", "f"), ("slow", "s"))
+              for name, column in (("out", "v(out{tag})"), ("csao", "v(x{tag}.csao)"))}
+    unsettled = []
     for ramp, tag in (("fast", "f"), ("slow", "s")):
-        if time[-1] < POWERUP_RAMPS[ramp] + SETTLE_SPAN + REST_SPAN:
-            raise MeasureError(f"the run ends at {time[-1]:g} s, before the {ramp} ramp can rest")
-        out = rest_level(time, table[f"v(out{tag})"], f"OUT after the {ramp} ramp",
-                         *BASELINE_RANGE)
-        csao = rest_level(time, table[f"v(x{tag}.csao)"], f"CSAO after the {ramp} ramp",
-                          *CSAO_RANGE)
-        node_in = measure.average(time, table[f"v(in{tag})"], time[-1] - REST_SPAN, time[-1])
-        settled = max(settle_time(time, table[f"v(out{tag})"], out),
-                      settle_time(time, table[f"v(x{tag}.csao)"], csao))
-        emit("out_v", out)
-        emit("csao_v", csao)
-        emit(f"out_{ramp}_v", out)
-        emit(f"csao_{ramp}_v", csao)
-        emit(f"in_csao_{ramp}_mv", (node_in - csao) * 1e3)
-        emit(f"settle_{ramp}_ms", (settled - POWERUP_RAMPS[ramp]) * 1e3)
+        settled = []
+        for name, column in (("out", f"v(out{tag})"), ("csao", f"v(x{tag}.csao)")):
+            lowest, highest, swing, drift = levels[ramp, name]
+            emit(f"{name}_v", lowest)
+            emit(f"{name}_v", highest)
+            emit(f"{name}_{ramp}_min_v", lowest)
+            emit(f"{name}_{ramp}_max_v", highest)
+            emit(f"{name}_{ramp}_pp_mv", swing * 1e3)
+            settled.append(settle_time(time, table[column], (lowest + highest) / 2))
+            if abs(drift) > REST_DRIFT:
+                unsettled.append(f"{name.upper()} moved {drift * 1e3:.0f} mV over the last "
+                                 f"{SETTLE_SPAN * 1e3:g} ms after the {ramp} ramp")
+        in_csao = table[f"v(in{tag})"][window] - table[f"v(x{tag}.csao)"][window]
+        emit(f"in_csao_{ramp}_mv", float(np.mean(in_csao)) * 1e3)
+        emit(f"settle_{ramp}_ms", (max(settled) - POWERUP_RAMPS[ramp]) * 1e3)
+    emit("rest_step_ns", float(np.max(np.diff(time[window]))) * 1e9)
+    emit("rest_pp_mv", max(level[2] for level in levels.values()) * 1e3)
+    if unsettled:
+        raise MeasureError("; ".join(unsettled) + ": not at rest")
 
 
 def loop_gain(folder, name):

@@ -25,6 +25,8 @@ set wr_singlescale
 set wr_vecnames
 tran 5n 60u
 wrdata pulse.dat v(OUT) v(xdut.csao)
+* VREFB, the reference buffer's output inside np_shaper, in a file of its own
+wrdata pulse_vrefb.dat v(xdut.xshaper.vrefb)
 
 * the on-chip next stage alone at OUT, 10 fC only
 alter COUT = 0.5p

@@ -319,3 +319,21 @@ def test_wrap_first_still_gives_a_negative_margin():
     wrapped, _ = measure.phase_margin(frequency, loop, wrap_first=True)
     assert plain < 0
     assert wrapped == pytest.approx(plain, abs=0.1)
+
+
+@pytest.mark.parametrize("a10, a50, expected", [
+    (0.1, 0.5, 0.0),              # a straight line
+    (0.1, 0.49, 2.0),             # gain 2 % lower at 50 fC: positive
+    (0.1, 0.51, -2.0),            # gain 2 % higher at 50 fC: negative
+    (0.0981, 0.4725, (1 - 9.45 / 9.81) * 100),
+])
+def test_compression_between_two_charges(a10, a50, expected):
+    assert measure.compression_pct(10, a10, 50, a50) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(10, 0.0, 50, 0.5), (10, 0.1, 50, -0.5),
+                                       (50, 0.5, 10, 0.1), (0, 0.1, 50, 0.5)])
+def test_compression_refuses_absurd_input(arguments):
+    with pytest.raises(MeasureError):
+        measure.compression_pct(*arguments)
+

@@ -172,6 +172,51 @@ def strobe(time, edge):
     return np.where(time >= edge, 1.8, 0.0)
 
 
+def write_vrefb(folder, time, moves, rest=1.2):
+    """VREFB at rest with a move of the given size (V, either sign) peaking 0.3 us
+    after each charge's arrival and gone 1 us later."""
+    vrefb = np.full_like(time, rest)
+    for charge, move in moves.items():
+        x = np.clip((time - post.PULSE_ARRIVALS[charge]) / 0.1e-6, 0, None)
+        vrefb += move * x ** 3 * np.exp(-x) / (27 * math.exp(-3))
+    write_table(folder / "pulse_vrefb.dat", {"time": time, post.VREFB_NODE: vrefb})
+
+
+@pytest.mark.parametrize("moves", [{10: -0.0061, 50: -0.0415}, {10: 0.003, 50: -0.037}])
+def test_pulse_vrefb_moves_after_each_charge(tmp_path, capsys, moves):
+    time = np.arange(0, 60e-6, 2e-9)
+    write_vrefb(tmp_path, time, moves)
+    values = figures(capsys, post.vrefb_moves, tmp_path)
+    for charge, move in moves.items():
+        assert values[f"vrefb_move_{charge}fc_mv"] == pytest.approx([abs(move) * 1e3], rel=1e-3)
+        assert values[f"vrefb_rest_{charge}fc_v"] == pytest.approx([1.2], abs=1e-9)
+
+
+def test_pulse_refuses_a_run_without_vrefb(tmp_path):
+    time = np.arange(0, 60e-6, 2e-9)
+    with pytest.raises(MeasureError, match="VREFB"):
+        post.vrefb_moves(str(tmp_path))
+    write_table(tmp_path / "pulse_vrefb.dat", {"time": time, "v(xdut.xshaper.vref)": time})
+    with pytest.raises(MeasureError, match="VREFB"):
+        post.vrefb_moves(str(tmp_path))
+
+
+def test_pulse_deck_writes_vrefb_from_np_shapers_own_node():
+    import netlist
+    deck = open(os.path.join(ROOT, "bench", "pulse.spice")).read()
+    assert f"wrdata pulse_vrefb.dat {post.VREFB_NODE}" in deck.lower()
+    # xdut is np_channel, whose XSHAPER is np_shaper holding the node VREFB
+    net = netlist.Netlist(os.path.join(ROOT, "netlist", "np_shaper.spice"),
+                          os.path.join(ROOT, "netlist", "np_channel.spice"))
+    _, instance, node = post.VREFB_NODE[2:-1].split(".")
+    shaper = [element for element in net.subckt("np_channel").elements
+              if element.name.lower() == instance]
+    assert [element.model for element in shaper] == ["np_shaper"]
+    nodes = {node.lower() for element in net.subckt("np_shaper").elements
+             for node in element.nodes}
+    assert node in nodes
+
+
 def test_pulse_gain_peaking_and_peak_factor(tmp_path, capsys, monkeypatch):
     # a shaper whose gain over the ideal CR-(RC)^4 is 5
     monkeypatch.setitem(post._SHAPER, "gain", 5.0)
@@ -181,6 +226,7 @@ def test_pulse_gain_peaking_and_peak_factor(tmp_path, capsys, monkeypatch):
     out = 1.1 + crrc4(time, arrival10, 0.098) + crrc4(time, arrival50, 0.475)
     csao = 1.0 - np.where(time >= arrival10, 0.1, 0) - np.where(time >= arrival50, 0.5, 0)
     write_table(tmp_path / "pulse.dat", {"time": time, "v(out)": out, "v(xdut.csao)": csao})
+    write_vrefb(tmp_path, time, {10: -0.0061, 50: 0.037})
     light_time = time[time < 8e-6]
     write_table(tmp_path / "pulse_light.dat", {
         "time": light_time, "v(out)": 1.1 + crrc4(light_time, arrival10, 0.101, 210e-9),
@@ -560,38 +606,82 @@ def settling(time, start, final, tau, ramp_end):
     return final + (start - final) * np.exp(-np.clip(time - ramp_end, 0, None) / tau)
 
 
-def write_powerup(folder, out_final=1.1, csao_final=1.0, tau=1e-3, stop=10e-3):
-    time = np.linspace(0, stop, 20001)
+def write_powerup(folder, out_final=1.1, csao_final=1.0, tau=1e-3, stop=10e-3, step=1e-9,
+                  ringing=None):
+    """A power-up run: 0.5 us steps, then the rest window (the last 20 us) at
+    step; ringing maps (tag, node) to (peak-to-peak V, frequency Hz) there."""
+    rest = stop - post.REST_SPAN
+    time = np.concatenate([np.linspace(0, rest, 20001)[:-1], np.arange(rest, stop + step / 2, step)])
     columns = {"time": time}
+    inside = time >= rest
     for tag, ramp in (("f", 1e-6), ("s", 1e-3)):
         columns[f"v(out{tag})"] = settling(time, 0.2, out_final, tau, ramp)
         columns[f"v(x{tag}.csao)"] = settling(time, 1.7, csao_final, tau, ramp)
         columns[f"v(in{tag})"] = columns[f"v(x{tag}.csao)"] + 0.05
+        for node, column in (("out", f"v(out{tag})"), ("csao", f"v(x{tag}.csao)")):
+            swing, frequency = (ringing or {}).get((tag, node), (0.0, 1.0))
+            columns[column] = columns[column] + np.where(
+                inside, swing / 2 * np.sin(2 * np.pi * frequency * time), 0.0)
     write_table(folder / "powerup.dat", columns)
 
 
 def test_powerup_rest_levels_and_settling(tmp_path, capsys):
     write_powerup(tmp_path)
     values = figures(capsys, post.powerup, tmp_path)
-    assert values["out_v"] == pytest.approx([1.1, 1.1], abs=2e-3)
-    assert values["csao_v"] == pytest.approx([1.0, 1.0], abs=2e-3)
+    # lowest and highest of each ramp's rest window, fast then slow
+    assert values["out_v"] == pytest.approx([1.1] * 4, abs=2e-3)
+    assert values["csao_v"] == pytest.approx([1.0] * 4, abs=2e-3)
     assert values["in_csao_fast_mv"] == pytest.approx([50.0], abs=0.01)
+    # what is left of the settling over 20 us: 0.9 V e^-9 x 20 us / 1 ms
+    assert values["rest_pp_mv"][0] < 0.01
+    assert values["rest_step_ns"] == pytest.approx([1.0], rel=1e-3)
     # OUT, the slower of the two, comes within 20 mV of 1.1 V from 0.2 V after
     # ln(0.9 / 0.02) tau from the end of each ramp
     assert values["settle_fast_ms"] == pytest.approx([math.log(0.9 / 0.02)], rel=2e-3)
     assert values["settle_slow_ms"] == pytest.approx([math.log(0.9 / 0.02)], rel=2e-3)
 
 
+@pytest.mark.parametrize("tag, node, ramp", [("f", "out", "fast"), ("s", "csao", "slow")])
+def test_powerup_reads_an_oscillation_at_rest(tmp_path, capsys, tag, node, ramp):
+    # 80 mV peak to peak at 30 MHz about the rest level: its average is the level
+    write_powerup(tmp_path, ringing={(tag, node): (0.08, 30e6)})
+    values = figures(capsys, post.powerup, tmp_path)
+    # a 30 MHz sine read at 1 ns: its peaks within 1 - cos(pi x 30 MHz x 1 ns) = 0.4 %
+    assert values["rest_pp_mv"] == pytest.approx([80.0], rel=5e-3)
+    assert values[f"{node}_{ramp}_pp_mv"] == pytest.approx([80.0], rel=5e-3)
+    final = {"out": 1.1, "csao": 1.0}[node]
+    assert values[f"{node}_{ramp}_min_v"] == pytest.approx([final - 0.04], abs=1e-3)
+    assert values[f"{node}_{ramp}_max_v"] == pytest.approx([final + 0.04], abs=1e-3)
+    assert min(values[f"{node}_v"]) == pytest.approx(final - 0.04, abs=1e-3)
+    assert max(values[f"{node}_v"]) == pytest.approx(final + 0.04, abs=1e-3)
+
+
+def test_powerup_prints_a_false_point_for_the_rows_to_judge(tmp_path, capsys):
+    # CSAO held near its upper rail, OUT latched low
+    write_powerup(tmp_path, out_final=0.03, csao_final=1.65)
+    values = figures(capsys, post.powerup, tmp_path)
+    assert max(values["csao_v"]) > post.CSAO_RANGE[1]
+    assert min(values["out_v"]) < post.BASELINE_RANGE[0]
+
+
 @pytest.mark.parametrize("options", [
-    {"csao_final": 1.65},          # CSAO held at its upper rail
-    {"out_final": 0.03},           # OUT latched low
     {"tau": 4e-3},                 # still moving at the end of the run
     {"stop": 1.5e-3},              # a run too short for the slow ramp
+    {"step": 5e-9},                # a rest window too coarse for an oscillation
 ])
-def test_powerup_refuses_a_wrong_or_unsettled_point(tmp_path, options):
+def test_powerup_refuses_an_unsettled_or_coarse_run(tmp_path, options):
     write_powerup(tmp_path, **options)
     with pytest.raises(MeasureError):
         post.powerup(str(tmp_path))
+
+
+def test_powerup_rows_are_the_windows_of_post():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "newpeak.toml"), "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    for name, window in (("powerup_out", post.BASELINE_RANGE), ("powerup_csao", post.CSAO_RANGE)):
+        assert (rows[name]["min"], rows[name]["max"]) == window
+    assert rows["powerup_ripple"]["figure"] == "powerup.rest_pp_mv"
 
 
 @pytest.mark.parametrize("errors", [[0.4, -1.9, 0.7, 1.2], [1.2, 0.7, -1.9, 0.4]])
@@ -933,4 +1023,29 @@ def test_shaper_gain_fails_on_a_garbled_netlist(tmp_path, monkeypatch):
     monkeypatch.setattr(shaper_network, "netlist_design", garbled)
     with pytest.raises(MeasureError):
         post.shaper_gain()
+
+
+@pytest.mark.parametrize("bow, expected", [
+    (4e-4, (1 - 0.98 / 0.996) * 100),     # the gain falls with charge: positive
+    (-4e-4, (1 - 1.02 / 1.004) * 100),    # the gain rises with charge: negative
+    (0.0, 0.0),
+])
+def test_linearity_compression_and_inl(tmp_path, capsys, bow, expected):
+    time = np.arange(0, 150e-6, 5e-9)
+    out = np.full_like(time, 1.2)
+    for index, charge in enumerate(post.LINEARITY_CHARGES):
+        arrival = post.LINEARITY_FIRST + index * post.LINEARITY_PITCH
+        out += crrc4(time, arrival, 0.01 * charge * (1 - bow * charge))
+    write_table(tmp_path / "linearity.dat", {"time": time, "v(out)": out})
+    values = figures(capsys, post.linearity, tmp_path)
+    assert values["amplitude_50fc_mv"] == pytest.approx([500 * (1 - 50 * bow)], rel=1e-3)
+    assert values["compression_pct"] == pytest.approx([expected], abs=0.02)
+
+
+def test_linearity_refuses_a_missing_pulse(tmp_path):
+    time = np.arange(0, 150e-6, 5e-9)
+    out = np.full_like(time, 1.2) + crrc4(time, post.LINEARITY_FIRST, 0.01)
+    write_table(tmp_path / "linearity.dat", {"time": time, "v(out)": out})
+    with pytest.raises(MeasureError):
+        post.linearity(str(tmp_path))
 
