@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl test channel signoff sweep crossings shaper-ideal bias-dead-start clean layout layout-plot
+.PHONY: all setup rtl test channel signoff sweep crossings shaper-ideal bias-dead-start clean layout layout-plot area pole-zero
 
 all: rtl
 
@@ -132,6 +132,18 @@ flow:
 	rm -rf build/flow
 	$(PYTHON) flow/seq_flow.py --out build/flow
 	$(PYTHON) -c "from PIL import Image; image = Image.open('build/flow/reports/sky130hd/np_seq/base/final_all.webp.png').convert('RGB'); image.thumbnail((560, 560)); image.quantize(64).save('doc/np_seq_layout.png', optimize=True)"
+
+# ---- Area and the pole-zero tail on silicon ----
+
+# each block's device area and MIM capacitance from the netlists, and a drawn
+# block's bounding box from its GDS (rules in model/area.py)
+area: setup
+	$(PYTHON) model/area.py
+
+# the pole-zero tail at -20 and 85 C with the kit's temperature coefficients
+# of Rf's and Rpz's bodies (model/pole_zero.py)
+pole-zero: setup
+	$(PYTHON) model/pole_zero.py
 
 # ---- Channel model ----
 .PHONY: model model-sweeps

@@ -292,7 +292,15 @@ def same(a, b):
 
 
 def series_resistance(netlist, subckt, start, stop):
-    """Ohms of the one resistor chain from node start to node stop inside subckt.
+    """Ohms of the one resistor chain from node start to node stop inside subckt
+    (resistor_chain), at the kit's typical values."""
+    return sum(resistance(element, values)
+               for element, values in resistor_chain(netlist, subckt, start, stop))
+
+
+def resistor_chain(netlist, subckt, start, stop):
+    """The one resistor chain from node start to node stop inside subckt, as
+    (element, values) pairs in order.
 
     From start, each kit resistor is followed through nodes that join exactly
     two resistors (anything else there, such as a wire load, is ignored) until
@@ -327,7 +335,7 @@ def series_resistance(netlist, subckt, start, stop):
     if len(chains) != 1:
         raise NetlistError(f"{subckt}: {len(chains)} resistor chains from {start} to {stop}, "
                            "not one")
-    return sum(resistance(element, netlist.values(element, scope)) for element in chains[0])
+    return [(element, netlist.values(element, scope)) for element in chains[0]]
 
 
 def capacitors_between(netlist, subckt, a, b):

@@ -129,6 +129,17 @@ def netlist_design(path=None):
         ra1=spice.series_resistance(net, cell, "O1", "N1"),
         rb1=spice.series_resistance(net, cell, "N1", "VREFB"))
     design["k1"] = 1 + design["ra1"] / design["rb1"]
+    # the second section: R3 from O1 to M2, R4 on to P2, C3 from M2 to OUT, C4 at P2
+    fed_back = [node for node in spice.mim_neighbours(net, cell, "OUT")
+                if not spice.same(node, "VSS")]
+    if len(set(node.upper() for node in fed_back)) != 1:
+        raise spice.NetlistError(f"{cell}: C3 should join OUT to one node, not {fed_back}")
+    m2 = fed_back[0]
+    design.update(r3=spice.series_resistance(net, cell, "O1", m2),
+                  r4=spice.series_resistance(net, cell, m2, "P2"),
+                  c3=spice.capacitors_between(net, cell, m2, "OUT"),
+                  c4=spice.capacitors_between(net, cell, "P2", "VSS"),
+                  nodes={"x": x, "m1": m1, "m2": m2})
     # the second section runs at unity gain: np_shaper ties its inverting input to OUT
     shaper = net.subckt("np_shaper")
     instances = [element for element in shaper.elements if element.model == cell]
