@@ -55,7 +55,7 @@ CSAO_RANGE = (0.5, 1.5)
 # step marks hold to a step of 2 ns or less, checked against REST_MAX_STEP),
 # and the drift over the last SETTLE_SPAN that still counts as rest (V)
 POWERUP_RAMPS = {"fast": 1e-6, "slow": 1e-3}
-REST_SPAN = 20e-6
+REST_SPAN = 5e-6
 REST_MAX_STEP = 2.5e-9
 SETTLE_SPAN = 1e-3
 REST_DRIFT = 0.02

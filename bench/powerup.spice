@@ -28,11 +28,12 @@ COUTF OUTF 0 20p
 COUTS OUTS 0 20p
 
 * step marks
-* A pulse train on a dummy node over the run's last 20 us (the rest window):
+* A pulse train on a dummy node over the run's last 5 us (the rest window):
 * its edges hold the step to 2 ns there, so an oscillation of tens of MHz
 * shows in the rest window's peak to peak, while the ramps and the settling
-* before it run at steps of up to 1 us.
-VMARK MARK 0 pulse(0 1 9.98m 2n 2n 2n 8n 2500)
+* before it run at steps of up to 1 us. 5 us of fine steps cost about a
+* minute and a half at tt (20 us cost six).
+VMARK MARK 0 pulse(0 1 9.995m 2n 2n 2n 8n 625)
 RMARK MARK 0 1k
 
 .control
@@ -43,7 +44,7 @@ set wr_vecnames
 * The CSA's loop closes only after its filtered bias gates have charged and
 * IN has slewed through Rf: OUT and CSAO come within 20 mV of rest 4 to 7 ms
 * after either ramp over the corners. The run ends 9 ms past the slow ramp
-* and reads the rest levels, lowest and highest, over its last 20 us.
+* and reads the rest levels, lowest and highest, over its last 5 us.
 tran 1u 10m 0 1u
 wrdata powerup.dat v(OUTF) v(xf.csao) v(INF) v(OUTS) v(xs.csao) v(INS)
 .endc

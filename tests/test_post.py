@@ -608,7 +608,7 @@ def settling(time, start, final, tau, ramp_end):
 
 def write_powerup(folder, out_final=1.1, csao_final=1.0, tau=1e-3, stop=10e-3, step=1e-9,
                   ringing=None):
-    """A power-up run: 0.5 us steps, then the rest window (the last 20 us) at
+    """A power-up run: 0.5 us steps, then the rest window (the last 5 us) at
     step; ringing maps (tag, node) to (peak-to-peak V, frequency Hz) there."""
     rest = stop - post.REST_SPAN
     time = np.concatenate([np.linspace(0, rest, 20001)[:-1], np.arange(rest, stop + step / 2, step)])
@@ -632,7 +632,7 @@ def test_powerup_rest_levels_and_settling(tmp_path, capsys):
     assert values["out_v"] == pytest.approx([1.1] * 4, abs=2e-3)
     assert values["csao_v"] == pytest.approx([1.0] * 4, abs=2e-3)
     assert values["in_csao_fast_mv"] == pytest.approx([50.0], abs=0.01)
-    # what is left of the settling over 20 us: 0.9 V e^-9 x 20 us / 1 ms
+    # what is left of the settling over 5 us: 0.9 V e^-9 x 5 us / 1 ms
     assert values["rest_pp_mv"][0] < 0.01
     assert values["rest_step_ns"] == pytest.approx([1.0], rel=1e-3)
     # OUT, the slower of the two, comes within 20 mV of 1.1 V from 0.2 V after
