@@ -45,67 +45,15 @@ XNRF20 xdut.xcsa.rf19 xdut.csao np_noise_xhigh w=0.35 l=339
 XNSF1 xdut.xcsa.sinkr xdut.xcsa.sf1 np_noise_xhigh w=0.35 l=339
 XNSF2 xdut.xcsa.sf1 xdut.xcsa.sf2 np_noise_xhigh w=0.35 l=339
 XNSF3 xdut.xcsa.sf2 xdut.xcsa.sf3 np_noise_xhigh w=0.35 l=339
-XNSF4 xdut.xcsa.sf3 xdut.xcsa.sf4 np_noise_xhigh w=0.35 l=339
-XNSF5 xdut.xcsa.sf4 xdut.xcsa.sf5 np_noise_xhigh w=0.35 l=339
-XNSF6 xdut.xcsa.sf5 xdut.xcsa.sf6 np_noise_xhigh w=0.35 l=339
-XNSF7 xdut.xcsa.sf6 xdut.xcsa.sf7 np_noise_xhigh w=0.35 l=339
-XNSF8 xdut.xcsa.sf7 xdut.xcsa.sf8 np_noise_xhigh w=0.35 l=339
-XNSF9 xdut.xcsa.sf8 xdut.xcsa.sf9 np_noise_xhigh w=0.35 l=339
-XNSF10 xdut.xcsa.sf9 xdut.xcsa.sf10 np_noise_xhigh w=0.35 l=339
-XNSF11 xdut.xcsa.sf10 xdut.xcsa.sf11 np_noise_xhigh w=0.35 l=339
-XNSF12 xdut.xcsa.sf11 xdut.xcsa.sf12 np_noise_xhigh w=0.35 l=339
-XNSF13 xdut.xcsa.sf12 xdut.xcsa.sf13 np_noise_xhigh w=0.35 l=339
-XNSF14 xdut.xcsa.sf13 xdut.xcsa.sf14 np_noise_xhigh w=0.35 l=339
-XNSF15 xdut.xcsa.sf14 xdut.xcsa.sf15 np_noise_xhigh w=0.35 l=339
-XNSF16 xdut.xcsa.sf15 xdut.xcsa.sf16 np_noise_xhigh w=0.35 l=339
-XNSF17 xdut.xcsa.sf16 xdut.xcsa.sf17 np_noise_xhigh w=0.35 l=339
-XNSF18 xdut.xcsa.sf17 xdut.xcsa.sf18 np_noise_xhigh w=0.35 l=339
-XNSF19 xdut.xcsa.sf18 xdut.xcsa.sf19 np_noise_xhigh w=0.35 l=339
-XNSF20 xdut.xcsa.sf19 xdut.xcsa.sf20 np_noise_xhigh w=0.35 l=339
-XNSF21 xdut.xcsa.sf20 xdut.xcsa.sf21 np_noise_xhigh w=0.35 l=339
-XNSF22 xdut.xcsa.sf21 xdut.xcsa.sf22 np_noise_xhigh w=0.35 l=339
-XNSF23 xdut.xcsa.sf22 xdut.xcsa.sf23 np_noise_xhigh w=0.35 l=339
-XNSF24 xdut.xcsa.sf23 xdut.xcsa.sf24 np_noise_xhigh w=0.35 l=339
-XNSF25 xdut.xcsa.sf24 xdut.xcsa.sf25 np_noise_xhigh w=0.35 l=339
-XNSF26 xdut.xcsa.sf25 xdut.xcsa.sf26 np_noise_xhigh w=0.35 l=339
-XNSF27 xdut.xcsa.sf26 xdut.xcsa.sf27 np_noise_xhigh w=0.35 l=339
-XNSF28 xdut.xcsa.sf27 xdut.xcsa.sf28 np_noise_xhigh w=0.35 l=339
-XNSF29 xdut.xcsa.sf28 xdut.xcsa.sf29 np_noise_xhigh w=0.35 l=339
-XNSF30 xdut.xcsa.sf29 xdut.xcsa.sf30 np_noise_xhigh w=0.35 l=339
-XNSF31 xdut.xcsa.sf30 xdut.xcsa.sf31 np_noise_xhigh w=0.35 l=339
-XNSF32 xdut.xcsa.sf31 xdut.xcsa.sinkg np_noise_xhigh w=0.35 l=339
+XNSF4 xdut.xcsa.sf3 xdut.xcsa.sinkg np_noise_xhigh w=0.35 l=339
 XNPF1 xdut.xcsa.pcr xdut.xcsa.pf1 np_noise_xhigh w=0.35 l=339
 XNPF2 xdut.xcsa.pf1 xdut.xcsa.pf2 np_noise_xhigh w=0.35 l=339
 XNPF3 xdut.xcsa.pf2 xdut.xcsa.pf3 np_noise_xhigh w=0.35 l=339
-XNPF4 xdut.xcsa.pf3 xdut.xcsa.pf4 np_noise_xhigh w=0.35 l=339
-XNPF5 xdut.xcsa.pf4 xdut.xcsa.pf5 np_noise_xhigh w=0.35 l=339
-XNPF6 xdut.xcsa.pf5 xdut.xcsa.pf6 np_noise_xhigh w=0.35 l=339
-XNPF7 xdut.xcsa.pf6 xdut.xcsa.pf7 np_noise_xhigh w=0.35 l=339
-XNPF8 xdut.xcsa.pf7 xdut.xcsa.pf8 np_noise_xhigh w=0.35 l=339
-XNPF9 xdut.xcsa.pf8 xdut.xcsa.pf9 np_noise_xhigh w=0.35 l=339
-XNPF10 xdut.xcsa.pf9 xdut.xcsa.pf10 np_noise_xhigh w=0.35 l=339
-XNPF11 xdut.xcsa.pf10 xdut.xcsa.pf11 np_noise_xhigh w=0.35 l=339
-XNPF12 xdut.xcsa.pf11 xdut.xcsa.pf12 np_noise_xhigh w=0.35 l=339
-XNPF13 xdut.xcsa.pf12 xdut.xcsa.pf13 np_noise_xhigh w=0.35 l=339
-XNPF14 xdut.xcsa.pf13 xdut.xcsa.pf14 np_noise_xhigh w=0.35 l=339
-XNPF15 xdut.xcsa.pf14 xdut.xcsa.pf15 np_noise_xhigh w=0.35 l=339
-XNPF16 xdut.xcsa.pf15 xdut.xcsa.pcg np_noise_xhigh w=0.35 l=339
+XNPF4 xdut.xcsa.pf3 xdut.xcsa.pcg np_noise_xhigh w=0.35 l=339
 XNHF1 xdut.xcsa.hzr xdut.xcsa.hf1 np_noise_xhigh w=0.35 l=339
 XNHF2 xdut.xcsa.hf1 xdut.xcsa.hf2 np_noise_xhigh w=0.35 l=339
 XNHF3 xdut.xcsa.hf2 xdut.xcsa.hf3 np_noise_xhigh w=0.35 l=339
-XNHF4 xdut.xcsa.hf3 xdut.xcsa.hf4 np_noise_xhigh w=0.35 l=339
-XNHF5 xdut.xcsa.hf4 xdut.xcsa.hf5 np_noise_xhigh w=0.35 l=339
-XNHF6 xdut.xcsa.hf5 xdut.xcsa.hf6 np_noise_xhigh w=0.35 l=339
-XNHF7 xdut.xcsa.hf6 xdut.xcsa.hf7 np_noise_xhigh w=0.35 l=339
-XNHF8 xdut.xcsa.hf7 xdut.xcsa.hf8 np_noise_xhigh w=0.35 l=339
-XNHF9 xdut.xcsa.hf8 xdut.xcsa.hf9 np_noise_xhigh w=0.35 l=339
-XNHF10 xdut.xcsa.hf9 xdut.xcsa.hf10 np_noise_xhigh w=0.35 l=339
-XNHF11 xdut.xcsa.hf10 xdut.xcsa.hf11 np_noise_xhigh w=0.35 l=339
-XNHF12 xdut.xcsa.hf11 xdut.xcsa.hf12 np_noise_xhigh w=0.35 l=339
-XNHF13 xdut.xcsa.hf12 xdut.xcsa.hf13 np_noise_xhigh w=0.35 l=339
-XNHF14 xdut.xcsa.hf13 xdut.xcsa.hf14 np_noise_xhigh w=0.35 l=339
-XNHF15 xdut.xcsa.hf14 xdut.xcsa.hf15 np_noise_xhigh w=0.35 l=339
-XNHF16 xdut.xcsa.hf15 xdut.xcsa.hzg np_noise_xhigh w=0.35 l=339
+XNHF4 xdut.xcsa.hf3 xdut.xcsa.hzg np_noise_xhigh w=0.35 l=339
 XNVF1 xdut.vref xdut.xshaper.xnet.vf1 np_noise_xhigh w=0.35 l=339
 XNVF2 xdut.xshaper.xnet.vf1 xdut.xshaper.xnet.vf2 np_noise_xhigh w=0.35 l=339
 XNVF3 xdut.xshaper.xnet.vf2 xdut.xshaper.xnet.vf3 np_noise_xhigh w=0.35 l=339

@@ -2,7 +2,7 @@
 * Folded cascode: pfet input into a degenerated fold-node sink, a pfet mirror
 * whose diode closes through a follower, a common-source second stage with
 * Miller compensation. Supply current at rest (csa_pulse): 468 uA at tt, 1.8 V;
-* 545 uA at ss_hot, where the sink's reference follows VBN's tracking law.
+* 550 uA at ss_hot, where the sink's reference follows VBN's tracking law.
 
 .subckt np_csa VDD VSS IN CSAO TEST_STEP SEL0 SEL1 SEL2 SEL3 VBP VBPC VBN VBNC
 
@@ -10,82 +10,59 @@
 xmin ind IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 m=500 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 mm at 395 uA, between the thermal and 1/f optima
 xmpc fold pcg ind VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode hides the input's 2.5 kOhm from the fold node; 100 um2 for low 1/f
 
+* local nfet unit for the cascode reference and the follower sink
+* A copy of VBP into a diode at a tenth of VBN's current density: its copies
+* need 60 to 90 mV over Vdsat where VBN's gave them 0.15 to 0.23 V, and
+* they follow the CSA's own reference, as every other current here does.
+xmnp nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.6 uA of the CSA reference
+xmnd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ diode at 0.53 uA a square, Vgs within 40 mV of Vth
+
 * pfet cascode reference
-xmprn pcr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA from VBN
+* Fed from the flat VBP law, the drop on xrpr follows res_high_po: less at
+* the hot, low-R corners, where the cascode needs its volts, and more at the
+* cold, high-R one, where the input device does.
+xmprn pcr nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 4 uA, 2.5 times the nb diode
 xmpr pcr pcr prs VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ cascode replica at its current density
 xrpr VDD prs VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kOhm, holds the input device at 0.3 V
 
 * pfet cascode gate filter
-xrpf1 pcr pf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf2 pf1 pf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf3 pf2 pf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf4 pf3 pf4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf5 pf4 pf5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf6 pf5 pf6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf7 pf6 pf7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf8 pf7 pf8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf9 pf8 pf9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf10 pf9 pf10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf11 pf10 pf11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf12 pf11 pf12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf13 pf12 pf13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf14 pf13 pf14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf15 pf14 pf15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrpf16 pf15 pcg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xcpf pcg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 $ 20 pF, corner near 200 Hz
+* 10 Mohm into an nfet capacitor. pcg rests at 0.29 V (ss_cold) to 0.64 V
+* (ff_hot), where the 10400 um2 give 28 to 71 pF: corner 580 Hz at ss_cold,
+* 220 to 300 Hz elsewhere. The filter's noise reaches IN through the input
+* device's output conductance; its size holds it near 4 e at ss_cold.
+xrpf1 pcr pf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xrpf2 pf1 pf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xrpf3 pf2 pf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xrpf4 pf3 pcg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xcpf VSS pcg VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=20 m=20 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ filter capacitor, 54 pF at tt and 28 pF at ss_cold; fingers of w = 26 um for the latch-up rule's 15 um to a tap
 
 * sink reference
 * The reference resistor takes most of its current from a copy of VBN,
 * whose tracking law (T/R) lifts the sink's current about 16 % at ss_hot
 * over tt and 31 % at ff_hot, where the input's gm/Id is lowest; power is
 * set at tt. The resistor's node sits near 0.6 V, so these copies stay
-* saturated at 1.7 V, which the copy feeding the diode near VDD does not
-* need to be: it only matches the diode's density to the sink's.
+* saturated at 1.7 V; the copy feeding the diode sits 0.2 V below VDD at
+* ss_hot, so the mirror runs at W/L = 6 for a Vdsat near 0.09 V.
 xmtn ptd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.4 uA, half the VBN diode
-xmtd ptd ptd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-Vov diode, 1.1 uA a finger
-xmsrp sinkr ptd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger feeds the diode
+xmtd ptd ptd VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-Vov diode, 1.1 uA a finger of W/L = 6
+xmsrp sinkr ptd VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one finger feeds the diode; Vdsat 0.09 V under its 0.2 V at ss_hot
 xmsr sinkr sinkr sinks1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a sink finger, at the sink's density
-xmtc sinks1 ptd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two fingers straight into the resistor
+xmtc sinks1 ptd VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two fingers straight into the resistor
 xmsrq sinks1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.6 uA of the flatter CSA reference, for ss_cold
-xrsr sinks1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=254 $ 120 kOhm, 0.6 V like the sink
+xrsr sinks1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=252 $ 119 kOhm, 0.6 V like the sink; sets the sink's 406 uA at tt
 
 * sink gate filter
-xrsf1 sinkr sf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf2 sf1 sf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf3 sf2 sf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf4 sf3 sf4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf5 sf4 sf5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf6 sf5 sf6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf7 sf6 sf7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf8 sf7 sf8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf9 sf8 sf9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf10 sf9 sf10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf11 sf10 sf11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf12 sf11 sf12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf13 sf12 sf13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf14 sf13 sf14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf15 sf14 sf15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf16 sf15 sf16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf17 sf16 sf17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf18 sf17 sf18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf19 sf18 sf19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf20 sf19 sf20 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf21 sf20 sf21 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf22 sf21 sf22 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf23 sf22 sf23 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf24 sf23 sf24 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf25 sf24 sf25 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf26 sf25 sf26 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf27 sf26 sf27 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf28 sf27 sf28 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf29 sf28 sf29 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf30 sf29 sf30 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf31 sf30 sf31 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xrsf32 sf31 sinkg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 80 MOhm
-xcsf sinkg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22 $ 40 pF, corner near 50 Hz
+* 10 Mohm into an nfet capacitor whose gate rests at 1.36 to 1.57 V: 48 pF
+* at every corner, corner 330 Hz. Its noise reaches IN through the sink's
+* degenerated gm (about 0.6 mS against the input's 6 mS): near 4 e at ss_hot.
+xrsf1 sinkr sf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xrsf2 sf1 sf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xrsf3 sf2 sf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xrsf4 sf3 sinkg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xcsf VSS sinkg VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=20 m=12 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ filter capacitor, 48 pF in strong inversion; fingers of w = 26 um keep every n-diffusion within 15 um of the guard ring's tap
 
 * fold-node sink
-xmsink fold sinkg sinks VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 405 uA (tt), 471 uA (ss_hot); long for low gm per current
+xmsink fold sinkg sinks VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 406 uA (tt), 481 uA (ss_hot); long for low gm per current
 xrsink sinks VSS VSS sky130_fd_pr__res_high_po w=5.73 l=24.3 $ 1.5 kOhm, 0.5 to 0.68 V: its 4kT/R falls as I/V
 
 * pfet mirror at the fold node, its diode closed through a follower
@@ -93,10 +70,10 @@ xrsink sinks VSS VSS sky130_fd_pr__res_high_po w=5.73 l=24.3 $ 1.5 kOhm, 0.5 to 
 * the fold node rests Vsg - Vgs (0.5 to 0.6 V) below VDD instead of one Vsg,
 * and the sink gets those volts as degeneration. KCL at the fold node sets
 * the diode's current, so the follower's noise does not reach the copy.
-xmmd fold mg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 uA diode; Vov near 0.4 V for low gm per current
-xmmo hz mg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 to 1 copy, the inversion the two-stage loop needs
-xmf VDD fold mg VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower; its pole must stay well above the fold pole
-xmfs mg VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 uA from VBN, for the follower pole; its noise is held off by the diode loop
+xmmd fold mg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 uA diode; Vov near 0.3 V, low in gm per current yet wide enough that mg keeps the follower sink's volts while Cc's slewing current adds about 10 uA
+xmmo hz mg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 to 1 copy, the inversion the two-stage loop needs
+xmf VDD fold mg VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower near weak inversion: its low Vgs keeps the fold node under the cascode at ff_hot; its pole must stay well above the fold pole
+xmfs mg nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 m=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 12.4 uA, 8 times the nb diode, for the follower pole; Vdsat near 70 mV, so it stays saturated while mg dips 0.15 to 0.23 V at 50 fC; its noise is held off by the diode loop
 
 * high-impedance node sink reference
 xmhrp hzr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, a copy of the VBP diode (W=2 at 5 uA)
@@ -104,23 +81,13 @@ xmhr hzr hzr hrs VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=
 xrhr hrs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ 31 kOhm, 0.15 V degeneration
 
 * high-impedance node sink gate filter
-xrhf1 hzr hf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf2 hf1 hf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf3 hf2 hf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf4 hf3 hf4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf5 hf4 hf5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf6 hf5 hf6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf7 hf6 hf7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf8 hf7 hf8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf9 hf8 hf9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf10 hf9 hf10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf11 hf10 hf11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf12 hf11 hf12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf13 hf12 hf13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf14 hf13 hf14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf15 hf14 hf15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xrhf16 hf15 hzg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 40 MOhm
-xchf hzg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 11 pF, corner near 400 Hz
+* 10 Mohm into an nfet capacitor at 1.05 V: 7.9 pF, corner 2 kHz. The node
+* sink's degeneration and the mirror hold its noise near 2 e.
+xrhf1 hzr hf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xrhf2 hf1 hf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xrhf3 hf2 hf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xrhf4 hf3 hzg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=339 $ 2.5 MOhm segment of 10 MOhm
+xchf VSS hzg VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=20 m=2 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ filter capacitor, 7.9 pF
 
 * high-impedance node sink
 xmhz hz hzg hzs VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 11 uA: its noise and the mirror's go straight into the signal
@@ -131,8 +98,8 @@ xm2 CSAO hz VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 xm2p CSAO VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 19 uA pull-up, L=2 for gain
 
 * Miller compensation
-xrz hz cz VSS sky130_fd_pr__res_high_po w=0.69 l=50 $ 25 kOhm, zero near the fold pole of the 11 uA diode
-xcc cz CSAO sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF sets the loop crossing
+xrz hz cz VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kOhm, zero near the fold pole of the 11 uA diode at W/L = 4
+xcc cz CSAO sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF sets the loop crossing, 64 deg or more at 1 pF with the extracted core
 
 * feedback capacitor
 xcf IN CSAO sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75 $ 100 fF with its 4.8 fF of drawn plate edges, one square
