@@ -381,6 +381,52 @@ class Placer:
             pins.append((well, tx, ty))
         return pins, placed.right + margin + (2.0 if well else 1.5)
 
+    # ---- MOS capacitors
+    def moscap(self, name, x, y1, nets):
+        """MOS capacitor hung below y1 with its gate on top, m1 escapes up.
+        nets = (gate, other plate): source, drain and guard ring join the other
+        plate on one m2 bar."""
+        cell = self.cell(name)
+        lay = self.layout
+        diff = bbox_of(shapes_of(cell, lay, "diff"))
+        ring = bbox_of(shapes_of(cell, lay, "tap"))
+        m1 = shapes_of(cell, lay, "m1")
+        stripes = [b for b in m1 if b.height() >= diff.height() - 0.05]
+        top_pads = [b for b in m1 if b.bottom > diff.top]
+        ring_m1 = [b for b in m1 if b.bottom <= ring.bottom + 0.2]
+        box = cell.dbbox()
+        margin = 1.5
+        trans = self.place(name, x + margin, y1 - box.height() - 1.0)
+        t = lambda b: trans * b
+        placed = t(box)
+        gate, plate = nets
+        d = self.d
+
+        # gate pads joined on one m1 bar, taken up from its middle
+        bar = t(bbox_of(top_pads))
+        d.box("m1", bar.left, bar.bottom, bar.right, bar.top)
+        pins = [(gate, placed.center().x, bar.center().y)]
+
+        # source and drain stripes on an m2 bar to the left of the cell, where
+        # an m1 riser also takes the guard ring's lower side up
+        ym = t(diff).center().y
+        xl = t(ring).left - 0.8
+        for b in stripes:
+            xb = t(b).center().x
+            d.square("m1", xb, ym, 0.26, 0.34)
+            d.square("via1", xb, ym, 0.15)
+            d.square("m2", xb, ym, 0.26, 0.35)
+        right = max(t(b).center().x for b in stripes)
+        d.box("m2", xl - 0.16, ym - 0.15, right, ym + 0.15)
+        d.square("m1", xl, ym, 0.26, 0.34)
+        d.square("via1", xl, ym, 0.15)
+        d.square("m2", xl, ym, 0.26, 0.35)
+        rb = t(bbox_of(ring_m1))
+        d.box("m1", xl - 0.13, rb.bottom, rb.left + 0.2, rb.top)
+        d.wire("m1", xl, rb.center().y, xl, ym)
+        pins.append((plate, xl, ym))
+        return pins, placed.right + margin + 1.5
+
 
 def build(args):
     ports, devices = read_netlist(args.netlist, args.cell)
@@ -540,7 +586,10 @@ def draw(placer, ports, devices, y_lower):
     units = [dev for dev in devices if dev["name"].startswith("xcu")]
     cf = byname.get("xcf")
     switches = [dev for dev in devices if is_mos(dev) and re.match(r"xm[itg]\d", dev["name"])]
-    mos = [dev for dev in devices if is_mos(dev) and dev not in switches]
+    # MOS capacitors (drain, source and body on one net) hang in the lower row
+    moscaps = [dev for dev in devices if is_mos(dev)
+               and dev["nodes"][0] == dev["nodes"][2] == dev["nodes"][3]]
+    mos = [dev for dev in devices if is_mos(dev) and dev not in switches + moscaps]
     # the signal path first and side by side, the bias references after it
     path = ["xmin", "xmpc", "xmsink", "xmmd", "xmmo", "xmhz", "xm2", "xm2p"]
     references = [dev for dev in mos if dev["name"] not in path]
@@ -578,31 +627,40 @@ def draw(placer, ports, devices, y_lower):
     for dev in caps:
         x = placer.mim(mim_cell(dev), int(dev["params"].get("m", 1)), x, 0.0, dev["nodes"][:2])
 
-    # lower row: filter chains under the switches, so that Rf and IN start at
-    # the injection array and the select lines never run beside IN
+    # lower row, from the injection array on, nothing under the switches: Rf
+    # over its shield wells, so that the select lines never run beside IN;
+    # the gate filters' chains and their MOS capacitors; then the other
+    # resistors, under the transistors they serve, so that their nets keep
+    # short tracks (doc/failures/csa-layout-filter-capacitors.md)
     groups = []
     for dev in others:
         if groups and set(dev["nodes"][:2]) & set(groups[-1][-1]["nodes"][:2]):
             groups[-1].append(dev)
         else:
             groups.append([dev])
-    x = 0.0
+    filters = [group for group in groups if all("xhigh" in dev["model"] for dev in group)]
+    rest = [group for group in groups if group not in filters]
+    x = x_array
     ends = []
-    order = []
-    while groups and x < x_array:
-        group = groups.pop(0)
-        order += group
-        for dev in group:
-            pins, x = placer.res(res_cell(dev), x, y_lower, dev["nodes"][:2])
-            ends.append(pins)
-    x = max(x, x_array)
-    for dev in well_res + shield + [dev for group in groups for dev in group]:
+    capacitors = set()
+    for dev in well_res + shield + [dev for group in filters for dev in group]:
         n = dev["nodes"]
         well = n[2] if dev in well_res else None
         pins, x = placer.res(res_cell(dev), x, y_lower, n[:2], well=well)
         ends.append(pins)
+    for dev in moscaps:
+        n = dev["nodes"]
+        for nf in mos_fingers(dev):
+            pins, x = placer.moscap(mos_cell(dev, nf), x, y_lower, (n[1], n[0]))
+            capacitors.add(len(ends))
+            ends.append(pins)
+    for dev in [dev for group in rest for dev in group]:
+        pins, x = placer.res(res_cell(dev), x, y_lower, dev["nodes"][:2])
+        ends.append(pins)
     # orient each resistor so that it shares its left end with its left neighbour
     for k, pins in enumerate(ends):
+        if k in capacitors:
+            continue
         a, b = pins[0], pins[1]
         if k > 0 and b[0] == ends[k - 1][1][0]:
             a, b = (b[0], a[1], a[2]), (a[0], b[1], b[2])
@@ -666,6 +724,15 @@ def route(placer, ends, ports, alone):
         y = ytrack(assign[pin.net])
         d.wire("m1", pin.x, pin.y, pin.x, y)
         d.stack(pin.x, y, "m1", "m2")
+    # an upper and a lower pin of one net that land close together on its
+    # track share one m2 pad, so that their pads leave no notch under m2's
+    # spacing
+    for net, ps in nets.items():
+        y = ytrack(assign[net])
+        xs = sorted(p.x for p in ps)
+        for a, b in zip(xs, xs[1:]):
+            if 0 < b - a < 1.0:
+                d.box("m2", a - 0.2, y - 0.2, b + 0.2, y + 0.2)
 
     # ports that no device uses still get a labelled piece of metal
     for k, port in enumerate(p for p in ports if p not in nets):
