@@ -12,9 +12,9 @@ XBIAS VDD 0 VBP VBPC VBN VBNC VREF np_bias
 * like the shaper's; res_high_po in place of its res_xhigh_po, whose kit
 * model lets this deck's operating point run off to overflow
 XRVF1 VREF VREFF 0 sky130_fd_pr__res_high_po w=1 l=300
-XCVF VREFF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XCVF 0 VREFF 0 0 sky130_fd_pr__nfet_01v8 W=10 L=10 m=27 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRBF1 VBN VBNF 0 sky130_fd_pr__res_high_po w=1 l=300
-XCBF VBNF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+XCBF 0 VBNF 0 0 sky130_fd_pr__nfet_01v8 W=10 L=10 m=56 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * test input: a level that follows VREF plus an offset, through 98 kohm
 * and 40 pF of the kit
@@ -28,27 +28,30 @@ XRAG VREFF ACG 0 sky130_fd_pr__res_high_po w=1 l=300
 XCAG ACG 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 
 * reference follower with the shaper's returns, loop opened at its output
-* Rd reaches the CSA's low-impedance output through Cd; the dividers reach
-* amplifier outputs that rest at VREF.
-XB VDD 0 INF FB BO VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
+* Rd (its two halves and the capacitor between them) reaches the CSA's
+* low-impedance output through Cd; the divider reaches an amplifier output
+* that rests at VREF.
+XB VDD 0 INF FB BO VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair} srcw={buf_srcw}
 XPB BO FB np_loop_probe
-XRDB FB DB 0 sky130_fd_pr__res_high_po w=1 l=21.72
-XCDB DB 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
-XRB1B FB B1 0 sky130_fd_pr__res_high_po w=1 l=29.62
-XRA1B B1 ACG 0 sky130_fd_pr__res_high_po w=1 l=26.88
+XRD2B FB RMB 0 sky130_fd_pr__res_high_po w=1 l=22.69
+XCRDB RMB 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XRD1B RMB DB 0 sky130_fd_pr__res_high_po w=1 l=66.56
+XCDB DB 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XRB1B FB B1 0 sky130_fd_pr__res_high_po w=1 l=60.41
+XRA1B B1 ACG 0 sky130_fd_pr__res_high_po w=1 l=61.88
 XRSNB FB SNB 0 sky130_fd_pr__res_high_po w=1 l=8.07
 XCSNB SNB 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 CWB FB 0 100f
 
 * second Sallen-Key section on its own amplifier at unity gain, OUT's
 * capacitor and the pad at its output
-XD VDD 0 P2 OUTD DO VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair}
+XD VDD 0 P2 OUTD DO VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair} srcw={a2_srcw}
 XPD DO OUTD np_loop_probe
 XR3D INF M2 0 sky130_fd_pr__res_high_po w=1 l=31.31
 XR4D M2 P2 0 sky130_fd_pr__res_high_po w=1 l=31.31
 XC3D M2 OUTD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 XC4D P2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-XCOD OUTD 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
+XCOD OUTD 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 CWD OUTD 0 100f
 CPAD OUTD 0 20p
 
@@ -59,28 +62,30 @@ XRIN2 INS2 INF2 0 sky130_fd_pr__res_high_po w=1 l=300
 XCIN2 INF2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 XRAG2 INS2 ACG2 0 sky130_fd_pr__res_high_po w=1 l=300
 XCAG2 ACG2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
-XB2 VDD 0 INF2 FB2 BO2 VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
+XB2 VDD 0 INF2 FB2 BO2 VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair} srcw={buf_srcw}
 XPB2 BO2 FB2 np_loop_probe
-XRDB2 FB2 DB2 0 sky130_fd_pr__res_high_po w=1 l=21.72
-XCDB2 DB2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
-XRB1B2 FB2 B12 0 sky130_fd_pr__res_high_po w=1 l=29.62
-XRA1B2 B12 ACG2 0 sky130_fd_pr__res_high_po w=1 l=26.88
+XRD2B2 FB2 RMB2 0 sky130_fd_pr__res_high_po w=1 l=22.69
+XCRDB2 RMB2 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XRD1B2 RMB2 DB2 0 sky130_fd_pr__res_high_po w=1 l=66.56
+XCDB2 DB2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XRB1B2 FB2 B12 0 sky130_fd_pr__res_high_po w=1 l=60.41
+XRA1B2 B12 ACG2 0 sky130_fd_pr__res_high_po w=1 l=61.88
 CWB2 FB2 0 100f
-XD2 VDD 0 P22 OUTD2 DO2 VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair}
+XD2 VDD 0 P22 OUTD2 DO2 VBNF np_ota units={a2_units} cc={a2_cc} rz={a2_rz} sink={a2_sink} pair={a2_pair} srcw={a2_srcw}
 XPD2 DO2 OUTD2 np_loop_probe
 XR3D2 INF2 M22 0 sky130_fd_pr__res_high_po w=1 l=31.31
 XR4D2 M22 P22 0 sky130_fd_pr__res_high_po w=1 l=31.31
 XC3D2 M22 OUTD2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 XC4D2 P22 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-XCOD2 OUTD2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
+XCOD2 OUTD2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 CWD2 OUTD2 0 100f
 CPAD2 OUTD2 0 20p
 
 * closed follower for current, noise and drive, on its own supply meter
 VDDC_METER VDD VDDC 0
-XC VDDC 0 INF OUTC OUTC VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair}
-XRDC OUTC DC 0 sky130_fd_pr__res_high_po w=1 l=21.72
-XCDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
+XC VDDC 0 INF OUTC OUTC VBNF np_ota units={buf_units} cc={buf_cc} rz={buf_rz} sink={buf_sink} pair={buf_pair} srcw={buf_srcw}
+XRDC OUTC DC 0 sky130_fd_pr__res_high_po w=1 l=90.41
+XCDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 CWC OUTC 0 100f
 ILD 0 OUTC dc 0
 
@@ -93,15 +98,15 @@ let idd_ua = i(vddc_meter)*1e6
 echo "idd_ua = $&idd_ua"
 let op_vref_v = v(vref)
 let op_tail_v = v(xc.tail)
-let op_cg_v = v(xc.cg)
-let op_xc_v = v(xc.xc)
+let op_bt_v = v(xc.bt)
+let op_btf_v = v(xc.btf)
 let op_d_v = v(xc.d)
 let op_x_v = v(xc.x)
 let op_sg_v = v(xc.sg)
 echo "op_vref_v = $&op_vref_v"
 echo "op_tail_v = $&op_tail_v"
-echo "op_cg_v = $&op_cg_v"
-echo "op_xc_v = $&op_xc_v"
+echo "op_bt_v = $&op_bt_v"
+echo "op_btf_v = $&op_btf_v"
 echo "op_d_v = $&op_d_v"
 echo "op_x_v = $&op_x_v"
 echo "op_sg_v = $&op_sg_v"
@@ -148,7 +153,7 @@ echo "a0_pad_db = $&a0_pad_db"
 echo "ugf_pad_mhz = $&ugf_pad_mhz"
 echo "pm_pad_deg = $&pm_pad_deg"
 
-* input at VREF - 0.36 V: the follower's gain and the section's low output
+* input at VREF - 0.6 V: the follower's gain and the section's low output
 let vout_low_v = op1.v(outd2)
 echo "vout_low_v = $&vout_low_v"
 alter @v.xpb2.vinj[acmag] = 1

@@ -20,10 +20,10 @@ WORK = pathlib.Path("build/sweeps")
 DOC = ROOT / "doc"
 COLUMNS = ["corner", "cdet_pf", "peaking_us", "enc_model_e", "enc_transistor_e"]
 
-# The shaper's time constants: Rd with Cd, and both Sallen-Key sections.
+# The shaper's time constants: Rd (two halves) with Cd, and both Sallen-Key sections.
 # Scaling these resistors scales every pole; the gain dividers and Rpz
 # (pole-zero, Rpz Cd = Rf Cf) stay.
-TIME_RESISTORS = ("XRD", "XR1", "XR2", "XR3", "XR4")
+TIME_RESISTORS = ("XRD1", "XRD2", "XR1", "XR2", "XR3", "XR4")
 
 
 def scaled_shaper(factor, folder):

@@ -325,12 +325,14 @@ def test_recorded_sweeps_name_their_generator_and_columns(name):
 def test_scaled_shaper_scales_the_time_resistors_only(tmp_path):
     import sweeps
     text = sweeps.scaled_shaper(2, tmp_path).read_text()
-    # Rd: 380 + 324.8 x 44.61 = 14869.3 ohm, doubled is l = 90.39
-    assert "XRD X VREFB VSS sky130_fd_pr__res_high_po w=1 l=90.39" in text
-    assert "XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=27.25" in text
-    assert "XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=95.05" in text
+    # Rd's halves: 380 + 324.8 x 66.56 = 21998.7 ohm and 380 + 324.8 x 22.69 =
+    # 7749.7 ohm, doubled are l = 134.29 and l = 46.55
+    assert "XRD1 X RDM VSS sky130_fd_pr__res_high_po w=1 l=134.29" in text
+    assert "XRD2 RDM VREFB VSS sky130_fd_pr__res_high_po w=1 l=46.55" in text
+    assert "XRA1 O1 N1 VSS sky130_fd_pr__res_high_po w=1 l=61.88" in text
+    assert "XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l=191.26" in text
     same = sweeps.scaled_shaper(1, tmp_path).read_text()
-    assert "XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=19.35" in same
+    assert "XR1 X M1 VSS sky130_fd_pr__res_high_po w=1 l=39.84" in same
 
 
 def test_channel_deck_sets_each_out_load():

@@ -33,7 +33,7 @@ XRF19 RF18 RF19 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 XRF20 RF19 CSAO 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 
 * the passive network as np_shaper builds it
-XNET CSAO O1 OUT VREFB 0 P1 N1 P2 OUT VREF VBN VREFF VBNF np_shaper_net
+XNET CSAO O1 OUT VREFB 0 P1 N1 P2 VREF VBN VREFF VBNF np_shaper_net
 
 * ideal reference buffer and Sallen-Key amplifiers
 EBUF VREFB 0 VREFF 0 1
