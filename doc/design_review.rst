@@ -342,3 +342,53 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - low
      - Totals are now measured, not summed.
      - ``enc``: the enc_stretch row stays missed (202.9 e at tt).
+   * - P1 (shaper)
+     - XA2's tail leaves saturation at ss_hot after 50 fC, and np_shaper's comment says it keeps its headroom.
+     - high
+     - np_ota on a tail of W/L 8 a unit (Vdsat 0.09 to 0.13 V) with no cascodes; the headroom bench judges every np_ota device. The CSA's follower sink is the CSA's own case.
+     - ``headroom``: np_ota's least margin after 50 fC 89 mV (XA2's tail, ss_hot), 118 mV at ff_hot, 155 mV at ss_cold, 165 mV at tt; the row stays missed on the CSA's follower sink (signoff sim per corner, commit 7874517).
+   * - P2
+     - np_ota's cascode bias XMPC is in triode at rest in every instance.
+     - high
+     - No riding cascodes: nfet_01v8_lvt pairs under a pfet_01v8_lvt mirror of W 5 L 2 at 0.5 uA a square, the Miller node's rest set per instance (doc/failures/ota-miller-node-swing.md).
+     - ``headroom``: every np_ota device keeps 221 mV or more at rest and 209 mV or more of weak-inversion Vds at every corner and both loads; headroom_weak met at every corner (signoff sim per corner, commit 7874517).
+   * - P3
+     - VREFB moves 6.1 to 7.2 mV after 10 fC against the plan's 3 mV.
+     - medium
+     - Rd doubled with Cd at 20 pF, and split with 5 pF at its middle, so X's edge reaches VREFB below the buffer's crossing (doc/failures/shaper-vrefb-edge.md).
+     - Copy of the pulse bench's circuit with V(VREFB): 1.43 (tt), 1.02 (ss_cold), 1.96 (ss_hot), 1.94 mV (ff_hot) after 10 fC; the pulse bench's print is to come.
+   * - P6 (shaper)
+     - The shaper holds 215 pF of MIM, mostly capacitors that buy little.
+     - high
+     - Cd 20 pF with the first section re-solved, DC filters and the CSA snubber on nfet_01v8 capacitors, OUT's 51 pF replaced by 20 pF; XA2's 28 pF stays.
+     - np_shaper's MIM 100.3 pF (was 217.5 pF by the same count), 9,700 um2 of nfet capacitors; enc within 2.5 e of its former figures at every corner (signoff sim per corner, commit 7874517).
+   * - Q1
+     - OUT rests at VREF + 0.204 (CSAO - VREF), and no fixed level fits a pfet pair.
+     - high
+     - nfet lvt pairs, no cascode, a load of low Vsg and a low-density tail, as the case proposed; VREF kept (xvp and xvd unchanged), since np_ota's margins hold without the 50 mV at ss_hot.
+     - ``headroom``: see P1 and P2.
+   * - Q2
+     - XA2's 28 pF Miller capacitor must stay.
+     - high
+     - Kept; XA2's nulling resistor cut to 1.35 kohm for the lighter OUT.
+     - ``loops``: the second section keeps 71.2 deg and 37.9 dB or more at both loads and every corner.
+   * - Q3
+     - Taking COUT out costs the whole 5 e.
+     - high
+     - An RC outside the loop was tried and gave 205.7 e at tt (doc/failures/shaper-output-rc.md); OUT holds 20 pF inside the loop.
+     - ``enc``: 203.4 e (tt), 186.6 (ss_cold), 232.7 (ss_hot), 227.2 e (ff_hot), both loads within 0.3 e; the second section's part above 2 MHz 16.6 to 19.1 e at 0.5 pF (pending sk2_high_band).
+   * - Q4
+     - A smaller Cd needs the first section re-solved and moves the CSA's loop.
+     - high
+     - Cd 20 pF, Rpz, Rd, R1 and R2 doubled, C1 halved, R2 and C2 solved for K1 = 2.02 (model/shaper_network.py); a 14 kohm, 10 pF snubber on CSAO for the CSA's loop (doc/failures/shaper-csa-loop-cd20.md).
+     - ``csa_loop``: 63.1 deg or more with 1 pF and 67.0 deg or more with 10 pF at every corner; ``pulse``: gain 8.695 to 11.233 mV/fC, peaking 0.792 to 1.225 us.
+   * - K4
+     - The step's changes add more than 5 e at ss_hot.
+     - medium
+     - Only the first section doubles its impedance, OUT keeps 20 pF inside the loop, and np_ota's tail bias is filtered (doc/failures/ota-local-tail-noise.md).
+     - ``enc`` at ss_hot: 232.7 e against 231.6 e.
+   * - K5
+     - The new OTA's input window has no margin at OUT's lowest level; the tail at W/L 40 is in weak or moderate inversion.
+     - low
+     - The headroom bench judges the tail by its own inversion; XA2's pair is three times wider.
+     - ``headroom``: XA2's tail keeps 89 mV of Vds - Vdsat after 50 fC at ss_hot.

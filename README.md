@@ -6,7 +6,7 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
  detector (bench)         np_csa                           np_shaper
  10 pF || 1 nA    IN  +--------------------------+ CSAO +----------------------------+ OUT
  current pulse ---+---| pfet input, folded       |------| Cd || Rpz -> SK1 -> SK2    |---->
-                  |   | cascode, 2nd stage       |      | (pole-zero)  K=1.92 K=1    |
+                  |   | cascode, 2nd stage       |      | (pole-zero)  K=2.02 K=1    |
                   |   | Cf 100 fF || Rf 50 Mohm  |      +----------------------------+
  TEST_STEP -------+---| 15 x 25 fF units + TGs   |               ^ VREF, VBN
                       +--------------------------+
@@ -16,7 +16,9 @@ Newpeak is a low-noise charge readout channel for a SKY130 radiation-detector AS
 
 Positive charge into IN steps CSAO down by Q/Cf. The shaper is non-inverting, so OUT falls from its baseline (near VREF) by 10 mV/fC at the peak.
 
-The shaper is a passive CR with pole-zero cancellation (Cd 40 pF, Rpz Cd = Rf Cf = 5 us) and two Sallen-Key sections on np_ota, with a reference buffer (XBUF) for the returns of Rd and the first section's divider. Cd, Rd, R1, R2, C1, C2 and K1 are solved as one network (model/shaper_network.py) whose CR and four integrating poles coincide at tau = 211 ns. Rd Cd is 2.8 tau, so the passive network already has a gain of 2.52: the first section needs K1 = 1.92 and the second runs at unity gain, and the first amplifier's excess noise gain (1.45 in band) is divided by the network's gain. A fifth of the first section's divider return is n-diffusion, whose corners move it far less than res_high_po's, so K1 falls a little at the hot, low-R corners and holds the channel's gain spread inside the row (doc/failures/shaper-gain-spread.md). Tau is 211 ns, not the specification's 250 ns: the amplifiers, whose gain-bandwidth tracks 1/(R C), add about 16 % to the ideal 4 tau, and the passives move R C by x0.78 to x1.24 over the corners, so 250 ns would peak near 1.16 us at tt and 1.44 us at ss_cold. At 211 ns the four corners peak between 0.79 and 1.23 us. OUT holds a 51 pF on-chip capacitor, so its noise above the last loop's crossing (kT/C of what OUT holds) stays small with the on-chip next stage alone (doc/failures/shaper-output-kt-c.md). The shaper draws 220 uA at tt (power bench), the first section's amplifier the most of its pair current.
+The shaper is a passive CR with pole-zero cancellation (Cd 20 pF, Rpz Cd = Rf Cf = 5 us) and two Sallen-Key sections on np_ota, with a reference buffer (XBUF) for the returns of Rd and the first section's divider. Cd, Rd, R1, R2, C1, C2 and K1 are solved as one network (model/shaper_network.py) whose CR and four integrating poles coincide at tau = 211 ns. Rd Cd is 2.8 tau, so the passive network already has a gain of 2.52: the first section needs K1 = 2.02 (the ideal network's 1.92 and 5 % for the amplifiers' finite gain-bandwidth and the wiring) and the second runs at unity gain, and the first amplifier's excess noise gain (1.48 in band) is divided by the network's gain. A fifth of the first section's divider return is n-diffusion, whose corners move it far less than res_high_po's, so K1 falls a little at the hot, low-R corners and holds the channel's gain spread inside the row (doc/failures/shaper-gain-spread.md). Tau is 211 ns, not the specification's 250 ns: the amplifiers, whose gain-bandwidth tracks 1/(R C), add about 16 % to the ideal 4 tau, and the passives move R C by x0.78 to x1.24 over the corners, so 250 ns would peak near 1.16 us at tt and 1.44 us at ss_cold. At 211 ns the four corners peak between 0.79 and 1.23 us. OUT holds a 20 pF on-chip capacitor, so its noise above the last loop's crossing (kT/C of what OUT holds) stays small with the on-chip next stage alone (doc/failures/shaper-output-kt-c.md, shaper-output-rc.md). Rd is two resistors with 5 pF between them, which keeps the charge's edge off VREFB (doc/failures/shaper-vrefb-edge.md), and a 14 kohm, 10 pF snubber on CSAO keeps the CSA's loop load near the crossing that the former 40 pF network gave (shaper-csa-loop-cd20.md). The DC filters of VREF and VBN and the snubber's capacitor are nfet_01v8 gates to VSS; the shaper holds 100.3 pF of MIM in all (Cd 20, the sections 53.3, OUT 20, Rd's 5 and the buffer's snubber 2 pF).
+
+np_ota has no device stacked on its pair: an nfet_01v8_lvt pair on a tail of low density (W/L 8 for 10 uA, Vdsat 0.09 to 0.13 V), under a pfet_01v8_lvt mirror of low Vsg (0.43 to 0.73 V), keeps every transistor of the three instances in saturation at rest and after 50 fC at every corner on 1.7 V (doc/failures/ota-miller-node-swing.md). The tail takes its gate from a diode of its own finger fed from a 2 uA copy of VBN, through a 0.93 Mohm filter (ota-local-tail-noise.md). The shaper draws 217 uA at tt (power bench), the first section's amplifier the most of its pair current.
 
 ## Blocks
 
@@ -70,6 +72,29 @@ ENC is 202.9 e at tt, 184.1 e at ss_cold, 231.6 e at ss_hot and 226.3 e at ff_ho
 np_csa's drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic (LVS), 0.28 mm2 as drawn (`signoff run signoff/np_csa.toml`). Its layout is in doc/np_csa_layout.png and layout/README.md; the script was rerun on this step's netlist, and its redrawing for this core alone is later work. Each block's shortest bench was also run at the crossings of the specification's ranges; doc/crossings.md has that table (`make crossings`, outside CI).
 
 The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, about 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved, to 211 ns now).
+
+### The shaper after the headroom and area step
+
+np_ota and np_shaper changed after the run above: np_ota has no cascodes, Cd is 20 pF with the first section re-solved, OUT holds 20 pF in place of 51 pF, and the DC filters sit on nfet capacitors. These figures come from `signoff sim signoff/newpeak.toml BENCH --corner CORNER --samples 0`, one bench at one corner at a time, on commit 7874517 (extracted CSA, schematic np_bias, np_ota and np_shaper); they are not a sign-off run, and the mismatch rows were not run. VREFB's move is read from V(VREFB) in a copy of the pulse bench's circuit (10 fC, 20 pF on OUT).
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| enc, e rms (20 pF / 0.5 pF) | 203.2 / 203.4 | 186.4 / 186.6 | 232.7 / 232.6 | 227.1 / 227.2 |
+| shaper's groups, e rms (20 pF / 0.5 pF) | 51.3 / 52.4 | 49.5 / 50.5 | 53.1 / 54.3 | 52.9 / 54.2 |
+| gain, mV/fC | 9.752 to 9.824 | 8.695 to 8.743 | 11.106 to 11.233 | 10.967 to 11.081 |
+| function (burst slope), mV/fC | 9.785 | 8.631 | 11.315 | 11.156 |
+| peaking, us | 0.9995 to 0.9996 | 1.2244 to 1.2245 | 0.7917 to 0.7921 | 0.8019 to 0.8023 |
+| INL, % of full scale | 0.033 | 0.019 | 0.053 | 0.076 |
+| gain at 50 fC against 10 fC | -0.23 % | -0.10 % | -0.38 % | -0.53 % |
+| inject, % | 1.52 | 3.05 | 1.38 | 1.40 |
+| shaper loops, least phase and gain margin | 75.5 deg, 25.5 dB | 80.1 deg, 22.9 dB | 71.2 deg, 23.2 dB | 70.9 deg, 26.9 dB |
+| csa_stability, 1 pF / 10 pF, deg | 68.8 / 76.5 | 66.0 / 81.8 | 63.1 / 67.0 | 71.2 / 69.7 |
+| np_ota's least Vds - Vdsat at rest / after 50 fC, mV | 398 / 165 | 283 / 155 | 280 / 89 | 221 / 118 |
+| np_ota's least weak-inversion Vds, mV | 443 | 209 | 318 | 645 |
+| VREFB's move after 10 fC, mV | 1.43 | 1.02 | 1.96 | 1.94 |
+| model agreement, % | 0.05 | 1.19 | 0.79 | 0.84 |
+
+Power at tt is 1.292 mW (shaper 217.2 uA). The headroom row is still missed by the CSA's follower sink (43 mV at tt, -31 mV at ss_cold, -68 mV at ss_hot after 50 fC); every np_ota device meets both headroom rows. The shaper holds 100.3 pF of MIM against 217.5 pF before (its three np_ota add 6 pF of AC coupling and 36 pF of Miller capacitance), and 9,700 um2 of nfet capacitors.
 
 ## Limits of the simulation
 

@@ -6,7 +6,7 @@ Newpeak is one low-noise readout channel for a SKY130 radiation-detector ASIC. A
  detector                 np_csa                           np_shaper
  10 pF || 1 nA    IN  +--------------------------+ CSAO +----------------------------+ OUT
  current pulse ---+---| pfet input, folded       |------| Cd || Rpz -> SK1 -> SK2    |---->
-                  |   | cascode, 2nd stage       |      | (pole-zero)  K=1.92 K=1    |
+                  |   | cascode, 2nd stage       |      | (pole-zero)  K=2.02 K=1    |
                   |   | Cf 100 fF || Rf 50 Mohm  |      +----------------------------+
  TEST_STEP -------+---| 15 x 25 fF units + TGs   |               ^ VREF, VBN
                       +--------------------------+
@@ -25,7 +25,7 @@ The IP's top is the subcircuit np_channel (netlist/np_channel.spice).
 | VDD | supply | 1.7 to 1.9 V | supply of every analog block |
 | VSS | supply | 0 V | ground and substrate |
 | IN | input | rests 43 to 61 mV above CSAO, 0.83 V (ss_cold) to 1.33 V (ff_hot) | detector input, DC coupled, for positive charge and up to 1 nA of leakage current into the pin |
-| OUT | output | rests at 1.18 to 1.23 V, falls 10 mV/fC at the peak | shaped pulse into 0.5 pF (on-chip next stage) to 20 pF (pad and probe); OUT holds its own 51 pF on chip |
+| OUT | output | rests at 1.17 to 1.23 V, falls 10 mV/fC at the peak | shaped pulse into 0.5 pF (on-chip next stage) to 20 pF (pad and probe); OUT holds its own 20 pF on chip |
 | TEST_STEP | input | 50 mV DC, simulated through 50 ohm | test level that a selected bit switches onto its units' far plates |
 | SEL0 to SEL3 | input | CMOS, 0 or VDD | injection bits of 1, 2, 4 and 8 units of 25 fF. A rising edge injects n Cu V(TEST_STEP) into IN, a falling edge the same charge of the opposite sign. |
 
@@ -67,6 +67,8 @@ The results are simulated at four corners, each a combination of process, supply
 ## Results
 
 Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 3815747 on 2026-12-23 with an empty HOME (`signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml`). Each channel row simulates the drawn CSA core as extracted from its layout (capacitance only) with np_bias, np_ota and np_shaper as schematic netlists, which the netlist column calls "extracted CSA". The run's own values.csv writes "schematic" in its netlist column for every channel row, which does not tell this apart, but the run's np_csa netlist is the extraction. The startup row simulates np_bias alone as a schematic. The csa_inject row and the DRC and LVS rows come from the np_csa run, which simulates the extracted core alone.
+
+np_ota and np_shaper changed after this run (no cascodes in np_ota, Cd 20 pF with the first section re-solved, OUT's capacitor 20 pF, DC filters on nfet capacitors). Until the next sign-off run regenerates the tables below, README.md (section "The shaper after the headroom and area step") gives the figures of the changed shaper, run bench by bench.
 
 The tt column gives the value at the typical corner (the least and the greatest where a row has several loads, detectors or mismatch samples there). The worst column is the value that the run's report gives as the row's worst, with where it was measured. A stretch row is printed and gates nothing. A row marked open is missed and stands in `signoff/pending` with its reasons and attempts. The model's rows compare the channel model, built from block benches of the extracted CSA, with the transistor ENC at the same corner. The sequencer's rows come from Icarus on the RTL and its kit gates and from the stock OpenROAD flow at the kit's slow and fast libraries with a 5 % derate.
 
