@@ -96,7 +96,7 @@ np_ota and np_shaper changed after the run above: np_ota has no cascodes, Cd is 
 
 Power at tt is 1.292 mW (shaper 217.2 uA). The headroom row is still missed by the CSA's follower sink (43 mV at tt, -31 mV at ss_cold, -68 mV at ss_hot after 50 fC); every np_ota device meets both headroom rows. The shaper holds 100.3 pF of MIM against 217.5 pF before (its three np_ota add 6 pF of AC coupling and 36 pF of Miller capacitance), and 9,700 um2 of nfet capacitors.
 
-The nfet_01v8 capacitors (W 10, L 10, gate to the line, the rest to VSS) give 7.2 to 7.3 fF/um2 at VBN's 0.78 to 0.82 V and 7.6 to 7.8 fF/um2 at VREF's 1.2 to 1.3 V at the four corners (an AC run of one array at 10 kHz, tt, ss and ff models at -20, 27 and 85 C with their supplies); the snubber's at CSAO's 0.76 to 1.28 V gives 7.0 to 7.6 fF/um2. `model/shaper_network.py` with its defaults (Cd 20 pF, R1 13.32 kohm, C1 7.5 pF, K1 2.024) prints the netlist's Rd, R2 and C2. The passives alone with ideal amplifiers (`make shaper-ideal`) peak at 0.690 (hot, R and C low) to 1.108 us (ss_cold), 0.886 us at tt.
+The nfet_01v8 capacitors (W 10, L 10, gate to the line, the rest to VSS) give 7.2 to 7.3 fF/um2 at VBN's 0.78 to 0.82 V and 7.6 to 7.8 fF/um2 at VREF's 1.2 to 1.3 V at the four corners (an AC run of one array at 10 kHz with the models and temperatures of tt, ss_cold, ss_hot and ff_hot); the snubber's at CSAO's 0.76 to 1.28 V gives 7.0 to 7.6 fF/um2. `model/shaper_network.py` with its defaults (Cd 20 pF, R1 13.32 kohm, C1 7.5 pF, K1 2.024) prints the netlist's Rd, R2 and C2. The passives alone with ideal amplifiers (`make shaper-ideal`) peak at 0.690 (hot, R and C low) to 1.108 us (ss_cold), 0.886 us at tt.
 
 ## Limits of the simulation
 
