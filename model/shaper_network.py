@@ -95,19 +95,22 @@ def fit_network(values, gain, frequency=None):
                 worst_error=float(np.max(np.abs(residual(fit.x)))))
 
 
-def netlist_design(path=None):
+def netlist_design(path=None, amplifier=None):
     """The shaper's design point as its netlist draws it, at the kit's typical R and C.
 
     Cd, Rpz, Rd, R1, R2, C1, C2 and K1 = 1 + RA1/RB1 are found by their nodes
     in np_shaper_net (CSAO, the node X that Cd joins to CSAO, VREFB, the node
     M1 that C1 joins to O1, P1, O1, N1, VSS), so a re-solved network is read
     as it stands. Returns those values with the fitted tau, the network's gain
-    g and the shaper's gain K1 g (the second section at unity gain).
+    g and the shaper's gain K1 g (the second section at unity gain, its
+    amplifier's INN on OUT by np_ota's ports, read from amplifier).
     """
     import netlist as spice  # model/netlist.py, beside this file
 
-    path = path or pathlib.Path(__file__).resolve().parent.parent / "netlist" / "np_shaper.spice"
-    net = spice.Netlist(path)
+    path = pathlib.Path(path or pathlib.Path(__file__).resolve().parent.parent / "netlist"
+                        / "np_shaper.spice")
+    # np_ota's ports come from its own netlist, beside np_shaper's unless given
+    net = spice.Netlist(path, amplifier or path.parent / "np_ota.spice")
     cell = "np_shaper_net"
     differentiated = spice.mim_neighbours(net, cell, "CSAO")
     fed = spice.mim_neighbours(net, cell, "O1")
@@ -140,15 +143,21 @@ def netlist_design(path=None):
                   c3=spice.capacitors_between(net, cell, m2, "OUT"),
                   c4=spice.capacitors_between(net, cell, "P2", "VSS"),
                   nodes={"x": x, "m1": m1, "m2": m2})
-    # the second section runs at unity gain: np_shaper ties its inverting input to OUT
+    # the second section runs at unity gain: its amplifier's inverting input is OUT
     shaper = net.subckt("np_shaper")
     instances = [element for element in shaper.elements if element.model == cell]
     if len(instances) != 1:
         raise spice.NetlistError(f"np_shaper holds {len(instances)} instances of {cell}, not one")
     ports = dict(zip((port.upper() for port in net.subckt(cell).ports), instances[0].nodes))
-    if not spice.same(ports.get("N2", ""), ports.get("OUT", "?")):
-        raise spice.NetlistError("np_shaper's second section is not at unity gain (N2 is not "
-                                 "OUT): its gain is not read here")
+    amplifier_ports = [port.upper() for port in net.subckt("np_ota").ports]
+    second = [dict(zip(amplifier_ports, element.nodes)) for element in shaper.elements
+              if element.model == "np_ota"]
+    second = [nodes for nodes in second if spice.same(nodes.get("INP", ""), ports.get("P2", "?"))]
+    if len(second) != 1:
+        raise spice.NetlistError(f"np_shaper holds {len(second)} amplifiers on P2, not one")
+    if not spice.same(second[0].get("INN", ""), ports.get("OUT", "?")):
+        raise spice.NetlistError("np_shaper's second section is not at unity gain (its "
+                                 "amplifier's INN is not OUT): its gain is not read here")
     values = tuple(design[name] for name in ("cd", "rpz", "rd", "r1", "r2", "c1", "c2"))
     design.update(fit_network(values, design["k1"]))
     design["shaper_gain"] = design["k1"] * design["network_gain"]

@@ -8,6 +8,7 @@ from netlist import NetlistError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KNOWN = os.path.join(ROOT, "tests", "cases", "shaper_known.spice")
+PORTS = os.path.join(ROOT, "tests", "cases", "np_ota_ports.spice")
 
 
 @pytest.mark.parametrize("text, value", [
@@ -138,7 +139,7 @@ def test_fit_recovers_a_solved_network():
 
 
 def test_design_point_of_a_known_netlist():
-    design = shaper_network.netlist_design(KNOWN)
+    design = shaper_network.netlist_design(KNOWN, PORTS)
     assert design["cd"] == pytest.approx(40e-12, rel=1e-5)
     assert design["rpz"] == pytest.approx(125e3, rel=1e-5)
     assert design["k1"] == pytest.approx(1.92, rel=1e-5)
@@ -150,16 +151,15 @@ def test_design_point_of_a_known_netlist():
 
 def test_design_point_refuses_a_shaper_it_cannot_read(tmp_path):
     text = open(KNOWN).read()
-    # the second section given a gain: N2 no longer OUT
+    # the second section given a gain: its amplifier's INN no longer OUT
     path = tmp_path / "gain.spice"
-    path.write_text(text.replace("P2 OUT VREF VBN VREFF VBNF np_shaper_net",
-                                 "P2 N2X VREF VBN VREFF VBNF np_shaper_net"))
+    path.write_text(text.replace("XA2 VDD VSS P2 OUT A2O", "XA2 VDD VSS P2 N2X A2O"))
     with pytest.raises(NetlistError):
-        shaper_network.netlist_design(path)
+        shaper_network.netlist_design(path, PORTS)
     # Rd missing: X has no chain to VREFB
     path = tmp_path / "nord.spice"
     path.write_text(text.replace("XRD X VREFB", "XRD X VREFC"))
     with pytest.raises(NetlistError):
-        shaper_network.netlist_design(path)
+        shaper_network.netlist_design(path, PORTS)
     with pytest.raises(NetlistError):
-        shaper_network.netlist_design(tmp_path / "none.spice")
+        shaper_network.netlist_design(tmp_path / "none.spice", PORTS)

@@ -150,7 +150,7 @@ def test_a_missing_kit_or_netlist_fails(tmp_path, monkeypatch):
 
 
 def test_an_rf_without_res_xhigh_po_fails(tmp_path):
-    for name in ("np_shaper.spice",):
+    for name in ("np_shaper.spice", "np_ota.spice"):
         (tmp_path / name).write_text((CASES / name).read_text())
     text = (CASES / "np_csa.spice").read_text().replace("res_xhigh_po", "res_high_po")
     (tmp_path / "np_csa.spice").write_text(text)

@@ -10,10 +10,11 @@
 .param seg=190.9479
 
 .subckt np_shaper VDD VSS CSAO OUT VREF VBN
-XNET CSAO O1 OUT VREFB VSS P1 N1 P2 OUT VREF VBN VREFF VBNF np_shaper_net
+XA2 VDD VSS P2 OUT A2O VBNF np_ota
+XNET CSAO O1 OUT VREFB VSS P1 N1 P2 VREF VBN VREFF VBNF np_shaper_net
 .ends np_shaper
 
-.subckt np_shaper_net CSAO O1 OUT VREFB VSS P1 N1 P2 N2 VREF VBN VREFF VBNF
+.subckt np_shaper_net CSAO O1 OUT VREFB VSS P1 N1 P2 VREF VBN VREFF VBNF
 XCD CSAO X sky130_fd_pr__cap_mim_m3_1 w=70.5607 l=70.5607 m=4 ; 40 pF in four
 XRPZ1 CSAO PZ1 VSS sky130_fd_pr__res_high_po w=1 l={seg}      $ 62.5 kohm
 XRPZ2 PZ1 X VSS sky130_fd_pr__res_high_po
