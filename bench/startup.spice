@@ -13,15 +13,18 @@ vdds_meter vdds vdds_in 0
 xs vdds_in 0 vbps vbpcs vbns vbncs vrefs np_bias
 
 * next stages of the fast copy
+* Loads of the size that np_shaper and np_csa hang on the lines, so that the
+* reference starts into a real load quickly; the power-up bench starts the
+* whole channel from the same ramps.
 * VREF and VBN reach the shaper through its filters; VBP drives the CSA's
 * three mirrors (sink reference, high-impedance sink reference, pull-up).
 xlrf1 vreff lrf1 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 xlrf2 lrf1 lrf2 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 xlrf3 lrf2 lrf3 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 xlrf4 lrf3 lreff 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
-xlcrf lreff 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+xlcrf 0 lreff 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 m=27 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlbf1 vbnf lbnf 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
-xlcbf lbnf 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+xlcbf 0 lbnf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 m=56 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlpf1 lpf1 vbpf vddf_in vddf_in sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpf2 lpf2 vbpf vddf_in vddf_in sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpf3 lpf3 vbpf vddf_in vddf_in sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -34,9 +37,9 @@ xlrs1 vrefs lrs1 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 xlrs2 lrs1 lrs2 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 xlrs3 lrs2 lrs3 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
 xlrs4 lrs3 lrefs 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
-xlcrs lrefs 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+xlcrs 0 lrefs 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 m=27 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlbs1 vbns lbns 0 sky130_fd_pr__res_xhigh_po w=0.35 l=339
-xlcbs lbns 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+xlcbs 0 lbns 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 m=56 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlps1 lps1 vbps vdds_in vdds_in sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlps2 lps2 vbps vdds_in vdds_in sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlps3 lps3 vbps vdds_in vdds_in sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
