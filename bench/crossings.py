@@ -44,6 +44,7 @@ BENCHES = [
                           "rise_ns": (None, 50), "margin_rest_mv": (0, None),
                           "margin_50fc_mv": (0, None), "margin_strobe_mv": (0, None)}),
     ("channel", "pulse", {"peak_factor": (None, None)}),
+    ("channel", "headroom", {"margin_mv": (50, None), "weak_vds_mv": (100, None)}),
     ("channel", "powerup", {"settle_fast_ms": (None, None), "settle_slow_ms": (None, None)}),
 ]
 
@@ -116,7 +117,7 @@ def printed_figures(folder, bench, corner):
     """Every 'name = number' that the deck and its post script printed."""
     values = {}
     run_folder = folder / "spec" / bench / corner
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = run_folder / name
         if path.exists():
             for figure, number in FIGURE_LINE.findall(path.read_text()):
