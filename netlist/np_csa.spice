@@ -98,7 +98,7 @@ xm2 CSAO hz VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 xm2p CSAO VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 19 uA pull-up, L=2 for gain
 
 * Miller compensation
-xrz hz cz VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kOhm, zero near the fold pole of the 11 uA diode at W/L = 4
+xrz hz cz VSS sky130_fd_pr__res_high_po w=0.69 l=30 $ 15 kOhm: the zero sits above the fold pole, so the loop crosses lower and keeps 11 dB of gain margin at ss_cold, 1 pF (20 kOhm gave 8.4 dB)
 xcc cz CSAO sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF sets the loop crossing, 64 deg or more at 1 pF with the extracted core
 
 * feedback capacitor
