@@ -16,6 +16,9 @@ import subprocess
 import sys
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+from provenance import made_by  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "newpeak.toml"
 WORK = pathlib.Path("build/crossings")
@@ -168,13 +171,13 @@ def collect(config, rows, bench, plan, corner):
     return lines
 
 
-def write_report(benches, results):
+def write_report(benches, results, source):
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     text = [
         "# Corner crossings",
         "",
         "This file is written by `bench/crossings.py` (`make crossings`); do not edit it.",
-        f"It was written on {when}. Every bench but csa_pulse simulates the CSA as",
+        f"It was written on {when} ({source}). Every bench but csa_pulse simulates the CSA as",
         "extracted from its layout (`make layout`) with the other blocks as schematic",
         "netlists with estimated wire loads; csa_pulse probes devices by their",
         "schematic names and runs on the schematic netlists (--schematic).",
@@ -232,6 +235,7 @@ def main(argv):
                         help="rewrite the report from the runs already in build/crossings")
     args = parser.parse_args(argv)
     os.chdir(ROOT)
+    source = made_by("make crossings")  # the commit the runs start from
     config = write_config()
     rows = rows_of(config)
     benches = [entry for entry in BENCHES if not args.bench or entry[1] in args.bench]
@@ -244,7 +248,7 @@ def main(argv):
             list(pool.map(lambda job: run(config, *job), jobs))
     results = {(bench, corner): collect(config, rows, bench, plan, corner)
                for _, bench, plan in benches for corner in corners}
-    missed = write_report(benches, results)
+    missed = write_report(benches, results, source)
     print(f"crossings: wrote {REPORT.relative_to(ROOT)}; {len(missed)} figures missed",
           flush=True)
 
