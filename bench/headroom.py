@@ -214,18 +214,34 @@ def deck(header, netlist, devices, load):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(OUT) v(xdut.csao)",
+        "save v(OUT) v(xdut.csao) i(VSUP) v(VDDS)",
     ]
     for first in range(0, len(saves), 8):
         lines.append("save " + " ".join(saves[first:first + 8]))
     lines += [
         f"tran 5n {RUN_STOP:.6g} 0 20n",
-        "wrdata headroom.dat v(OUT) v(xdut.csao) " + " ".join(saves),
+        "wrdata headroom.dat v(OUT) v(xdut.csao) i(VSUP) v(VDDS) " + " ".join(saves),
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
+
+
+def rest_power(table):
+    """Supply current (uA) and power (mW) at rest, from i(vsup) and v(vdds) over REST_WINDOW."""
+    for column in ("i(vsup)", "v(vdds)"):
+        if column not in table:
+            raise MeasureError(f"the run saved no {column}")
+    mask = measure.span(table["time"], *REST_WINDOW)
+    # VSUP's current is positive into its + node: a supply that feeds the
+    # channel reads negative
+    current = -float(np.mean(table["i(vsup)"][mask]))
+    volts = float(np.mean(table["v(vdds)"][mask]))
+    if not current > 0 or not volts > 0:
+        raise MeasureError(f"supply at rest reads {current:g} A at {volts:g} V: not a supply "
+                           "that feeds the channel")
+    return current * 1e6, current * volts * 1e3
 
 
 def run_ngspice(folder, name, text):
@@ -298,12 +314,14 @@ def run(folder, header, netlist):
     worst = {}
     for load, farads in LOADS:
         run_ngspice(folder, f"headroom_{load}", deck(header, netlist, judged_devices, farads))
-        table = measure.read_table(folder / "headroom.dat", ["time", "v(out)", "v(xdut.csao)"])
+        table = measure.read_table(folder / "headroom.dat",
+                                   ["time", "v(out)", "v(xdut.csao)", "i(vsup)", "v(vdds)"])
         (folder / f"headroom_{load}.dat").write_bytes((folder / "headroom.dat").read_bytes())
         rest_mask = measure.span(table["time"], *REST_WINDOW)
         figures[f"out_rest_{load}_v"] = float(np.mean(table["v(out)"][rest_mask]))
         figures[f"out_low_{load}_v"] = float(np.min(table["v(out)"]))
         figures[f"csao_low_{load}_v"] = float(np.min(table["v(xdut.csao)"]))
+        figures[f"idd_rest_{load}_ua"], figures[f"power_rest_{load}_mw"] = rest_power(table)
         judged = judge(table, judged_devices)
         for state in STATES:
             strong, weak = summary(judged[state])

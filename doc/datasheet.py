@@ -291,8 +291,15 @@ def worst_where(entries, worst, name):
     raise MeasureError(f"row {name}: the report's worst value {worst:g} is not in values.csv")
 
 
+def extreme(entries, pick):
+    """The least or greatest value with where it was measured, the first of equals."""
+    value = pick(value for _, value in entries)
+    where = next(where for where, found in entries if found == value)
+    return f"{fmt(value)} ({where})"
+
+
 def result_row(row, values, report):
-    """One line of the results table: row, limit, tt, worst (where), netlist, status."""
+    """One line of the results table: row, limit, min, typ (tt), max, netlist, status."""
     name = row["name"]
     bench = row["figure"].split(".")[0]
     if bench not in BENCH_NETLISTS:
@@ -304,11 +311,11 @@ def result_row(row, values, report):
     if not entries:
         if item is None or item.get("status") != "fail" or not item.get("pending"):
             raise MeasureError(f"row {name} has no value and is not pending")
-        return [row_label(row), limit_text(row), "", "", BENCH_NETLISTS[bench], "later run"]
+        return [row_label(row), limit_text(row), "", "", "", BENCH_NETLISTS[bench], "later run"]
     worst = report["figures"].get(f"spec.{name}")
     if worst is None:
         raise MeasureError(f"the report has no worst value for row {name}")
-    where = worst_where(entries, worst, name)
+    worst_where(entries, worst, name)
     if row.get("stretch"):
         status = "stretch"
     elif item is None:
@@ -319,8 +326,9 @@ def result_row(row, values, report):
         status = "open, signoff/pending"
     else:
         status = "missed"
-    return [row_label(row), limit_text(row), spread(typical) if typical else "",
-            f"{fmt(worst)} ({where})", BENCH_NETLISTS[bench], status]
+    return [row_label(row), limit_text(row), extreme(entries, min),
+            spread(typical) if typical else "", extreme(entries, max), BENCH_NETLISTS[bench],
+            status]
 
 
 def layout_rows(report, cell="np_csa"):
@@ -332,7 +340,7 @@ def layout_rows(report, cell="np_csa"):
         if len(items) != 1:
             raise MeasureError(f"the report has no {check} item for {cell}")
         status = "met" if items[0].get("status") == "pass" else "missed"
-        lines.append([f"{cell} {check.upper()}", limit, items[0].get("text", ""), "",
+        lines.append([f"{cell} {check.upper()}", limit, "", items[0].get("text", ""), "",
                       "layout", status])
     return lines
 
@@ -351,7 +359,49 @@ def results_table(channel_run, csa_run):
     lines = [result_row(row, channel_values, channel_report) for row in spec_rows(CHANNEL_CONFIG)]
     lines += [result_row(row, csa_values, csa_report) for row in spec_rows(CSA_CONFIG)]
     lines += layout_rows(csa_report)
-    return markdown_table(["row", "limit", "tt", "worst (where)", "netlist", "status"], lines)
+    return markdown_table(["row", "limit", "min (where)", "typ (tt)", "max (where)", "netlist",
+                           "status"], lines)
+
+
+def corner_figures(run, corner):
+    """Power at rest (headroom bench) and supply-noise sensitivity (enc bench) at a corner."""
+    headroom_log = os.path.join(corner_folder(run, "headroom", corner), "post.log")
+    enc_log = os.path.join(corner_folder(run, "enc", corner), "post.log")
+    headroom, enc = printed(headroom_log), printed(enc_log)
+    figures = {"idd_ua": need(headroom, "idd_rest_pad_ua", headroom_log),
+               "power_mw": need(headroom, "power_rest_pad_mw", headroom_log),
+               "sensitivity": need(enc, "vdd_sensitivity_e_per_nv", enc_log)}
+    if figures["idd_ua"] <= 0 or figures["power_mw"] <= 0 or figures["sensitivity"] < 0:
+        raise MeasureError(f"{corner}: a supply current, power or sensitivity out of range")
+    return figures
+
+
+def corner_table(run):
+    lines = []
+    for corner in CORNERS:
+        figures = corner_figures(run, corner)
+        lines.append([corner, f"{figures['idd_ua']:.1f}", f"{figures['power_mw']:.3f}",
+                      f"{figures['sensitivity']:.3g}"])
+    return markdown_table(["corner", "supply current at rest (uA)", "power at rest (mW)",
+                           "ENC per nV/rtHz on VDD (e)"], lines)
+
+
+def area_block():
+    """model/area.py's table on the checkout's netlists and drawn GDS."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import area
+    import netlist as spice
+    from provenance import made_by
+    try:
+        lines = area.report(spice.Netlist(*[os.path.join(ROOT, "netlist", f"{name}.spice")
+                                            for name in area.NETLISTS]),
+                            "np_channel", os.path.join(ROOT, "build", "gds"))
+    except area.NetlistError as error:
+        raise MeasureError(f"area: {error}") from None
+    if not any(line.startswith("np_csa drawn") for line in lines):
+        raise MeasureError("area: no drawn np_csa in build/gds (run make layout)")
+    return (f"Generated by model/area.py ({made_by('make area')}). Do not edit it by hand.\n\n"
+            "```\n" + "\n".join(lines) + "\n```")
 
 
 def noise_table(splits):
@@ -459,7 +509,7 @@ def sibling_run(run):
     return os.path.join(head, tail.replace("newpeak", "np_csa", 1))
 
 
-def build(run, csa_run, label, sheet_text):
+def build(run, csa_run, label, sheet_text, area_text):
     """Every file's new content, or an error before anything is written."""
     if not label.strip():
         raise MeasureError("the run needs a label")
@@ -476,6 +526,8 @@ def build(run, csa_run, label, sheet_text):
     note = f"Generated from run {label} by `{command}`. Do not edit it by hand."
     sheet = replace_block(sheet_text, "results", f"{note}\n\n{results}")
     sheet = replace_block(sheet, "noise", f"{note}\n\n{noise_table(splits)}")
+    sheet = replace_block(sheet, "corners", f"{note}\n\n{corner_table(run)}")
+    sheet = replace_block(sheet, "area", area_text)
     return {PULSE_PNG: png(pulse_plot(curves, label)),
             BURST_PNG: png(burst_plot(burst, label)),
             NOISE_PNG: png(noise_plot(splits, label))}, sheet
@@ -497,7 +549,7 @@ def main(argv):
                 sheet_text = handle.read()
         except OSError as error:
             raise MeasureError(f"no datasheet {args.sheet}: {error}") from None
-        images, sheet = build(args.run, csa_run, args.label, sheet_text)
+        images, sheet = build(args.run, csa_run, args.label, sheet_text, area_block())
     except MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

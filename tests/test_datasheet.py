@@ -83,7 +83,14 @@ def enc_folder(run, corner, scale=1.0, total=None, drop=None):
     total = datasheet.quadrature(blocks.values()) if total is None else total
     write_log(os.path.join(run, "spec", "enc", corner, "post.log"),
               [f"enc_{group}_e = {value:.6g}" for group, value in blocks.items()]
-              + ["enc_band_low_e = 1", f"enc_e = {total:.6g}"])
+              + ["enc_band_low_e = 1", f"enc_e = {total:.6g}",
+                 f"vdd_sensitivity_e_per_nv = {0.5 * scale:.6g}"])
+
+
+def headroom_folder(run, corner, idd_ua):
+    write_log(os.path.join(run, "spec", "headroom", corner, "post.log"),
+              ["margin_mv = 100", f"idd_rest_pad_ua = {idd_ua:.6g}",
+               f"power_rest_pad_mw = {idd_ua * 1.8e-3:.6g}"])
 
 
 def write_config(path, rows):
@@ -101,6 +108,7 @@ def make_run(root, name="newpeak-test"):
     for corner, gain in zip(CORNERS, (10.0, 8.7, 11.3, 11.2)):
         pulse_folder(run, corner, gain)
         enc_folder(run, corner, scale=1 + 0.1 * CORNERS.index(corner))
+        headroom_folder(run, corner, 700 + 10 * CORNERS.index(corner))
     channel_folder(run, 9.5)
     for folder, values, figures, items in (
             (run, ["gain,tt,9.9,mV/fC,schematic", "gain,ss_cold,8.7,mV/fC,schematic",
@@ -137,7 +145,15 @@ def configs(tmp_path, monkeypatch):
 
 
 SHEET = ("# Sheet\n\n<!-- generated: results -->\nold\n<!-- end generated: results -->\n\n"
-         "<!-- generated: noise -->\n<!-- end generated: noise -->\ntail\n")
+         "<!-- generated: noise -->\n<!-- end generated: noise -->\n"
+         "<!-- generated: corners -->\n<!-- end generated: corners -->\n"
+         "<!-- generated: area -->\n<!-- end generated: area -->\ntail\n")
+AREA = "area table of the test"
+
+
+@pytest.fixture(autouse=True)
+def no_area(monkeypatch):
+    monkeypatch.setattr(datasheet, "area_block", lambda: AREA)
 
 
 def png_size(path):
@@ -278,7 +294,8 @@ def report(figures, items):
 def test_result_row_names_the_reports_worst_in_either_order(entries):
     line = datasheet.result_row(row(), {"gain": entries},
                                 report({"spec.gain": 8.7}, [{"name": "gain", "status": "pass"}]))
-    assert line == ["gain", "8.5 to 11.5 mV/fC", "9.9", "8.7 (ss_cold)", "extracted CSA", "met"]
+    assert line == ["gain", "8.5 to 11.5 mV/fC", "8.7 (ss_cold)", "9.9", "11.3 (ss_hot)",
+                    "extracted CSA", "met"]
 
 
 @pytest.mark.parametrize("entries", [
@@ -287,7 +304,8 @@ def test_result_row_names_the_reports_worst_in_either_order(entries):
 def test_result_row_spreads_several_typical_values(entries):
     line = datasheet.result_row(row(), {"gain": entries},
                                 report({"spec.gain": 8.6}, [{"name": "gain", "status": "pass"}]))
-    assert line[2] == "9.85 to 9.91"
+    assert line[3] == "9.85 to 9.91"
+    assert line[2] == "8.6 (ss_cold)" and line[4] == "9.91 (tt)"
 
 
 def test_result_row_marks_open_stretch_and_later_rows():
@@ -302,7 +320,8 @@ def test_result_row_marks_open_stretch_and_later_rows():
     stretched = datasheet.result_row(stretch, values, report(figures, items))
     assert stretched[0] == "enc_stretch (stretch, tt only)" and stretched[-1] == "stretch"
     assert datasheet.result_row(model, values, report(figures, items)) == [
-        "model_agreement", "at most 15 %", "", "", "model, from block benches of the extracted CSA", "later run"]
+        "model_agreement", "at most 15 %", "", "", "", "model, from block benches of the extracted CSA",
+        "later run"]
 
 
 def test_result_row_marks_a_missed_row_that_is_not_pending():
@@ -399,8 +418,14 @@ def test_main_writes_three_plots_and_both_tables(tmp_path, configs):
         assert 5_000 < os.path.getsize(out / name) < 150_000
     text = sheet.read_text()
     print(text)
-    assert "| gain | 8.5 to 11.5 mV/fC | 9.9 | 8.7 (ss_cold) | extracted CSA | met |" in text
-    assert "| csa_inject | at most 5 % | 0.8 | 1.8 (ss_cold) | extracted CSA (np_csa run) | met |" in text
+    assert ("| gain | 8.5 to 11.5 mV/fC | 8.7 (ss_cold) | 9.9 | 11.3 (ss_hot) | extracted CSA | met |"
+            in text)
+    assert ("| csa_inject | at most 5 % | 0.8 (tt) | 0.8 | 1.8 (ss_cold) | extracted CSA (np_csa run) "
+            "| met |" in text)
+    # power and supply sensitivity at every corner, in the corners' order
+    assert "| tt | 700.0 | 1.260 | 0.5 |" in text
+    assert "| ff_hot | 730.0 | 1.314 | 0.65 |" in text
+    assert AREA in text
     assert "later run" in text and "Generated from run test run" in text
     assert "| **total** |" in text
 
@@ -425,3 +450,20 @@ def test_main_fails_on_an_empty_label(tmp_path, configs):
     sheet.write_text(SHEET)
     assert datasheet.main(["datasheet.py", run, "--label", " ", "--out", str(tmp_path),
                            "--sheet", str(sheet)]) == 1
+
+
+def test_corner_table_fails_without_the_headroom_power(tmp_path):
+    run, _ = make_run(str(tmp_path))
+    write_log(os.path.join(run, "spec", "headroom", "ss_hot", "post.log"), ["margin_mv = 100"])
+    with pytest.raises(MeasureError, match="idd_rest_pad_ua"):
+        datasheet.corner_table(run)
+
+
+def test_area_block_on_the_checkouts_netlists(monkeypatch):
+    # the real area_block (the autouse fixture replaced it) needs a drawn np_csa
+    monkeypatch.undo()
+    import area
+    monkeypatch.setattr(area, "gds_area_um2", lambda path: (1000.0, 100.0, 10.0))
+    monkeypatch.setattr(area.pathlib.Path, "exists", lambda self: True)
+    text = datasheet.area_block()
+    assert "np_csa drawn" in text and "channel (np_channel)" in text and "make area" in text

@@ -185,6 +185,36 @@ def test_deck_saves_every_quantity_of_every_device():
         for quantity in headroom.QUANTITIES:
             assert device.vector(quantity) in text
     assert "set num_threads=1" in text
+    assert "i(VSUP) v(VDDS)" in text
     assert "COUT OUT 0 2e-11" in text
     # 50 fC in 5 ns
     assert "pulse(0 1e-05 2e-06" in text
+
+
+def rest_table(current, volts):
+    time = np.linspace(0, 6e-6, 601)
+    return {"time": time, "i(vsup)": np.full_like(time, current),
+            "v(vdds)": np.full_like(time, volts)}
+
+
+def test_rest_power_known_answer():
+    # 720 uA drawn from a 1.8 V supply: 1.296 mW
+    idd, power = headroom.rest_power(rest_table(-720e-6, 1.8))
+    assert abs(idd - 720) < 1e-6
+    assert abs(power - 1.296) < 1e-9
+
+
+def test_rest_power_reads_the_rest_window_only():
+    table = rest_table(-500e-6, 1.8)
+    table["i(vsup)"][table["time"] > headroom.REST_WINDOW[1]] = -5e-3  # the pulse's current
+    idd, _ = headroom.rest_power(table)
+    assert abs(idd - 500) < 1e-6
+
+
+def test_rest_power_fails_on_a_reversed_or_missing_supply():
+    with pytest.raises(MeasureError):
+        headroom.rest_power(rest_table(720e-6, 1.8))
+    table = rest_table(-720e-6, 1.8)
+    del table["v(vdds)"]
+    with pytest.raises(MeasureError):
+        headroom.rest_power(table)

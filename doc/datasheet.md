@@ -168,6 +168,20 @@ ENC against detector capacitance, from the channel model, with transistor .noise
 
 ENC against peaking time, from the channel model, with transistor .noise points (`make model-sweeps`, which writes the plot and its CSV).
 
+## Power and supply at every corner
+
+The power row judges the channel at tt (power bench). The table gives the supply current and power at rest at every corner from the headroom bench, which runs the whole channel with 20 pF on OUT and reads VSUP's current over its rest window, and the ENC per nV/rtHz of white noise on VDD from the enc bench's share of its 0.5 ohm supply resistor (the worse of OUT's two loads).
+
+<!-- generated: corners -->
+<!-- end generated: corners -->
+
+## Area
+
+Device area summed from the netlists (MIM w l m, resistor bodies with their spacing, transistors, MOS capacitors), block by block, with the drawn CSA at its GDS bounding box. np_bias, np_ota and np_shaper are not drawn yet, so their figures are the sum of their devices with no wiring.
+
+<!-- generated: area -->
+<!-- end generated: area -->
+
 ## Layout
 
 ![np_csa layout](np_csa_layout.png)
