@@ -87,7 +87,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--vdrain", type=float, default=0.45)
     parser.add_argument("--current", type=float, default=400e-6)
-    parser.add_argument("--tau", type=float, default=250e-9)
+    parser.add_argument("--tau", type=float, default=211e-9,
+                        help="the shaper's tau (README: 211 ns, re-centred on transistor runs)")
     parser.add_argument("--cdet", type=float, default=10e-12)
     parser.add_argument("--cfixed", type=float, default=0.6e-12,
                         help="Cf, injection units and wiring at the input")
