@@ -38,7 +38,8 @@ build/gds/np_csa.gds: layout/np_csa.py layout/devices.tcl netlist/np_csa.spice
 
 # plot of the drawn core for the datasheet
 layout-plot: build/gds/np_csa.gds
-	$(KLAYOUT_PYTHON) layout/plot.py build/gds/np_csa.gds doc/np_csa_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/np_csa.gds build/np_csa_layout.png
+	$(PYTHON) doc/caption.py build/np_csa_layout.png doc/np_csa_layout.png --command "make layout-plot"
 
 # unit tests of the project's own measurement and model code
 test: setup
@@ -131,7 +132,8 @@ seq:
 flow:
 	rm -rf build/flow
 	$(PYTHON) flow/seq_flow.py --out build/flow
-	$(PYTHON) -c "from PIL import Image; image = Image.open('build/flow/reports/sky130hd/np_seq/base/final_all.webp.png').convert('RGB'); image.thumbnail((560, 560)); image.quantize(64).save('doc/np_seq_layout.png', optimize=True)"
+	$(PYTHON) doc/caption.py build/flow/reports/sky130hd/np_seq/base/final_all.webp.png \
+	  doc/np_seq_layout.png --command "make flow" --width 560
 
 # ---- Area and the pole-zero tail on silicon ----
 

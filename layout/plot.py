@@ -1,6 +1,6 @@
 """np_csa layout plot.
 
-Generated doc/np_csa_layout.png from build/gds/np_csa.gds (make layout-plot).
+Draws build/gds/np_csa.gds to a PNG; make layout-plot captions it into doc/np_csa_layout.png.
 """
 
 import os
