@@ -92,6 +92,26 @@ def printed(path):
     return figures
 
 
+def command_printed(path):
+    """Figures of a command bench's command.log: its 'name = value' lines among its messages."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no file {path}: {error}") from None
+    figures = {}
+    for line in lines:
+        name, separator, text = line.partition(" = ")
+        if separator and name.isidentifier():
+            try:
+                figures.setdefault(name, []).append(float(text))
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable figure '{line.strip()}'") from None
+    if not figures:
+        raise MeasureError(f"{path} holds no figure")
+    return figures
+
+
 def need(figures, name, path, index=0):
     values = figures.get(name, [])
     if len(values) <= index:
@@ -366,9 +386,9 @@ def results_table(channel_run, csa_run):
 
 def corner_figures(run, corner):
     """Power at rest (headroom bench) and supply-noise sensitivity (enc bench) at a corner."""
-    headroom_log = os.path.join(corner_folder(run, "headroom", corner), "post.log")
+    headroom_log = os.path.join(corner_folder(run, "headroom", corner), "command.log")
     enc_log = os.path.join(corner_folder(run, "enc", corner), "post.log")
-    headroom, enc = printed(headroom_log), printed(enc_log)
+    headroom, enc = command_printed(headroom_log), printed(enc_log)
     figures = {"idd_ua": need(headroom, "idd_rest_pad_ua", headroom_log),
                "power_mw": need(headroom, "power_rest_pad_mw", headroom_log),
                "sensitivity": need(enc, "vdd_sensitivity_e_per_nv", enc_log)}

@@ -88,8 +88,8 @@ def enc_folder(run, corner, scale=1.0, total=None, drop=None):
 
 
 def headroom_folder(run, corner, idd_ua):
-    write_log(os.path.join(run, "spec", "headroom", corner, "post.log"),
-              ["margin_mv = 100", f"idd_rest_pad_ua = {idd_ua:.6g}",
+    write_log(os.path.join(run, "spec", "headroom", corner, "command.log"),
+              ["headroom: 55 transistors judged", "margin_mv = 100", f"idd_rest_pad_ua = {idd_ua:.6g}",
                f"power_rest_pad_mw = {idd_ua * 1.8e-3:.6g}"])
 
 
@@ -454,7 +454,7 @@ def test_main_fails_on_an_empty_label(tmp_path, configs):
 
 def test_corner_table_fails_without_the_headroom_power(tmp_path):
     run, _ = make_run(str(tmp_path))
-    write_log(os.path.join(run, "spec", "headroom", "ss_hot", "post.log"), ["margin_mv = 100"])
+    write_log(os.path.join(run, "spec", "headroom", "ss_hot", "command.log"), ["margin_mv = 100"])
     with pytest.raises(MeasureError, match="idd_rest_pad_ua"):
         datasheet.corner_table(run)
 
@@ -467,3 +467,16 @@ def test_area_block_on_the_checkouts_netlists(monkeypatch):
     monkeypatch.setattr(area.pathlib.Path, "exists", lambda self: True)
     text = datasheet.area_block()
     assert "np_csa drawn" in text and "channel (np_channel)" in text and "make area" in text
+
+
+def test_command_printed_skips_messages_and_fails_on_a_garbled_figure(tmp_path):
+    path = str(tmp_path / "command.log")
+    write_log(path, ["headroom: least margin rest: 199.9 mV, xmpc", "margin_mv = 163.2",
+                     "margin_mv = 150"])
+    assert datasheet.command_printed(path) == {"margin_mv": [163.2, 150.0]}
+    write_log(path, ["margin_mv = lots"])
+    with pytest.raises(MeasureError, match="unreadable"):
+        datasheet.command_printed(path)
+    write_log(path, ["headroom: nothing"])
+    with pytest.raises(MeasureError, match="no figure"):
+        datasheet.command_printed(path)
