@@ -20,6 +20,8 @@ The shaper is a passive CR with pole-zero cancellation (Cd 20 pF, Rpz Cd = Rf Cf
 
 np_ota has no device stacked on its pair: an nfet_01v8_lvt pair on a tail of low density (W/L 8 for 10 uA, Vdsat 0.09 to 0.13 V), under a pfet_01v8_lvt mirror of low Vsg (0.43 to 0.73 V), keeps every transistor of the three instances in saturation at rest and after 50 fC at every corner on 1.7 V (doc/failures/ota-miller-node-swing.md). The tail takes its gate from a diode of its own finger fed from a 2 uA copy of VBN, through a 0.93 Mohm filter (ota-local-tail-noise.md). The shaper draws 217 uA at tt (power bench), the first section's amplifier the most of its pair current.
 
+np_csa is a folded cascode: a 2.5 mm pfet input with a pfet cascode into a degenerated nfet sink at the fold node, a pfet mirror whose diode closes through an nfet follower, and a common-source second stage with Miller compensation. The follower's sink and the cascode's reference run from a local nfet diode at low density fed from VBP, so they keep their volts after 50 fC at every corner (doc/failures/csa-follower-sink-headroom.md). Cc (0.58 pF) with Rz at 15 kohm puts the loop's crossing at 10 to 16 MHz with a 1 pF detector, below the fold and follower poles near 50 to 60 MHz, for 64.9 deg and 11.2 dB or more at every corner (doc/failures/csa-loop-gain-margin.md). The bias gates of the cascode and both sinks are filtered by 10 Mohm into nfet capacitors (Capacitors on nfet gates, below). The CSA draws 468 uA at tt.
+
 ## Blocks
 
 | file | block | ports |
@@ -33,70 +35,58 @@ np_ota has no device stacked on its pair: an nfet_01v8_lvt pair on a tail of low
 
 ## Results
 
-Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml` as `.ci/run` ran them on a clean clone of commit 3815747 on 2026-12-23 with an empty HOME. Every channel row simulates the drawn CSA core as extracted from its layout (capacitance only, `make layout`) with np_bias, np_ota and np_shaper as schematic netlists with estimated wire loads. Both configurations ended SIGNOFF PASS. The worst corner is the one nearest the limit. The project's plan targets that are not met stand in `signoff/pending` with their figures. The model and sequencer rows come from command benches: the model's figures are those of model/channel.py from block benches of the extracted CSA, and the sequencer's those of Icarus and the OpenROAD flow.
+Figures come from `signoff run signoff/newpeak.toml` and `signoff run signoff/np_csa.toml` as `.ci/run` ran them on a clean clone of commit 655ceb2 on 2026-12-23 with an empty HOME; both configurations ended SIGNOFF PASS. Every channel row simulates the drawn CSA core as extracted from its layout (capacitance only, `make layout`) with np_bias, np_ota and np_shaper as schematic netlists with estimated wire loads. The min and max columns are over the four corners (and a row's loads, detectors or mismatch samples). The project's plan targets that are not met stand in `signoff/pending` with their figures. The model and sequencer rows come from command benches: the model's figures are those of model/channel.py from block benches of the extracted CSA, and the sequencer's those of Icarus and the OpenROAD flow.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pins, operating conditions and these results from the same run, with the pulse shape, the test burst's gain line and the noise split as plots.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pins, operating conditions and every row of the same run (generated from its folder by `make datasheet`), with power and supply sensitivity at every corner, the area of each block, and the pulse shape, the test burst's gain line and the noise split as plots.
 
-| row | limit | tt | worst (corner) | netlist | status |
+| row | limit | min (where) | tt | max (where) | status |
 |---|---|---|---|---|---|
-| enc (worse of OUT at 0.5 pF and 20 pF) | at most 250 e rms | 202.9 | 231.6 (ss_hot) | extracted CSA, schematic shaper | met |
-| gain | 8.5 to 11.5 mV/fC | 9.73 to 9.81 | 8.67 (ss_cold), 11.26 (ss_hot) | extracted CSA | met |
-| peaking | 0.75 to 1.3 us | 1.00 | 0.787 (ss_hot), 1.234 (ss_cold) | extracted CSA | met |
-| inl | at most 1 % of full scale | 0.15 | 0.36 (ff_hot) | extracted CSA | met |
-| inject | at most 5 % | 0.91 | 3.04 (ss_cold) | extracted CSA | met |
-| power | at most 1.3 mW (tt) | 1.294 | | extracted CSA | met |
-| function_tt | 8.5 to 11.5 mV/fC (tt) | 9.78 | | extracted CSA | met |
-| function | 8.5 to 11.5 mV/fC | 9.78 | 8.61 (ss_cold), 11.36 (ss_hot) | extracted CSA | met |
-| csa_stability | at least 60 deg | 68.1 (1 pF), 77.6 (10 pF) | 64.0 (ss_cold, 1 pF) | extracted CSA | met |
-| shaper_stability | at least 60 deg | 67.7 | 61.8 (ff_hot) | extracted CSA | met |
-| startup | 5 to 20 uA | 9.86 to 10.18 | 7.91 (ss_cold), 12.51 (ff_hot) | schematic (np_bias alone) | met |
-| gain_mismatch | 8.5 to 11.5 mV/fC, 16 samples | 9.66 to 9.92 | 9.66 (sample 4) | extracted CSA | met |
-| inject_mismatch | at most 5 %, 16 samples | 0.67 to 1.75 | 1.75 (sample 7) | extracted CSA | met |
-| csa_inject (np_csa) | at most 5 % | 0.96 | 1.75 (ss_cold) | extracted CSA alone | met |
-| shaper_gain_margin (the project's row) | at least 10 dB | 17.6 | 15.8 (ss_hot) | extracted CSA | met |
-| bias_stability, bias_gain_margin (the project's rows) | at least 60 deg, 10 dB | 74.9 deg, 10.7 dB | 73.4 deg (ff_hot), 10.4 dB (ss_cold) | extracted CSA | met |
-| reference_ripple (the project's row) | at most 0.5 uA | 0.014 | 0.019 (ff_hot) | schematic (np_bias alone) | met |
-| powerup_out, powerup_csao (the project's rows) | OUT 0.6 to 1.5 V, CSAO 0.5 to 1.5 V | 1.21, 1.01 | CSAO 0.771 (ss_cold), 1.283 (ff_hot) | extracted CSA | met |
-| enc_stretch | at most 180 e (tt) | 202.9 | | extracted CSA | stretch, missed |
-| undershoot_stretch | at most 3 % | 0.23 | 1.19 (ff_hot) | extracted CSA | stretch, met |
-| model_agreement | at most 15 % (tt) | 0.87 | | model against extracted CSA | met |
-| model_agreement_corners (the project's row) | at most 15 % | 0.87 | 1.11 (ff_hot) | model against extracted CSA | met |
-| seq_bench | no failure | 0 | | RTL and kit gates (Icarus) | met |
-| seq_reset | no unknown output | 0 | | RTL and kit gates (Icarus) | met |
-| seq_route | no violation | 0 | | routed sequencer (OpenROAD) | met |
-| seq_setup | at least 0 ns | 398.2 (slow) | | routed sequencer, 5 % derate | met |
-| seq_hold | at least 0 ns | 0.134 (fast) | | routed sequencer, 5 % derate | met |
+| enc (worse of OUT at 0.5 pF and 20 pF) | at most 250 e rms | 190.5 (ss_cold) | 204.8 | 232.4 (ss_hot) | met |
+| gain | 8.5 to 11.5 mV/fC | 8.70 (ss_cold) | 9.78 to 9.85 | 11.29 (ss_hot) | met |
+| peaking | 0.75 to 1.3 us | 0.795 (ss_hot) | 1.003 | 1.228 (ss_cold) | met |
+| inl | at most 1 % of full scale | 0.029 (ss_cold) | 0.040 | 0.094 (ss_hot) | met |
+| inject | at most 5 % | 0.99 (tt) | 0.99 | 1.74 (ss_cold) | met |
+| power (tt only) | at most 1.3 mW | | 1.292 | | met |
+| function_tt, function | 8.5 to 11.5 mV/fC | 8.66 (ss_cold) | 9.83 | 11.39 (ss_hot) | met |
+| csa_stability (1 pF, 10 pF) | at least 60 deg | 64.9 (ss_hot, 1 pF) | 70.8, 74.1 | 78.9 (ss_cold, 10 pF) | met |
+| shaper_stability | at least 60 deg | 70.7 (ff_hot) | 75.3 | 79.9 (ss_cold) | met |
+| startup | 5 to 20 uA | 7.95 (ss_cold) | 9.88 to 10.18 | 12.51 (ff_hot) | met |
+| gain_mismatch (16 samples at tt) | 8.5 to 11.5 mV/fC | 9.70 | | 9.92 | met |
+| inject_mismatch (16 samples at tt) | at most 5 % | 0.78 | | 1.19 | met |
+| model_agreement (tt only) | at most 15 % | | 0.82 | | met |
+| seq_bench, seq_reset, seq_route (tt only) | no failure, unknown output or violation | | 0, 0, 0 | | met |
+| seq_setup, seq_hold (tt only) | at least 0 ns | | 398.2 (slow), 0.134 (fast) | | met |
+| csa_inject (np_csa) | at most 5 % | 1.07 (tt) | 1.07 | 1.69 (ss_cold) | met |
+| np_csa DRC, LVS (np_csa) | no violation, match | | no violation, 125 devices and 13 ports match | | met |
+| headroom (the project's row) | at least 50 mV | 72.7 (ss_hot) | 163.2 | | met |
+| headroom_weak (the project's row) | at least 100 mV | 145.7 (ss_hot) | 176.9 | | met |
+| csa_gain_margin (the project's row; 1 pF, 10 pF) | at least 10 dB | 11.2 (ss_cold, 1 pF) | 13.3, 22.7 | 26.1 (ss_hot, 10 pF) | met |
+| shaper_gain_margin (the project's row) | at least 10 dB | 22.9 (ss_cold) | 25.5 | 26.9 (ff_hot) | met |
+| bias_stability, bias_gain_margin (the project's rows) | at least 60 deg, 10 dB | 73.4 deg (ff_hot), 10.4 dB (ss_cold) | 74.9 deg, 10.7 dB | | met |
+| reference_csa (the project's row) | 2.97 to 3.39 uA | 2.974 (ff_hot) | 3.042 | 3.389 (ss_hot) | met |
+| reference_track (the project's row) | 1.90 to 3.29 uA | 1.908 (ss_cold) | 2.462 | 3.284 (ff_hot) | met |
+| reference_ripple (the project's row) | at most 0.5 uA | 0.006 (ff_hot) | 0.006 | 0.014 (ss_hot) | met |
+| powerup_out, powerup_csao (the project's rows) | OUT 0.6 to 1.5 V, CSAO 0.5 to 1.5 V | OUT 1.174, CSAO 0.760 (ss_cold) | 1.199, 1.005 | OUT 1.227, CSAO 1.271 (ff_hot) | met |
+| powerup_ripple (the project's row) | at most 5 mV | | below 0.0001 | | met |
+| model_agreement_corners (the project's row) | at most 15 % | 0.68 (ss_cold) | 0.82 | 1.04 (ff_hot) | met |
+| enc_stretch (tt only) | at most 180 e | | 204.8 | | stretch, missed |
+| undershoot_stretch | at most 3 % | 0 (ss_cold) | 0.24 | 1.04 (ff_hot) | stretch, met |
 
-ENC is 202.9 e at tt, 184.1 e at ss_cold, 231.6 e at ss_hot and 226.3 e at ff_hot; the two ends of OUT's load range differ by less than 0.3 e at every corner, since OUT holds its own 51 pF. The shaper's groups give 40 to 44 e, the CSA 125 to 179 e, Rf 101 to 124 e and the leakage 60 to 75 e. The supply's white noise reaches the output at 68 to 87 e per nV/rtHz of VDD noise (enc bench, from the share of its 0.5 ohm supply resistor), so 1.1 nV/rtHz of white noise on VDD would bring ss_hot to the row's 250 e. At rest at tt the channel draws 719 uA: CSA 468 uA, shaper 218 uA, bias 32 uA (power bench).
+ENC is 204.8 e at tt, 190.5 e at ss_cold, 232.4 e at ss_hot and 226.3 e at ff_hot; the two ends of OUT's load range differ by 0.3 e or less at every corner. The CSA gives 127 to 178 e (its input device 111 to 153 e, its other devices 63 to 91 e), Rf 104 to 125 e, the leakage 61 to 78 e and the shaper's groups 50 to 54 e. At ss_cold ENC is 6.4 e above the ENC step's 184.1 e, over the 5 e that the plan allows for this step (signoff/pending, enc_step_aim). The supply's white noise reaches the output at 68 to 87 e per nV/rtHz of VDD noise (enc bench, from the share of its 0.5 ohm supply resistor), so 1.05 nV/rtHz of white noise on VDD would bring ss_hot to the row's 250 e. At rest the channel draws 718 uA at tt (1.292 mW), 577 uA at ss_cold, 841 uA at ss_hot and 903 uA at ff_hot (headroom bench); at tt the CSA takes 468 uA, the shaper 217 uA and the bias 32 uA (power bench).
 
-np_csa's drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic (LVS), 0.28 mm2 as drawn (`signoff run signoff/np_csa.toml`). Its layout is in doc/np_csa_layout.png and layout/README.md; the script was rerun on this step's netlist, and its redrawing for this core alone is later work. Each block's shortest bench was also run at the crossings of the specification's ranges; doc/crossings.md has that table (`make crossings`, outside CI).
+The headroom bench judges every transistor of np_csa and of the three np_ota at rest and after 50 fC, at both loads. The least Vds - Vdsat is 163 mV at tt (XA2's tail after 50 fC), 135 mV at ss_cold (the CSA's second stage xm2 after 50 fC), 73 mV at ss_hot (xmsrp, the pfet that feeds the CSA sink's reference resistor) and 109 mV at ff_hot (the CSA's input cascode xmpc); np_ota's least is 86 mV (XA2's tail, ss_hot). The CSA's follower sink keeps 166 to 416 mV after 50 fC. CSAO falls to 0.31 (ss_cold), 0.49 (tt), 0.40 (ss_hot) and 0.68 V (ff_hot) after 50 fC. The linearity bench's gain compression between 10 and 50 fC is 0.14 (ss_cold) to 0.63 % (ff_hot), and VREFB moves 1.34, 0.97, 1.80 and 1.83 mV after 10 fC (tt, ss_cold, ss_hot, ff_hot; 5.0 to 10.2 mV after 50 fC), under the plan's 3 mV (pulse bench).
 
-The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, about 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (model/input_sweep.py at tt, with a CR-RC^4 weighting of 250 ns, before the shaper's time constant moved, to 211 ns now).
+np_csa's drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic (LVS); it is 1454 x 137 um, 0.199 mm2 (`signoff run signoff/np_csa.toml`). Its layout is in doc/np_csa_layout.png and layout/README.md; the script was rerun on this step's netlist, and its redrawing for this core alone is later work. Each block's shortest bench was also run at the crossings of the specification's ranges; doc/crossings.md has that table (`make crossings`, outside CI), and its misses stand in `signoff/pending` as crossings.
 
-### The shaper after the headroom and area step
+### Area
 
-np_ota and np_shaper changed after the run above: np_ota has no cascodes, Cd is 20 pF with the first section re-solved, OUT holds 20 pF in place of 51 pF, and the DC filters sit on nfet capacitors. These figures come from `signoff sim signoff/newpeak.toml BENCH --corner CORNER --samples 0`, one bench at one corner at a time, on commit 7874517 (extracted CSA, schematic np_bias, np_ota and np_shaper); they are not a sign-off run, and the mismatch rows were not run. VREFB's move is read from V(VREFB) in a copy of the pulse bench's circuit (10 fC, 20 pF on OUT).
+`make area` (model/area.py) sums each block's device area from the netlists: MIM w l m, resistor bodies with their spacing, transistors, and MOS capacitors. On commit aa0e670, whose netlists are the sign-off run's: np_bias 4,019 um2 (5.0 pF of MIM), np_csa 33,624 um2 (1.0 pF of MIM, 18,193 um2 of nfet capacitors, 10,793 um2 of resistor body), np_shaper 96,341 um2 (142.2 pF of MIM, of which its own devices 100.3 pF and its three np_ota 42 pF; 11,532 um2 of nfet capacitors), the channel 0.134 mm2 by this count. The drawn CSA takes 0.199 mm2 at its bounding box (build/gds/np_csa.gds), so the channel with its drawn CSA is 0.300 mm2; the ENC step's channel was 0.425 mm2 by the same count. The drawn core is about six times its devices' area: its redraw for this core alone is what takes the channel toward 0.25 mm2.
 
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| enc, e rms (20 pF / 0.5 pF) | 203.2 / 203.4 | 186.4 / 186.6 | 232.7 / 232.6 | 227.1 / 227.2 |
-| shaper's groups, e rms (20 pF / 0.5 pF) | 51.3 / 52.4 | 49.5 / 50.5 | 53.1 / 54.3 | 52.9 / 54.2 |
-| gain, mV/fC | 9.752 to 9.824 | 8.695 to 8.743 | 11.106 to 11.233 | 10.967 to 11.081 |
-| function (burst slope), mV/fC | 9.785 | 8.631 | 11.315 | 11.156 |
-| peaking, us | 0.9995 to 0.9996 | 1.2244 to 1.2245 | 0.7917 to 0.7921 | 0.8019 to 0.8023 |
-| INL, % of full scale | 0.033 | 0.019 | 0.053 | 0.076 |
-| gain at 50 fC against 10 fC | -0.23 % | -0.10 % | -0.38 % | -0.53 % |
-| inject, % | 1.52 | 3.05 | 1.38 | 1.40 |
-| shaper loops, least phase and gain margin | 75.5 deg, 25.5 dB | 80.1 deg, 22.9 dB | 71.2 deg, 23.2 dB | 70.9 deg, 26.9 dB |
-| csa_stability, 1 pF / 10 pF, deg | 68.8 / 76.5 | 66.0 / 81.8 | 63.1 / 67.0 | 71.2 / 69.7 |
-| np_ota's least Vds - Vdsat at rest / after 50 fC, mV | 398 / 165 | 283 / 155 | 280 / 89 | 221 / 118 |
-| np_ota's least weak-inversion Vds, mV | 443 | 209 | 318 | 645 |
-| VREFB's move after 10 fC, mV | 1.43 | 1.02 | 1.96 | 1.94 |
-| model agreement, % | 0.05 | 1.19 | 0.79 | 0.84 |
+The channel's design technique is a stepped driven shield under the 50 Mohm feedback resistor: each of its 20 segments lies over a well tapped from a divider on CSAO, so the line's body capacitance carries no signal current and the pole-zero network cancels a true exponential (doc/failures/rf-distributed-line.md). The input pfet (2.5 mm, L = 0.18 um, about 400 uA) was sized by the sweep in doc/input_sweep.csv and .png (`make sweep`, model/input_sweep.py at tt with a CR-RC^4 weighting at the shaper's 211 ns).
 
-Power at tt is 1.292 mW (shaper 217.2 uA). The headroom row is still missed by the CSA's follower sink (43 mV at tt, -31 mV at ss_cold, -68 mV at ss_hot after 50 fC); every np_ota device meets both headroom rows. The shaper holds 100.3 pF of MIM against 217.5 pF before (its three np_ota add 6 pF of AC coupling and 36 pF of Miller capacitance), and 9,700 um2 of nfet capacitors.
+### Capacitors on nfet gates
 
-The nfet_01v8 capacitors (W 10, L 10, gate to the line, the rest to VSS) give 7.2 to 7.3 fF/um2 at VBN's 0.78 to 0.82 V and 7.6 to 7.8 fF/um2 at VREF's 1.2 to 1.3 V at the four corners (an AC run of one array at 10 kHz with the models and temperatures of tt, ss_cold, ss_hot and ff_hot); the snubber's at CSAO's 0.76 to 1.28 V gives 7.0 to 7.6 fF/um2. `model/shaper_network.py` with its defaults (Cd 20 pF, R1 13.32 kohm, C1 7.5 pF, K1 2.024) prints the netlist's Rd, R2 and C2. The passives alone with ideal amplifiers (`make shaper-ideal`) peak at 0.690 (hot, R and C low) to 1.108 us (ss_cold), 0.886 us at tt.
+The DC filters, the CSA's gate filters and the CSAO snubber sit on nfet_01v8 gates to VSS, not on MIM. The shaper's arrays (W 10, L 10, gate to the line, the rest to VSS) give 7.2 to 7.3 fF/um2 at VBN's 0.78 to 0.82 V and 7.6 to 7.8 fF/um2 at VREF's 1.2 to 1.3 V at the four corners (an AC run of one array at 10 kHz with the models and temperatures of tt, ss_cold, ss_hot and ff_hot); the snubber's at CSAO's 0.76 to 1.28 V gives 7.0 to 7.6 fF/um2. The CSA's gate filters are 10 Mohm each (four 2.5 Mohm segments, whose 4kT/R twins the enc bench adds), each sized on its own noise: the cascode gate's 10,400 um2 give 28 to 71 pF between its 0.29 and 0.64 V (corner 225 to 580 Hz, about 4 e at ss_cold), the fold sink's 6,240 um2 48 pF (330 Hz, about 4 e at ss_hot), the node sink's 1,040 um2 7.9 pF (2 kHz, about 2 e). `model/shaper_network.py` with its defaults (Cd 20 pF, R1 13.32 kohm, C1 7.5 pF, K1 2.024) prints the netlist's Rd, R2 and C2. The passives alone with ideal amplifiers (`make shaper-ideal`) peak at 0.690 (hot, R and C low) to 1.108 us (ss_cold), 0.886 us at tt.
 
 ## Limits of the simulation
 
@@ -106,7 +96,7 @@ The kit's res_xhigh_po body is a behavioural resistor, and ngspice drops its tem
 |---|---|---|---|
 | Rf's parallel noise | the enc bench's noise twin of each segment follows the coefficient | 4kT/R with R = 55.8 Mohm at -20 C and 43.1 Mohm at 85 C | none: the twins already make this noise, so enc is the kit's |
 | Rf Cf (CSAO's decay) | 5.0 us at every corner | 5.6 us at -20 C, 4.3 us at 85 C | the decay only; the pulse shape and its peak are set by the shaper |
-| pole-zero cancellation | Rpz (res_high_po, whose coefficient ngspice keeps, +0.51e-3 /K) against Rf Cf held at 25 C: Rpz Cd / Rf Cf is 0.977 at -20 C and 1.031 at 85 C | 0.875 at -20 C and 1.196 at 85 C | a slow tail after the peak of about 0.22 times the mismatch, in % of the peak (tau 211 ns over Rf Cf of 5 us, divided by the peak factor 0.195): 2.7 % cold and 4.2 % hot on silicon against 0.5 % and 0.7 % in simulation; gain and peaking time do not move, only the undershoot (stretch) |
+| pole-zero cancellation | Rpz (res_high_po, whose coefficient ngspice keeps, +0.51e-3 /K) against Rf Cf held at 25 C; the tail behind the pulse is +0.6 % of the peak at -20 C and -0.9 % at 85 C (model/pole_zero.py on ngspice's own case) | Rpz Cd / Rf Cf is 0.877 at -20 C and 1.199 at 85 C: the tail is +3.2 % of the peak at -20 C (in the pulse's polarity) and -5.6 % at 85 C (an undershoot) | gain and peaking time do not move; the pulse bench's undershoot figure, which the undershoot stretch row judges, would read 0 % at -20 C and 2.4 % at 85 C on silicon, under the row's 3 % (`make pole-zero`, ideal amplifiers, checked once at tt on scratch copies with Rf's segments scaled by the cold and hot factors: 0 % and 2.55 %); Rpz on res_xhigh_po would follow Rf's coefficient (K6 in doc/design_review.rst; not built, since the row is met) |
 | leakage drop across Rf (1 nA) | 50 mV | 56 mV cold, 43 mV hot | CSAO's rest moves by less than 7 mV, inside the CSA's window |
 | bias and reference filters | corner frequencies of their 25 C value | x0.90 at -20 C, x1.16 at 85 C | none on levels (no DC current flows); their noise above the corner is set by the capacitor |
 
@@ -123,18 +113,20 @@ make channel      # the channel at the typical corner: gain, peaking time and EN
 make test         # the unit tests of the project's own measurement and model code
 ```
 
-`make channel` prints the figures and then exits non-zero (make reports an error) while a row that it runs is missed; the figures above the error are still the run's. It builds the drawn core that its benches simulate first.
+`make channel` prints the figures and then exits non-zero (make reports an error) while a gating row that it runs is missed (a stretch row, such as enc_stretch, gates nothing); the figures above the error are still the run's. It builds the drawn core that its benches simulate first.
 
 `bash .ci/run` is what CI runs: it installs the packages, builds everything (the sequencer and `make layout`, which draws the CSA core, extracts it and merges its parallel fingers), runs `make test` and then the whole sign-off, and prints `signoff/pending`. You need Magic, netgen, KLayout and `$PYTHON_EXE` with the klayout module for the layout. `make signoff` runs `signoff run` on each configuration in `signoff/`. These targets run outside CI:
 
 | target | what it does |
 |---|---|
 | `make sweep` | the input-device sweep (doc/input_sweep.csv and .png) |
+| `make area` | each block's device area from the netlists and the drawn CSA's from its GDS (model/area.py) |
+| `make pole-zero` | the pole-zero tail at -20 and 85 C with the kit's temperature coefficients of Rf's and Rpz's bodies (model/pole_zero.py) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges; writes doc/crossings.md |
 | `make shaper-ideal` | the shaper's passive network with ideal amplifiers at the four corners (tests/cases/shaper_ideal.spice) |
-| `make layout-plot` | doc/np_csa_layout.png from the drawn core |
+| `make layout-plot` | doc/np_csa_layout.png from the drawn core, captioned with the commit |
 | `make model` | the channel model beside the transistor .noise ENC at tt |
-| `make model-sweeps` | ENC against detector capacitance and peaking time at tt and ss_hot, model and transistor points (doc/enc_vs_cdet.csv and .png, doc/enc_vs_peaking.csv and .png; about 13 minutes) |
+| `make model-sweeps` | ENC against detector capacitance and peaking time at tt and ss_hot, model and transistor points (doc/enc_vs_cdet.csv and .png, doc/enc_vs_peaking.csv and .png, each naming its commit; about 13 minutes) |
 | `make seq` | the sequencer's testbench and reset test in Icarus, on the RTL and on its kit gates |
 | `make flow` | the sequencer through the stock OpenROAD flow from a clean build/flow; refreshes doc/np_seq_layout.png |
 | `make datasheet RUN=... LABEL=...` | the datasheet's tables and plots from one sign-off run's folder |
@@ -147,16 +139,17 @@ Each bench is a plain ngspice deck in `bench/` that instantiates the whole chann
 | bench | figures |
 |---|---|
 | enc | ENC from .noise over the peak response to 1 fC at both ends of OUT's load range (20 pF, then 0.5 pF; the figure is the worse), each split by block and by band (below 100 kHz, 100 kHz to 2 MHz, above 2 MHz); adds the noise that the kit leaves out (each res_xhigh_po body's 4kT/R with the kit's temperature coefficient, and the leakage's 2qI); the supply's noise sensitivity in e per nV/rtHz, from the share of the bench's 0.5 ohm supply resistor |
-| pulse | gain and peaking time at both ends of OUT's load range, CSAO step, peak factor, undershoot after 50 fC |
-| linearity | eight charges from 1 to 50 fC, INL in % of full scale |
+| pulse | gain and peaking time at both ends of OUT's load range, CSAO step, peak factor, undershoot after 50 fC, VREFB's move after 10 fC and 50 fC |
+| linearity | eight charges from 1 to 50 fC, INL in % of full scale, the gain's compression between 10 and 50 fC |
 | inject | each single-bit code against an equal external charge n Cu V(TEST_STEP), Cu from a replica at the corner |
 | power | supply current and power at rest from a transient; no figure unless OUT, CSAO and both reference currents rest in their windows; each block's current from a copy of the channel block by block |
 | channel | the sequencer in Icarus (d_cosim) fires its burst through kit buffers; slope of the four-point gain line against replica charges |
-| csa_loop | CSA phase and gain margin at every crossing with a 1 pF and a 10 pF detector, open-loop gain |
-| loops | phase and gain margin at every crossing of the reference buffer's and both Sallen-Key sections' loops (Middlebrook's double injection), each at OUT 0.5 pF and 20 pF |
-| startup | both reference currents after fast and slow supply ramps, with their real loads, and each reference's ripple, peak to peak, over the last 20 us of each ramp |
-| powerup | OUT and CSAO at rest after supply ramps of 1 us and 1 ms from 0 V, whole channel |
+| csa_loop | CSA phase and gain margin at every crossing with a 1 pF and a 10 pF detector (rows csa_stability and csa_gain_margin), open-loop gain |
+| loops | phase and gain margin at every crossing of the reference buffer's and both Sallen-Key sections' loops (Middlebrook's double injection through 0 V probe sources inside np_shaper, driven by alter on the whole channel), each at OUT 0.5 pF and 20 pF |
+| startup | both reference currents after fast and slow supply ramps, with their real loads (rows reference_csa and reference_track, each on its settled current at every corner), and each reference's ripple, peak to peak, over the last 20 us of each ramp, printed only while the reference carries its current |
+| powerup | OUT and CSAO after supply ramps of 1 us and 1 ms from 0 V, whole channel, one thread: their lowest and highest over the last 5 us and their peak to peak there (row powerup_ripple), at a step of 2 ns or less |
 | csa_inject | np_csa alone (np_bias and the shaper as schematic): each single-bit code against an equal external charge at CSAO |
+| headroom | every transistor of np_csa and of the three np_ota, whole channel, at rest and over 4 us after 50 fC, at both loads: least Vds - Vdsat (row headroom, 50 mV) and, for a device in weak inversion, least Vds (row headroom_weak, 100 mV), each with its device; switches, select inverters and MOS capacitors are listed with their reasons and set aside; supply current at rest (command bench, bench/headroom.py) |
 | csa_pulse | CSA saturation margins at rest, at 50 fC and at the strobe's return (outside the rows) |
 | model | the channel model's ENC terms from block benches at the corner (command bench, model/channel.py) at both ends of OUT's load range, beside the transistor ENC of the enc bench's circuit, rerun at each load |
 | bias_loop | phase and gain margin of the CSA reference's loop and of the tracking reference's loop (Middlebrook's double injection), with the channel on the bias lines and OUT at 0.5 pF and 20 pF |
@@ -170,14 +163,14 @@ The sequencer has three command benches with no analog corner: seq_bench (a self
 
 | term (e rms, tt, extracted CSA, OUT at 0.5 pF) | model |
 |---|---|
-| input device, thermal | 109.4 |
-| input device, 1/f | 60.3 |
-| Rf line | 113.1 |
-| leakage 2qI | 68.6 |
-| other CSA devices and the shaper | 85.8 |
-| total | 201.1 (transistors 202.9, 0.87 %) |
+| input device, thermal | 107.5 |
+| input device, 1/f | 59.9 |
+| Rf line | 114.1 |
+| leakage 2qI | 69.9 |
+| other CSA devices and the shaper | 90.5 |
+| total | 203.1 (transistors 204.8, 0.82 %) |
 
-These come from the model bench in the sign-off run named under Results (about 45 s a corner), which runs the shaper's block and the transistor circuit at both ends of OUT's load range and reports the worse. The model gives 186.2 e at ss_cold, 229.3 e at ss_hot and 223.8 e at ff_hot, within 1.11 % of the transistors. `make model-sweeps` recorded ENC against detector capacitance (doc/enc_vs_cdet.csv and .png) and against peaking time with the shaper's time resistors scaled (doc/enc_vs_peaking.csv and .png), at tt and ss_hot, on this step's netlists (2026-12-23); model and transistor points agree within 1.1 %. At tt ENC is 149 e at 1 pF, 168 e at 5 pF and 393 e at 30 pF (transistors), and it is flat near 199 to 203 e between 1.0 and 1.4 us of peaking time.
+These come from the model bench in the sign-off run named under Results (about 45 s a corner), which runs the shaper's block and the transistor circuit at both ends of OUT's load range and reports the worse. The model gives 189.2 e at ss_cold, 230.1 e at ss_hot and 224.0 e at ff_hot, within 1.04 % of the transistors. The model still takes the CSA's other devices and the shaper as one density from the CSA block's bench; building each term from its own equation is the next step's work (G1, V4 and V5 in doc/design_review.rst). `make model-sweeps` on commit 7c92448 (the sign-off run's netlists) recorded ENC against detector capacitance (doc/enc_vs_cdet.csv and .png) and against peaking time with the shaper's time resistors scaled (doc/enc_vs_peaking.csv and .png), at tt and ss_hot; model and transistor points agree within 1.0 %. At tt ENC is 152.9 e at 1 pF, 171.0 e at 5 pF and 390.3 e at 30 pF (transistors), and it is flat near 205 to 211 e between 0.8 and 1.8 us of peaking time.
 
 ## Sequencer
 
