@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working cases by hand (R1 to R8). A second reading of the plan added four cases (C1 to C4). The first whole channel was reviewed by reading and running it (D1 to D12), and one more reviewer with no part in the plan checked its revised budgets by hand (B1 to B5). The changes made to the architecture after that (Rpz on res_high_po, two references in np_bias, the drawn core) were reviewed by one reviewer who had only the specification and the changed plan (E1 onwards). The corners, the drawn core and the model were then reviewed by reading and running the landed project (F1 to F9, G1 to G6, L1 to L5, N1, N2), its revised budget by one more reviewer by hand (H1 to H5), and the changed plan of the step that followed (the shaper's gain split and the CSA's secondary devices) by one reviewer who had only the specification and that plan, by hand and with small numeric solves (J1 to J9). Each case is listed with its severity, the fix or the reason for none, the bench or test that covers it, and its result at this step with the run that made it. "sign-off run" means ``signoff run signoff/newpeak.toml`` (and ``signoff/np_csa.toml`` for the drawn core) as ``.ci/run`` ran it on a clean clone of 77256f6 on 2026-12-23 (UTC); its channel figures simulate the drawn CSA core extracted from its layout, with np_bias, np_ota and np_shaper as schematic netlists. From F1 on, "sign-off run" means the same two runs of ``.ci/run`` on a clean clone of 3815747 on 2026-12-23 (UTC), both ending SIGNOFF PASS.
+The plan was reviewed before design work by reviewers who had no part in it, working cases by hand (R1 to R8). A second reading of the plan added four cases (C1 to C4). The first whole channel was reviewed by reading and running it (D1 to D12), and one more reviewer with no part in the plan checked its revised budgets by hand (B1 to B5). The changes made to the architecture after that (Rpz on res_high_po, two references in np_bias, the drawn core) were reviewed by one reviewer who had only the specification and the changed plan (E1 onwards). The corners, the drawn core and the model were then reviewed by reading and running the landed project (F1 to F9, G1 to G6, L1 to L5, N1, N2), its revised budget by one more reviewer by hand (H1 to H5), and the changed plan of the step that followed (the shaper's gain split and the CSA's secondary devices) by one reviewer who had only the specification and that plan, by hand and with small numeric solves (J1 to J9). Each case is listed with its severity, the fix or the reason for none, the bench or test that covers it, and its result at this step with the run that made it. "sign-off run" means ``signoff run signoff/newpeak.toml`` (and ``signoff/np_csa.toml`` for the drawn core) as ``.ci/run`` ran it on a clean clone of 77256f6 on 2026-12-23 (UTC); its channel figures simulate the drawn CSA core extracted from its layout, with np_bias, np_ota and np_shaper as schematic netlists. From F1 on, "sign-off run" means the same two runs of ``.ci/run`` on a clean clone of 3815747 on 2026-12-23 (UTC), both ending SIGNOFF PASS. The ENC step that landed was then reviewed by reading and running it (P1 to P7, V1 to V6, N3 to N6), its changed budget by one reviewer by hand with single-device runs of the kit's models (Q1 to Q5), and the changed plan of the headroom and area step by one reviewer who had no part in it and had only the specification and that plan, with small decks of the kit's models and no project netlist (K1 to K6). From P1 on, "sign-off run" means the two runs of ``.ci/run`` on a clean clone of 655ceb2 on 2026-12-23 (UTC) with an empty HOME, both ending SIGNOFF PASS; "scratch copy" means a copy of the checkout with one line changed, run with ``signoff sim`` and then thrown away.
 
 .. list-table::
    :header-rows: 1
@@ -346,22 +346,22 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - XA2's tail leaves saturation at ss_hot after 50 fC, and np_shaper's comment says it keeps its headroom.
      - high
      - np_ota on a tail of W/L 8 a unit (Vdsat 0.09 to 0.13 V) with no cascodes; the headroom bench judges every np_ota device. The CSA's follower sink is the CSA's own case.
-     - ``headroom``: np_ota's least margin after 50 fC 89 mV (XA2's tail, ss_hot), 118 mV at ff_hot, 155 mV at ss_cold, 165 mV at tt; the row stays missed on the CSA's follower sink (signoff sim per corner, commit 7874517).
+     - ``headroom`` (row, 50 mV): np_ota's least margin after 50 fC 86 mV (XA2's tail, ss_hot), 116 mV at ff_hot, 155 mV at ss_cold, 163 mV at tt; the row is met at every corner (sign-off run).
    * - P2
      - np_ota's cascode bias XMPC is in triode at rest in every instance.
      - high
      - No riding cascodes: nfet_01v8_lvt pairs under a pfet_01v8_lvt mirror of W 5 L 2 at 0.5 uA a square, the Miller node's rest set per instance (doc/failures/ota-miller-node-swing.md).
-     - ``headroom``: every np_ota device keeps 221 mV or more at rest and 209 mV or more of weak-inversion Vds at every corner and both loads; headroom_weak met at every corner (signoff sim per corner, commit 7874517).
+     - ``headroom``: every np_ota device keeps 221 mV or more at rest at every corner and both loads; headroom_weak (100 mV) met at every corner, least 145.7 mV (sign-off run).
    * - P3
      - VREFB moves 6.1 to 7.2 mV after 10 fC against the plan's 3 mV.
      - medium
      - Rd doubled with Cd at 20 pF, and split with 5 pF at its middle, so X's edge reaches VREFB below the buffer's crossing (doc/failures/shaper-vrefb-edge.md).
-     - Copy of the pulse bench's circuit with V(VREFB): 1.43 (tt), 1.02 (ss_cold), 1.96 (ss_hot), 1.94 mV (ff_hot) after 10 fC; the pulse bench's print is to come.
+     - ``pulse`` prints the move: 1.34 (tt), 0.97 (ss_cold), 1.80 (ss_hot), 1.83 mV (ff_hot) after 10 fC, 5.0 to 10.2 mV after 50 fC (sign-off run); the plan's 3 mV at 10 fC is met.
    * - P6 (shaper)
      - The shaper holds 215 pF of MIM, mostly capacitors that buy little.
      - high
      - Cd 20 pF with the first section re-solved, DC filters and the CSA snubber on nfet_01v8 capacitors, OUT's 51 pF replaced by 20 pF; XA2's 28 pF stays.
-     - np_shaper's MIM 100.3 pF (was 217.5 pF by the same count), 9,700 um2 of nfet capacitors; enc within 2.5 e of its former figures at every corner (signoff sim per corner, commit 7874517).
+     - ``make area`` (commit aa0e670): np_shaper's own MIM 100.3 pF (217.5 pF before by the same count), 142.2 pF with its three np_ota; np_shaper 0.096 mm2 of devices. ``enc``: 204.8, 190.5, 232.4 and 226.3 e (sign-off run); ss_cold is 6.4 e over the former 184.1 e (pending enc_step_aim).
    * - Q1
      - OUT rests at VREF + 0.204 (CSAO - VREF), and no fixed level fits a pfet pair.
      - high
@@ -376,19 +376,119 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Taking COUT out costs the whole 5 e.
      - high
      - An RC outside the loop was tried and gave 205.7 e at tt (doc/failures/shaper-output-rc.md); OUT holds 20 pF inside the loop.
-     - ``enc``: 203.4 e (tt), 186.6 (ss_cold), 232.7 (ss_hot), 227.2 e (ff_hot), both loads within 0.3 e; the second section's part above 2 MHz 16.6 to 19.1 e at 0.5 pF (pending sk2_high_band).
+     - ``enc``: 204.8 e (tt), 190.5 (ss_cold), 232.4 (ss_hot), 226.3 e (ff_hot), both loads within 0.3 e; the second section's part above 2 MHz 16.9 to 19.0 e at 0.5 pF (pending sk2_high_band) (sign-off run).
    * - Q4
      - A smaller Cd needs the first section re-solved and moves the CSA's loop.
      - high
      - Cd 20 pF, Rpz, Rd, R1 and R2 doubled, C1 halved, R2 and C2 solved for K1 = 2.02 (model/shaper_network.py); a 14 kohm, 10 pF snubber on CSAO for the CSA's loop (doc/failures/shaper-csa-loop-cd20.md).
-     - ``csa_loop``: 63.1 deg or more with 1 pF and 67.0 deg or more with 10 pF at every corner; ``pulse``: gain 8.695 to 11.233 mV/fC, peaking 0.792 to 1.225 us.
+     - ``csa_loop``: 64.9 deg and 11.2 dB or more with 1 pF, 67.1 deg and 20.6 dB or more with 10 pF at every corner, after Rz moved to 15 kohm (doc/failures/csa-loop-gain-margin.md); ``pulse``: gain 8.70 to 11.29 mV/fC, peaking 0.795 to 1.228 us (sign-off run).
    * - K4
      - The step's changes add more than 5 e at ss_hot.
      - medium
      - Only the first section doubles its impedance, OUT keeps 20 pF inside the loop, and np_ota's tail bias is filtered (doc/failures/ota-local-tail-noise.md).
-     - ``enc`` at ss_hot: 232.7 e against 231.6 e.
+     - ``enc`` at ss_hot: 232.4 e against 231.6 e; at ss_cold 190.5 e against 184.1 e, over the plan's 5 e (pending enc_step_aim) (sign-off run).
    * - K5
      - The new OTA's input window has no margin at OUT's lowest level; the tail at W/L 40 is in weak or moderate inversion.
      - low
      - The headroom bench judges the tail by its own inversion; XA2's pair is three times wider.
-     - ``headroom``: XA2's tail keeps 89 mV of Vds - Vdsat after 50 fC at ss_hot.
+     - ``headroom``: XA2's tail keeps 86 mV of Vds - Vdsat after 50 fC at ss_hot (sign-off run).
+   * - P1 (CSA)
+     - The CSA's follower sink xmfs leaves saturation after 50 fC (-66 mV at ss_hot, -24 mV at ss_cold).
+     - high
+     - The follower sink and the cascode reference run from a local nfet diode at a tenth of VBN's density, fed from VBP, so their Vdsat is near 70 mV; the follower has six fingers (doc/failures/csa-follower-sink-headroom.md).
+     - ``headroom``: xmfs keeps 284 (tt), 166 (ss_cold), 210 (ss_hot) and 416 mV (ff_hot) after 50 fC; the CSA's least device is xmsrp, 72.7 mV at ss_hot, and the row is met at every corner and both loads (sign-off run). At the crossing ss 1.7 V -20 C with res and cap low, xm2 leaves saturation by 62 mV after 50 fC (pending crossings).
+   * - P4
+     - The CSA's other devices give 70 to 89 e against the plan's 70 e; the sink's resistor leads.
+     - information
+     - No fix within this topology: the fold sink's degeneration makes 4kT I/V with V of at most about 0.6 V, which the fold node's headroom sets.
+     - Split of the enc bench's noise summary by device, OUT at 20 pF: the CSA's other devices give 63.0 (ss_cold) to 90.9 e (ss_hot), the input device 111.0 to 152.9 e (sign-off run); pending csa_secondary_noise with eight recorded attempts.
+   * - P5
+     - Negative charge clips from about 28 fC.
+     - minor
+     - None: the channel is specified for positive charge, which the datasheet states; the strobe's return (at most 10 fC of the opposite sign) is judged by csa_pulse's strobe state and the inject and function rows.
+     - Not rerun at this step. ``csa_pulse`` (schematic, ``make crossings``): the least margin at the strobe's return is 4.3 mV at ff_hot (the node sink xmhz), 15.8 mV at ff 1.7 V 85 C and 73 mV or more at the other corners and crossings; ``inject`` and ``function`` met at every corner (sign-off run).
+   * - P6 (CSA)
+     - The CSA's gate filters take 71 pF of MIM and 64 res_xhigh_po segments.
+     - high
+     - Gate filters of 10 Mohm (four segments each) into nfet capacitors to VSS, each sized on its own noise (K2); the drawn core rerun on the changed netlist (doc/failures/csa-layout-filter-capacitors.md).
+     - ``make area`` (commit aa0e670): np_csa 1.0 pF of MIM and 18,193 um2 of nfet capacitors; the drawn core 1454 x 137 um, 0.199 mm2 (0.28 mm2 before); the channel with its drawn CSA 0.300 mm2 (0.425 mm2 before by the same count); np_csa DRC clean and LVS match (sign-off run).
+   * - P7
+     - Two figures for the pole-zero tail on silicon, and the hot one above the stretch row's 3 %.
+     - medium
+     - One figure from the kit's coefficients of Rf's and Rpz's bodies (``make pole-zero``, model/pole_zero.py), the same in README, the datasheet, signoff/pending and here.
+     - Rpz Cd / Rf Cf 0.877 at -20 C and 1.199 at 85 C; tail +3.2 % of the peak at -20 C and -5.6 % at 85 C; the pulse bench's undershoot figure would read 0 % and 2.4 %, under the stretch row's 3 % (model, ideal amplifiers, netlists of cc0a8f3). Checked once at tt on scratch copies with Rf's segments scaled by the cold and hot factors: undershoot 0 % and 2.55 %.
+   * - Q5
+     - The 64 gate-filter segments take more area than Rf; their corners are about 100 times lower than needed.
+     - medium
+     - 10 Mohm per filter (12 segments in all) into nfet capacitors; corners 225 to 580 Hz (cascode gate), 330 Hz (fold sink) and 2 kHz (node sink), each set by its own noise (K2); the area script counts resistor bodies and MOS capacitors.
+     - ``make area``: np_csa's resistor bodies 10,793 um2 (Rf's 20 segments most of it); ``tests/test_enc_twins.py`` checks that every res_xhigh_po body has its noise twin.
+   * - V1
+     - The loop rows judged a copy of the shaper's amplifiers, so a change to np_shaper's lines did not move them.
+     - high
+     - 0 V probe sources inside np_shaper at each amplifier's output (VPBUF, VPA1, VPA2 with their current twins), driven through alter by bench/loops.spice, which instantiates np_channel.
+     - Break on a scratch copy of a2d83a8 (XA1's Miller capacitor cut to 15 um on np_shaper's parameter line), ``loops`` at tt: shaper_stability 21.0 deg and shaper_gain_margin 7.0 dB, both missed; unchanged, 75.3 deg and 25.5 dB (sign-off run).
+   * - V2
+     - The bias rows passed a dead tracking reference.
+     - high
+     - Rows reference_csa (2.97 to 3.39 uA) and reference_track (1.90 to 3.29 uA) on each reference's settled current at every corner, each window the four corners' own spread rounded to 0.01 uA; reference_ripple printed only while its reference carries its current; planted fault tests/faults/bias_tracking_reference_ratio.patch.
+     - Break on a scratch copy (Rt opened), ``startup`` at tt: reference_track 0.379 uA, missed; reference_ripple has no figure. The planted fault reads 1.278 uA and is caught (faults 5 of 5, sign-off run). Sign-off run: reference_csa 2.974 to 3.389 uA, reference_track 1.908 to 3.284 uA.
+   * - V3
+     - The power-up rows averaged, at a 1 us step, on several threads.
+     - medium
+     - One thread, a step of 2 ns or less over the last 5 us; powerup_out and powerup_csao judge the lowest and the highest there, and the new row powerup_ripple (5 mV) their peak to peak.
+     - Break on a scratch copy (XA1's Miller capacitor 35.2 to 5 um), ``powerup`` at tt: the run did not end within its time-out (30 min), so every power-up row failed with no figure; the pulse bench on the same copy showed CSAO oscillating 280 mV peak to peak near 0.6 MHz. Sign-off run: peak to peak 0.00001 mV or less.
+   * - V4
+     - The model's CSA load is an old shaper's.
+     - (for the redraw and model step)
+     - Belongs to the redraw and model step: the model's loads are to be taken from np_shaper_net.
+     - Not built at this step.
+   * - V5
+     - Tests assert on committed sweep data.
+     - (for the redraw and model step)
+     - Belongs to the redraw and model step, with G6.
+     - Not built at this step.
+   * - V6
+     - bench/post.py held a stale constant for the shaper's gain.
+     - low
+     - post.shaper_gain() reads K1 and the network from netlist/np_shaper.spice (model/netlist.py, shaper_network.netlist_design), and checks from np_ota's ports that the second section runs at unity gain.
+     - ``tests/test_post.py`` and ``tests/test_netlist.py``; the pulse bench prints shaper_gain 5.09 at tt (sign-off run).
+   * - N3
+     - README said that ``make channel`` exits non-zero on any missed row.
+     - low
+     - README: it exits non-zero while a gating row is missed; a stretch row gates nothing.
+     - Read in README (Set-up and use).
+   * - N4
+     - A stray simulator file (bsim4v5.out) at the root.
+     - low
+     - Removed and ignored in .gitignore.
+     - ``git ls-files`` holds no bsim4v5.out.
+   * - N5
+     - The datasheet lacked min, typ and max over the corners, the gain's maximum, power at every corner and the channel's area; plots named no commit.
+     - medium
+     - doc/datasheet.py writes min, typ and max for every row, power and supply sensitivity at every corner (headroom and enc benches) and the area table (model/area.py); every plot and CSV names the command and the commit that made it (model/provenance.py, doc/caption.py); input_sweep at the shaper's 211 ns.
+     - ``tests/test_datasheet.py``, ``tests/test_caption.py``, ``tests/test_provenance.py``; doc/datasheet.md generated from the sign-off run.
+   * - N6
+     - Pending rows carried figures of a former design or no run.
+     - medium
+     - Every row of signoff/pending gives a figure of this design and the run that made it.
+     - Read in signoff/pending: the sign-off run, ``make crossings`` on 6aa61da and ``make pole-zero`` on cc0a8f3.
+   * - K1
+     - CSAO cannot take 50 fC at ff_hot or ss_hot: the plan gave CSAO's rest as one input Vsg above VSS.
+     - high
+     - The case rests on a misstatement in the plan given to the reviewer: CSAO rests near 0.76 V (ss_cold), 1.00 V (tt), 1.00 V (ss_hot) and 1.27 V (ff_hot), not at 0.51 V at ff_hot, so there is room for 50 fC at every CI corner; the headroom rows judge the top of the range.
+     - ``headroom``: CSAO falls to 0.31 (ss_cold), 0.49 (tt), 0.40 (ss_hot) and 0.68 V (ff_hot) after 50 fC, and xm2 keeps 135 mV or more (sign-off run); ``powerup_csao`` 0.760 to 1.271 V. At the crossing ss 1.7 V -20 C with res and cap low xm2 leaves saturation by 62 mV after 50 fC (pending crossings): there the case holds.
+   * - K2
+     - 10 Mohm at about 5 kHz breaks the ENC budget; the filter resistors are silent in .noise.
+     - high
+     - Each gate filter's corner chosen from its own noise (at most about 5 e): 225 to 580 Hz, 330 Hz and 2 kHz; every res_xhigh_po segment has its 4kT/R twin in the enc bench.
+     - ``enc``: the CSA's other devices give 63.0 to 90.9 e, against 70 to 89 e before the filters changed (sign-off run); ``tests/test_enc_twins.py`` catches a removed twin.
+   * - K3
+     - A 0.61 V fall for 50 fC at ss_hot would be 12.2 mV/fC, over the gain row.
+     - medium
+     - The peak for 50 fC is measured with transistors at every corner; the headroom bench reads OUT's lowest level from the channel.
+     - ``pulse``: gain at 50 fC 8.74 (ss_cold) to 11.24 mV/fC (ss_hot); ``headroom``: OUT's lowest 0.635 V at ss_hot (sign-off run); the gain row is met, 11.29 mV/fC at most.
+   * - K6
+     - Rf and Rpz do not track in temperature, and the undershoot on silicon is hidden in simulation.
+     - information
+     - See P7; Rpz on res_xhigh_po would track, and is not built while the stretch row is met on the worked figure.
+     - ``make pole-zero``: 2.4 % at 85 C against the stretch row's 3 %.

@@ -15,6 +15,8 @@ and check it with `signoff run signoff/np_csa.toml --only drc,lvs,pex`, or
 
 ![np_csa layout](../doc/np_csa_layout.png)
 
+The picture was made by `make layout-plot` on commit a87da95 (its caption names it), from the GDS that `make layout` drew from the netlist of the sign-off run of 655ceb2 (Rz at 15 kohm); DRC is clean and LVS matches in that run.
+
 ## Floor plan
 
 The core is a strip 1454 um long and 137 um high (0.20 mm2), so channels
