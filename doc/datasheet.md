@@ -53,7 +53,7 @@ The charge of a code is n Cu V(TEST_STEP), where Cu is the unit capacitance on t
 | OUT load | 0.5 to 20 pF |
 | sequencer clock | 2 MHz |
 | TEST_STEP | 50 mV through 50 ohm, steady during the burst |
-| power-up | OUT and CSAO reach rest within 6.3 ms after supply ramps of 1 us and of 1 ms (powerup bench, all four corners) |
+| power-up | OUT and CSAO settle within 0.92 ms of the end of a 1 us supply ramp and within 0.70 ms of the end of a 1 ms ramp (powerup bench of run ci 655ceb2 2026-12-23, all four corners) |
 
 The results are simulated at four corners, each a combination of process, supply, temperature and the kit's resistor and capacitor corners:
 
