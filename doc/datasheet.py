@@ -68,8 +68,13 @@ def agree(computed, recorded, what):
         raise MeasureError(f"{what}: {computed:.6g} here, {recorded:.6g} in the run")
 
 
-def printed(path):
-    """Figures that a post.log holds, each name with its values in printed order."""
+def printed(path, messages=False):
+    """Figures that a post.log holds, each name with its values in printed order.
+
+    With messages, a line that is not 'name = ...' is one of a command bench's
+    own messages in its command.log (such as 'headroom: least margin ...') and
+    is passed over; a 'name = ...' line must still hold a number.
+    """
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -80,6 +85,8 @@ def printed(path):
         if not line.strip():
             continue
         name, separator, text = line.partition("=")
+        if messages and not (separator and name.strip().isidentifier()):
+            continue
         try:
             value = float(text)
         except ValueError:
@@ -87,26 +94,6 @@ def printed(path):
         if not separator or not name.strip() or not math.isfinite(value):
             raise MeasureError(f"{path}:{number}: unreadable line '{line.strip()}'")
         figures.setdefault(name.strip(), []).append(value)
-    if not figures:
-        raise MeasureError(f"{path} holds no figure")
-    return figures
-
-
-def command_printed(path):
-    """Figures of a command bench's command.log: its 'name = value' lines among its messages."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"no file {path}: {error}") from None
-    figures = {}
-    for line in lines:
-        name, separator, text = line.partition(" = ")
-        if separator and name.isidentifier():
-            try:
-                figures.setdefault(name, []).append(float(text))
-            except ValueError:
-                raise MeasureError(f"{path}: unreadable figure '{line.strip()}'") from None
     if not figures:
         raise MeasureError(f"{path} holds no figure")
     return figures
@@ -388,7 +375,7 @@ def corner_figures(run, corner):
     """Power at rest (headroom bench) and supply-noise sensitivity (enc bench) at a corner."""
     headroom_log = os.path.join(corner_folder(run, "headroom", corner), "command.log")
     enc_log = os.path.join(corner_folder(run, "enc", corner), "post.log")
-    headroom, enc = command_printed(headroom_log), printed(enc_log)
+    headroom, enc = printed(headroom_log, messages=True), printed(enc_log)
     figures = {"idd_ua": need(headroom, "idd_rest_pad_ua", headroom_log),
                "power_mw": need(headroom, "power_rest_pad_mw", headroom_log),
                "sensitivity": need(enc, "vdd_sensitivity_e_per_nv", enc_log)}

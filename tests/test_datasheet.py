@@ -469,14 +469,14 @@ def test_area_block_on_the_checkouts_netlists(monkeypatch):
     assert "np_csa drawn" in text and "channel (np_channel)" in text and "make area" in text
 
 
-def test_command_printed_skips_messages_and_fails_on_a_garbled_figure(tmp_path):
+def test_printed_skips_a_command_benchs_messages_and_fails_on_a_garbled_figure(tmp_path):
     path = str(tmp_path / "command.log")
     write_log(path, ["headroom: least margin rest: 199.9 mV, xmpc", "margin_mv = 163.2",
                      "margin_mv = 150"])
-    assert datasheet.command_printed(path) == {"margin_mv": [163.2, 150.0]}
+    assert datasheet.printed(path, messages=True) == {"margin_mv": [163.2, 150.0]}
     write_log(path, ["margin_mv = lots"])
     with pytest.raises(MeasureError, match="unreadable"):
-        datasheet.command_printed(path)
+        datasheet.printed(path, messages=True)
     write_log(path, ["headroom: nothing"])
     with pytest.raises(MeasureError, match="no figure"):
-        datasheet.command_printed(path)
+        datasheet.printed(path, messages=True)
