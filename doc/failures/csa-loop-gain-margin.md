@@ -26,3 +26,8 @@ to 26.1 dB with 10 pF; the phase margin is 64.9 deg (ss_hot, 1 pF) or
 more. Rz at 12 kohm gave 13.2 dB at ss_cold but 60.8 deg at ss_hot.
 The project's row csa_gain_margin (at least 10 dB at both detector
 capacitances) judges it; on the former Rz it reads 8.36 dB and fails.
+
+The csa_loop bench holds 20 pF on OUT. Run once on a scratch copy with
+0.5 pF on OUT (signoff sim csa_loop, every corner, commit f608845's
+netlists), every figure moved by 0.01 deg and 0.01 dB or less: 64.9 deg
+(ss_hot, 1 pF) and 11.2 dB (ss_cold, 1 pF) at the least.
