@@ -42,9 +42,10 @@ set wr_singlescale
 set wr_vecnames
 
 * The CSA's loop closes only after its filtered bias gates have charged and
-* IN has slewed through Rf: OUT and CSAO come within 20 mV of rest 4 to 7 ms
-* after either ramp over the corners. The run ends 9 ms past the slow ramp
-* and reads the rest levels, lowest and highest, over its last 5 us.
+* IN has slewed through Rf: OUT and CSAO come within 20 mV of rest within
+* 0.92 ms of either ramp's end over the corners (settle_fast_ms and
+* settle_slow_ms, sign-off run of 655ceb2). The run ends 9 ms past the slow
+* ramp and reads the rest levels, lowest and highest, over its last 5 us.
 tran 1u 10m 0 1u
 wrdata powerup.dat v(OUTF) v(xf.csao) v(INF) v(OUTS) v(xs.csao) v(INS)
 .endc

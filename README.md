@@ -70,7 +70,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives you the channel's pin
 | powerup_ripple (the project's row) | at most 5 mV | | below 0.0001 | | met |
 | model_agreement_corners (the project's row) | at most 15 % | 0.68 (ss_cold) | 0.82 | 1.04 (ff_hot) | met |
 | enc_stretch (tt only) | at most 180 e | | 204.8 | | stretch, missed |
-| undershoot_stretch | at most 3 % | 0 (ss_cold) | 0.24 | 1.04 (ff_hot) | stretch, met |
+| undershoot_stretch | at most 3 % | 0 (ss_cold) | 0.24 | 1.04 (ff_hot) | stretch, met as simulated; missed at ff_hot with the kit's temperature coefficient of Rf (Limits of the simulation) |
 
 ENC is 204.8 e at tt, 190.5 e at ss_cold, 232.4 e at ss_hot and 226.3 e at ff_hot; the two ends of OUT's load range differ by 0.3 e or less at every corner. The CSA gives 127 to 178 e (its input device 111 to 153 e, its other devices 63 to 91 e), Rf 104 to 125 e, the leakage 61 to 78 e and the shaper's groups 50 to 54 e. At ss_cold ENC is 6.4 e above the ENC step's 184.1 e, over the 5 e that the plan allows for this step (signoff/pending, enc_step_aim). The supply's white noise reaches the output at 68 to 87 e per nV/rtHz of VDD noise (enc bench, from the share of its 0.5 ohm supply resistor), so 1.05 nV/rtHz of white noise on VDD would bring ss_hot to the row's 250 e. At rest the channel draws 718 uA at tt (1.292 mW), 577 uA at ss_cold, 841 uA at ss_hot and 903 uA at ff_hot (headroom bench); at tt the CSA takes 468 uA, the shaper 217 uA and the bias 32 uA (power bench).
 
@@ -96,11 +96,11 @@ The kit's res_xhigh_po body is a behavioural resistor, and ngspice drops its tem
 |---|---|---|---|
 | Rf's parallel noise | the enc bench's noise twin of each segment follows the coefficient | 4kT/R with R = 55.8 Mohm at -20 C and 43.1 Mohm at 85 C | none: the twins already make this noise, so enc is the kit's |
 | Rf Cf (CSAO's decay) | 5.0 us at every corner | 5.6 us at -20 C, 4.3 us at 85 C | the decay only; the pulse shape and its peak are set by the shaper |
-| pole-zero cancellation | Rpz (res_high_po, whose coefficient ngspice keeps, +0.51e-3 /K) against Rf Cf held at 25 C; the tail behind the pulse is +0.6 % of the peak at -20 C and -0.9 % at 85 C (model/pole_zero.py on ngspice's own case) | Rpz Cd / Rf Cf is 0.877 at -20 C and 1.199 at 85 C: the tail is +3.2 % of the peak at -20 C (in the pulse's polarity) and -5.6 % at 85 C (an undershoot) | gain and peaking time do not move; the pulse bench's undershoot figure, which the undershoot stretch row judges, would read 0 % at -20 C and 2.4 % at 85 C on silicon, under the row's 3 % (`make pole-zero`, ideal amplifiers, checked once at tt on scratch copies with Rf's segments scaled by the cold and hot factors: 0 % and 2.55 %); Rpz on res_xhigh_po would follow Rf's coefficient (K6 in doc/design_review.rst; not built, since the row is met) |
+| pole-zero cancellation | Rpz (res_high_po, whose coefficient ngspice keeps, +0.51e-3 /K) against Rf Cf held at 25 C; the tail behind the pulse is +0.6 % of the peak at -20 C and -0.9 % at 85 C (model/pole_zero.py on ngspice's own case) | Rpz Cd / Rf Cf is 0.877 at -20 C and 1.199 at 85 C: the tail is +3.2 % of the peak at -20 C (in the pulse's polarity) and -5.6 % at 85 C (an undershoot) | the undershoot after 50 fC, which the undershoot stretch row (at most 3 %) judges, is 0 % at ss_cold, 2.85 % at ss_hot and 3.14 % at ff_hot with every res_xhigh_po segment at the kit's resistance for the corner's temperature (0 %, 0.76 % and 1.04 % as simulated), so the stretch row is missed at ff_hot on silicon; gain and peaking time move by about 1 % and 0.5 %. The ideal-amplifier model (`make pole-zero`) reads below the transistors: 2.4 % at 85 C, and 1.91 % at tt with Rf's segments shortened by the hot factor, where the transistors read 2.55 %. Rpz on res_xhigh_po would follow Rf's coefficient (K6 in doc/design_review.rst) and is not built |
 | leakage drop across Rf (1 nA) | 50 mV | 56 mV cold, 43 mV hot | CSAO's rest moves by less than 7 mV, inside the CSA's window |
 | bias and reference filters | corner frequencies of their 25 C value | x0.90 at -20 C, x1.16 at 85 C | none on levels (no DC current flows); their noise above the corner is set by the capacitor |
 
-The case stays listed in `signoff/pending` as res_xhigh_po_tempco.
+The transistor figures of the pole-zero row come from scratch runs of the pulse bench outside CI, once each, on the netlists of the sign-off run of 655ceb2 (extracted CSA, schematic shaper and bias, OUT at 20 pF), with a noiseless resistor across each of the 37 res_xhigh_po segments at 85 C and in series at -20 C; doc/failures/pole-zero-hot-undershoot.md gives the values and how they were run. The case stays listed in `signoff/pending` as res_xhigh_po_tempco.
 
 ## Set-up and use
 

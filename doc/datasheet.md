@@ -53,7 +53,7 @@ The charge of a code is n Cu V(TEST_STEP), where Cu is the unit capacitance on t
 | OUT load | 0.5 to 20 pF |
 | sequencer clock | 2 MHz |
 | TEST_STEP | 50 mV through 50 ohm, steady during the burst |
-| power-up | OUT and CSAO settle within 0.92 ms of the end of a 1 us supply ramp and within 0.70 ms of the end of a 1 ms ramp (powerup bench of run ci 655ceb2 2026-12-23, all four corners) |
+| power-up | OUT and CSAO settle to within 20 mV of their rest levels within 0.92 ms of the end of a 1 us supply ramp and within 0.70 ms of the end of a 1 ms ramp (powerup bench of run ci 655ceb2 2026-12-23, all four corners) |
 
 The results are simulated at four corners, each a combination of process, supply, temperature and the kit's resistor and capacitor corners:
 
@@ -114,13 +114,13 @@ Generated from run ci 655ceb2 2026-12-23 by `make datasheet RUN=build/ci/newpeak
 | np_csa LVS | match |  | 125 devices and 13 ports match |  | layout | met |
 <!-- end generated: results -->
 
-Every row is met. ENC is the worse of OUT's two loads (0.5 pF and 20 pF), which differ by 0.3 e or less at every corner. The enc stretch row is missed (204.8 e at tt against 180 e) and the undershoot stretch row is met (0.24 % at tt, 1.04 % at ff_hot). The project's own plan targets that are not met (the CSA's devices other than the input device, the second section's noise above 2 MHz at 0.5 pF, the amplifier's stand-alone gain and noise, ENC within 5 e of the former figures at ss_cold) stand in `signoff/pending` with their figures. The headroom rows judge every transistor of np_csa and of the three np_ota: the least Vds - Vdsat is 72.7 mV (np_csa's xmsrp, the sink reference's pfet, after 50 fC at ss_hot) and the least Vds of a device in weak inversion 145.7 mV. The drawn core measures 0.199 mm2 (Area, below).
+Every row is met. ENC is the worse of OUT's two loads (0.5 pF and 20 pF), which differ by 0.3 e or less at every corner. The enc stretch row is missed (204.8 e at tt against 180 e) and the undershoot stretch row is met as simulated (0.24 % at tt, 1.04 % at ff_hot) but missed at ff_hot with the kit's temperature coefficient of Rf (Limits of these figures). The project's own plan targets that are not met (the CSA's devices other than the input device, the second section's noise above 2 MHz at 0.5 pF, the amplifier's stand-alone gain and noise, ENC within 5 e of the former figures at ss_cold) stand in `signoff/pending` with their figures. The headroom rows judge every transistor of np_csa and of the three np_ota: the least Vds - Vdsat is 72.7 mV (np_csa's xmsrp, the sink reference's pfet, after 50 fC at ss_hot) and the least Vds of a device in weak inversion 145.7 mV. The drawn core measures 0.199 mm2 (Area, below).
 
 ## Limits of these figures
 
 The corners above are those of the sign-off. Each block's shortest bench was also run at the crossings of the specification's ranges (doc/crossings.md, `make crossings` on commit 6aa61da, whose netlists are the sign-off run's, outside CI, extracted CSA except csa_pulse on the schematic). At ss, 1.7 V and -20 C with the kit's resistors and capacitors low, the peaking time is 0.739 us, below the 0.75 us limit, and the CSA's second stage leaves saturation by 62 mV after 50 fC: Cf is low there, so CSAO falls about 0.58 V from its 0.76 V rest. The CSA's rise time is 52 to 66 ns against the design's 50 ns. These cases stand in `signoff/pending` as crossings.
 
-ngspice drops the temperature coefficient of the kit's res_xhigh_po body, so Rf keeps its 25 C value at -20 and 85 C in every bench. ENC already carries Rf's noise at the corner's temperature. Worked from the kit's coefficients of Rf's and Rpz's bodies (`make pole-zero`, model/pole_zero.py), Rpz Cd / Rf Cf is 0.877 at -20 C and 1.199 at 85 C on silicon, and the pole-zero tail behind the pulse is +3.2 % of the peak at -20 C (in the pulse's polarity) and -5.6 % at 85 C (an undershoot); the pulse bench's undershoot figure, which the undershoot stretch row judges, would read 0 % at -20 C and 2.4 % at 85 C, under the row's 3 %. The power row excludes the sequencer's clock power, which ngspice does not simulate, and ENC is from .noise at rest, not from a transient.
+ngspice drops the temperature coefficient of the kit's res_xhigh_po body, so Rf keeps its 25 C value at -20 and 85 C in every bench. ENC already carries Rf's noise at the corner's temperature. Worked from the kit's coefficients of Rf's and Rpz's bodies (`make pole-zero`, model/pole_zero.py, ideal amplifiers), Rpz Cd / Rf Cf is 0.877 at -20 C and 1.199 at 85 C on silicon, and the pole-zero tail behind the pulse is +3.2 % of the peak at -20 C (in the pulse's polarity) and -5.6 % at 85 C (an undershoot). With every res_xhigh_po segment brought to the kit's resistance at the corner's temperature, the undershoot after 50 fC is 0 % at ss_cold, 2.85 % at ss_hot and 3.14 % at ff_hot (0 %, 0.76 % and 1.04 % as simulated): on silicon the undershoot stretch row's 3 % is missed at ff_hot. Gain and peaking time move by about 1 % and 0.5 %, inside their rows. The ideal-amplifier model reads below the transistors: 2.4 % at 85 C, and 1.91 % at tt with Rf's segments shortened by the hot factor, where the transistors read 2.55 %. Rpz on res_xhigh_po, which would follow Rf's coefficient, is not built. These transistor figures are from scratch runs of the pulse bench on the sign-off run's netlists (extracted CSA, OUT at 20 pF, outside CI; doc/failures/pole-zero-hot-undershoot.md). The power row excludes the sequencer's clock power, which ngspice does not simulate, and ENC is from .noise at rest, not from a transient.
 
 ## Pulse shape
 
