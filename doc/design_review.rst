@@ -416,7 +416,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Two figures for the pole-zero tail on silicon, and the hot one above the stretch row's 3 %.
      - medium
      - One figure from the kit's coefficients of Rf's and Rpz's bodies (``make pole-zero``, model/pole_zero.py), the same in README, the datasheet, signoff/pending and here.
-     - Rpz Cd / Rf Cf 0.877 at -20 C and 1.199 at 85 C; tail +3.2 % of the peak at -20 C and -5.6 % at 85 C; the model's undershoot figure 0 % and 2.4 % (ideal amplifiers, netlists of cc0a8f3) reads below the transistors: 1.91 % against 2.55 % at tt with Rf's segments shortened by the hot factor. With every res_xhigh_po segment at the kit's R(T), the pulse bench reads 0 % at ss_cold, 2.85 % at ss_hot and 3.14 % at ff_hot: the stretch row's 3 % is missed at ff_hot (scratch runs on the netlists of 655ceb2, doc/failures/pole-zero-hot-undershoot.md).
+     - Rpz Cd / Rf Cf 0.877 at -20 C and 1.199 at 85 C; tail +3.2 % of the peak at -20 C and -5.6 % at 85 C; the model's undershoot figure 0 % and 2.4 % (ideal amplifiers, netlists of cc0a8f3) reads below the transistors: 1.91 % against 2.55 % at tt with Rf's segments shortened by the hot factor (scratch copies, recorded at 07a1278 on an older CSA netlist). With every res_xhigh_po segment at the kit's R(T), the pulse bench reads 0 % at ss_cold, 2.85 % at ss_hot and 3.14 % at ff_hot: the stretch row's 3 % is missed at ff_hot (scratch runs on the netlists of 655ceb2, doc/failures/pole-zero-hot-undershoot.md).
    * - Q5
      - The 64 gate-filter segments take more area than Rf; their corners are about 100 times lower than needed.
      - medium

@@ -100,7 +100,7 @@ The kit's res_xhigh_po body is a behavioural resistor, and ngspice drops its tem
 | leakage drop across Rf (1 nA) | 50 mV | 56 mV cold, 43 mV hot | CSAO's rest moves by less than 7 mV, inside the CSA's window |
 | bias and reference filters | corner frequencies of their 25 C value | x0.90 at -20 C, x1.16 at 85 C | none on levels (no DC current flows); their noise above the corner is set by the capacitor |
 
-The transistor figures of the pole-zero row come from scratch runs of the pulse bench outside CI, once each, on the netlists of the sign-off run of 655ceb2 (extracted CSA, schematic shaper and bias, OUT at 20 pF), with a noiseless resistor across each of the 37 res_xhigh_po segments at 85 C and in series at -20 C; doc/failures/pole-zero-hot-undershoot.md gives the values and how they were run. The case stays listed in `signoff/pending` as res_xhigh_po_tempco.
+The transistor figures of the pole-zero row at ss_cold, ss_hot and ff_hot come from scratch runs of the pulse bench outside CI, once each, on the netlists of the sign-off run of 655ceb2 (extracted CSA, schematic shaper and bias, OUT at 20 pF), with a noiseless resistor across each of the 37 res_xhigh_po segments at 85 C and in series at -20 C; doc/failures/pole-zero-hot-undershoot.md gives the values and how they were run. The tt pair (2.55 % against the model's 1.91 %) is an earlier scratch check, recorded in `signoff/pending` at commit 07a1278 on the CSA netlist of that time, older than the sign-off run's. The case stays listed in `signoff/pending` as res_xhigh_po_tempco.
 
 ## Set-up and use
 

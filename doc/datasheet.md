@@ -120,7 +120,7 @@ Every row is met. ENC is the worse of OUT's two loads (0.5 pF and 20 pF), which 
 
 The corners above are those of the sign-off. Each block's shortest bench was also run at the crossings of the specification's ranges (doc/crossings.md, `make crossings` on commit 6aa61da, whose netlists are the sign-off run's, outside CI, extracted CSA except csa_pulse on the schematic). At ss, 1.7 V and -20 C with the kit's resistors and capacitors low, the peaking time is 0.739 us, below the 0.75 us limit, and the CSA's second stage leaves saturation by 62 mV after 50 fC: Cf is low there, so CSAO falls about 0.58 V from its 0.76 V rest. The CSA's rise time is 52 to 66 ns against the design's 50 ns. These cases stand in `signoff/pending` as crossings.
 
-ngspice drops the temperature coefficient of the kit's res_xhigh_po body, so Rf keeps its 25 C value at -20 and 85 C in every bench. ENC already carries Rf's noise at the corner's temperature. Worked from the kit's coefficients of Rf's and Rpz's bodies (`make pole-zero`, model/pole_zero.py, ideal amplifiers), Rpz Cd / Rf Cf is 0.877 at -20 C and 1.199 at 85 C on silicon, and the pole-zero tail behind the pulse is +3.2 % of the peak at -20 C (in the pulse's polarity) and -5.6 % at 85 C (an undershoot). With every res_xhigh_po segment brought to the kit's resistance at the corner's temperature, the undershoot after 50 fC is 0 % at ss_cold, 2.85 % at ss_hot and 3.14 % at ff_hot (0 %, 0.76 % and 1.04 % as simulated): on silicon the undershoot stretch row's 3 % is missed at ff_hot. Gain and peaking time move by about 1 % and 0.5 %, inside their rows. The ideal-amplifier model reads below the transistors: 2.4 % at 85 C, and 1.91 % at tt with Rf's segments shortened by the hot factor, where the transistors read 2.55 %. Rpz on res_xhigh_po, which would follow Rf's coefficient, is not built. These transistor figures are from scratch runs of the pulse bench on the sign-off run's netlists (extracted CSA, OUT at 20 pF, outside CI; doc/failures/pole-zero-hot-undershoot.md). The power row excludes the sequencer's clock power, which ngspice does not simulate, and ENC is from .noise at rest, not from a transient.
+ngspice drops the temperature coefficient of the kit's res_xhigh_po body, so Rf keeps its 25 C value at -20 and 85 C in every bench. ENC already carries Rf's noise at the corner's temperature. Worked from the kit's coefficients of Rf's and Rpz's bodies (`make pole-zero`, model/pole_zero.py, ideal amplifiers), Rpz Cd / Rf Cf is 0.877 at -20 C and 1.199 at 85 C on silicon, and the pole-zero tail behind the pulse is +3.2 % of the peak at -20 C (in the pulse's polarity) and -5.6 % at 85 C (an undershoot). With every res_xhigh_po segment brought to the kit's resistance at the corner's temperature, the undershoot after 50 fC is 0 % at ss_cold, 2.85 % at ss_hot and 3.14 % at ff_hot (0 %, 0.76 % and 1.04 % as simulated): on silicon the undershoot stretch row's 3 % is missed at ff_hot. Gain and peaking time move by about 1 % and 0.5 %, inside their rows. The ideal-amplifier model reads below the transistors: 2.4 % at 85 C, and 1.91 % at tt with Rf's segments shortened by the hot factor, where the transistors read 2.55 %. Rpz on res_xhigh_po, which would follow Rf's coefficient, is not built. The figures at ss_cold, ss_hot and ff_hot are from scratch runs of the pulse bench on the sign-off run's netlists (extracted CSA, OUT at 20 pF, outside CI; doc/failures/pole-zero-hot-undershoot.md); the tt pair is from an earlier scratch check, recorded at commit 07a1278 on an older CSA netlist. The power row excludes the sequencer's clock power, which ngspice does not simulate, and ENC is from .noise at rest, not from a transient.
 
 ## Pulse shape
 

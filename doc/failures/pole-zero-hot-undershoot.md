@@ -13,10 +13,12 @@ keeps its 25 C value in every bench while Rpz (res_high_po) follows its own;
 on silicon Rf Cf falls below Rpz Cd when hot and the tail behind the pulse
 is an undershoot. The model reads below the transistors: at tt with Rf's
 segments shortened by the hot factor (x0.862) the transistors read 2.55 %
-where the model reads 1.91 %. The corner's sheet resistance moves the
-coefficient (tc1 = -1.47e-3 - 5e-7 x rs, rs 1700 ohm at R low), so the hot
-factor at the hot corners is x0.871, not x0.862; this lowers the figure, so
-it does not explain the difference.
+where the model reads 1.91 % (scratch copies recorded in signoff/pending at
+07a1278, on the CSA netlist of that time). The corner's sheet resistance
+moves the coefficient (tc1 = -1.47e-3 - 5e-7 x rs, rs 1700 ohm at R low),
+so the hot factor at the hot corners is x0.871, not the model's x0.862: a
+smaller mismatch, which lowers the transistors' figure, so it does not
+explain why they read above the model.
 
 ## Runs
 Scratch runs of the pulse bench on checkout bc0e109, whose netlists are
